@@ -1,0 +1,48 @@
+# Cuprix: dual-band LC VCO hard macro on IHP SG13G2.
+#   make        builds the views and runs the main job: the whole circuit at typical
+#   make check  runs the tests and the sign-off on every configuration in signoff/
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := core bias buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VVP := build/rtl/cuprix_seq.vvp
+PYTHON ?= python3
+
+.PHONY: all main views netlists rtl typ check test signoff clean
+all: main
+
+views: netlists rtl
+netlists: $(NETLISTS)
+rtl: $(VVP)
+
+# xschem writes <cell>.spice into its -o folder; HOME needs a .xschem folder.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $< >build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* (see build/netlist/$*.log)"; exit 1; }
+
+$(VVP): rtl/cuprix_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# The main job: the whole circuit (sequencer, bias, core, buffer, mixer load) at typical.
+main: views
+	signoff sim signoff/cuprix.toml wakeup --corner typ
+
+# Every bench at typical.
+typ: views
+	for b in wakeup lowband highband pdown startup; do signoff sim signoff/cuprix.toml $$b --corner typ || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* Cuprix bench harness, included by every deck: the supplies, the bench reference current
+* and the next stage's load on the outputs. Node names: avdd, dvdd, iref, outp, outn, ready.
+*
+* Supplies from the corner: avdd = {vdd}, dvdd = {dvdd}.
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+*
+* I_REF: the bench sources 50 uA into iref through a PMOS mirror (a transistor source with
+* its own output resistance and compliance) on the bench's own supply vbench, so the
+* reference current is not part of the macro's avdd current.
+Vbench vbench 0 {vdd}
+Iset nset 0 50u
+XMIREFD nset nset vbench vbench sg13_lv_pmos w=4u l=1u ng=2 m=1
+XMIREFO iref nset vbench vbench sg13_lv_pmos w=4u l=1u ng=2 m=1
+*
+* The mixer switching quad: 60 fF of gate capacitance a side, as the plan models it.
+XCMIXP outp 0 cap_cmim w=6.32u l=6.32u m=1
+XCMIXN outn 0 cap_cmim w=6.32u l=6.32u m=1
+*
+* Tune voltage from the loop filter: a bench source through 1 kohm.
+Vtune vtune_s 0 {tune}
+Rtune vtune_s vtune 1k
+*
+* Band and code pins: dvdd-level bench drivers through 100 ohm, with 100 ps edges where they move.
+Vband band_s 0 {band*dvdd}
+Rband band_s band 100
+Vcode2 code2_s 0 {floor(code/4)*dvdd}
+Rcode2 code2_s code2 100
+Vcode1 code1_s 0 {(floor(code/2)-2*floor(code/4))*dvdd}
+Rcode1 code1_s code1 100
+Vcode0 code0_s 0 {(code-2*floor(code/2))*dvdd}
+Rcode0 code0_s code0 100

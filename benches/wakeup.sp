@@ -1,0 +1,28 @@
+Cuprix wakeup: the whole circuit with the sequencer, from rest, 700 ns
+* The macro starts powered down (en low: the operating point is the power-down state).
+* en rises at 10 ns with band low, code 0 (the lowest-frequency code) and tune 0.6 V; the
+* sequencer (rtl/cuprix_seq.sv in d_cosim, behind kit standard cells) runs from a 40 MHz
+* bench clock. wakeup_post.py prints ready_ns, amp_err_pct, freq_err_pct and vbuf_v, and for
+* review the bias and tail settling times, the tail current and the stack's headroom.
+.include ../cells/cuprix.spice
+.include common.spice
+.param band=0 code=0 tune=0.6
+Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
+* 40 MHz clock from a bench generator through 50 ohm, 100 ps edges
+Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n)
+Rclk clk_s clk 50
+* en rises at 10 ns; rst_n stays high
+Ven en_s 0 PWL(0 0 10n 0 10.1n {dvdd})
+Ren en_s en 100
+Vrst rst_s 0 {dvdd}
+Rrst rst_s rst_n 100
+* ready's load: the radio's logic input, a kit buffer
+XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
+.save v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(en) v(ready) v(xdut.bias_en) v(xdut.core_en)
++ v(xdut.xana.itail) v(xdut.xana.itail_b) v(xdut.xana.xbias.vbp) v(xdut.xana.xbias.vgt) i(vavdd) i(vdvdd)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 8p 700n 0 8p
+wrdata wakeup.txt v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(en) v(ready) v(xdut.bias_en) v(xdut.core_en) v(xdut.xana.itail) v(xdut.xana.itail_b) v(xdut.xana.xbias.vbp) v(xdut.xana.xbias.vgt) i(vavdd) i(vdvdd)
+.endc

@@ -1,0 +1,66 @@
+"""Post script of the wakeup bench: the wake-up figures of the whole circuit.
+
+Reads wakeup.txt (ngspice wrdata) in $SIGNOFF_DIR and prints, with cuprix.measure:
+  ready_ns      en's rising edge to ready's (dvdd/2 crossings)
+  amp_err_pct   buffer output amplitude at ready against its mean over 600-700 ns
+  freq_err_pct  buffer output frequency at ready against its mean over 600-700 ns
+  vbuf_v        buffer output, V peak differential, averaged over 600-700 ns
+and for review: the bias mirror's settling after bias_en (vbp within 1 % of its value when
+core_en rises), the tail's
+after core_en (its gate line vgt, cycle-averaged, within 1 %), the tail current (the tail
+route's drop over its 0.3 ohm typical metal resistance) and the stack's headroom.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from cuprix import measure  # noqa: E402
+
+T0, T1 = 600e-9, 700e-9
+
+
+def settle_after(t, x, edge, end, tol=0.01):
+    """Time from edge until x (smoothed over 5 ns) stays within tol of its value at end, in ns."""
+    window = 5e-9
+    grid = np.arange(edge, end, 0.1e-9)
+    xi = np.interp(grid, t, x)
+    n = int(window / 0.1e-9)
+    smooth = np.convolve(xi, np.ones(n) / n, mode="valid")
+    tg = grid[n // 2: n // 2 + len(smooth)]
+    final = smooth[-1]
+    return (measure.settling_time(tg, smooth, final, tol, tg[0]) - edge) * 1e9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = measure.read_wrdata(folder / "wakeup.txt")
+    t = w["time"]
+    tank = w["v(xdut.xana.tp)"] - w["v(xdut.xana.tn)"]
+    out = w["v(outp)"] - w["v(outn)"]
+    measure.require_same_polarity(t, tank, out, T0, T1, what="wakeup: buffer output against the tank")
+    wake = measure.wake_figures(t, w["v(en)"], w["v(ready)"], out, dvdd / 2, T0, T1)
+    print(f"ready_ns = {wake['ready_ns']:.6g}")
+    print(f"amp_err_pct = {wake['amp_err_pct']:.6g}")
+    print(f"freq_err_pct = {wake['freq_err_pct']:.6g}")
+    print(f"vbuf_v = {measure.amplitude(t, out, T0, T1):.6g}")
+    # For review.
+    bias_edge = measure.rising_crossings(t, w["v(xdut.bias_en)"], level=dvdd / 2)[0][0]
+    core_edge = measure.rising_crossings(t, w["v(xdut.core_en)"], level=dvdd / 2)[0][0]
+    # The mirror settles between bias_en and core_en (core_en's charge sharing disturbs it after).
+    print(f"review_bias_settle_ns = {settle_after(t, w['v(xdut.xana.xbias.vbp)'], bias_edge, core_edge):.4g}")
+    print(f"review_tail_settle_ns = {settle_after(t, w['v(xdut.xana.xbias.vgt)'], core_edge, T1):.4g}")
+    drop = measure.average(t, w["v(xdut.xana.itail_b)"] - w["v(xdut.xana.itail)"], T0, T1)
+    print(f"review_tail_ma = {drop / 0.3 * 1e3:.4g}")
+    print(f"review_headroom_v = {vdd - measure.average(t, w['v(xdut.xana.itail_b)'], T0, T1):.4g}")
+    print(f"review_tank_swing_v = {measure.amplitude(t, tank, T0, T1):.4g}")
+    print(f"review_frequency_ghz = {measure.frequency(t, out, T0, T1) / 1e9:.6g}")
+    print(f"review_iavdd_ma = {-measure.average(t, w['i(vavdd)'], T0, T1) * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    main()

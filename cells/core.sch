@@ -1,0 +1,319 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cuprix core: complementary cross-coupled LC oscillator core with the switchable passive network
+(series inductor array's L2 switch, 1:2:4 cap_cmim bank, AC-coupled sg13_lv MOS varactors) and
+the avdd-domain receivers and drivers of its logic inputs. Coils are outside (cells/coil.spice).
+Junction areas: as/ad/ps/pd are left 0, so the kit's sg13_lv models compute them from w and ng.
+Fingers are 2 um wide throughout (w/ng = 2u).} -600 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -450 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -600 -420 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -390 0 0 {name=p3 lab=itail}
+C {iopin.sym} -600 -360 0 0 {name=p4 lab=tp}
+C {iopin.sym} -600 -330 0 0 {name=p5 lab=tn}
+C {iopin.sym} -600 -300 0 0 {name=p6 lab=la}
+C {iopin.sym} -600 -270 0 0 {name=p7 lab=lb}
+C {iopin.sym} -600 -240 0 0 {name=p8 lab=vtune}
+C {iopin.sym} -600 -210 0 0 {name=p9 lab=band}
+C {iopin.sym} -600 -180 0 0 {name=p10 lab=code2}
+C {iopin.sym} -600 -150 0 0 {name=p11 lab=code1}
+C {iopin.sym} -600 -120 0 0 {name=p12 lab=code0}
+T {--- Cross-coupled pairs ---} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tn}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {NMOS pair: 20u/0.13u gives gm about 12 mS at 1.25 mA a side (high band),
+loop gain >= 2.5 at the least-gain point; no wider, to hold fixed C near 0.4 pF} 60 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=tn}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=tp}
+C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
+T {mirror of MN1} 60 150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=itail}
+C {lab_pin.sym} 480 0 0 0 {name=l10 lab=tn}
+C {lab_pin.sym} 520 30 0 1 {name=l11 lab=tp}
+C {lab_pin.sym} 520 0 0 1 {name=l12 lab=itail}
+T {PMOS pair: 2x the NMOS width for a similar gm (hole mobility);
+its well tied to its source (itail): no body effect, for headroom at 1.08 V (R7)} 560 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MP2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l13 lab=itail}
+C {lab_pin.sym} 480 200 0 0 {name=l14 lab=tp}
+C {lab_pin.sym} 520 230 0 1 {name=l15 lab=tn}
+C {lab_pin.sym} 520 200 0 1 {name=l16 lab=itail}
+T {mirror of MP1} 560 150 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CPAD model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 70 0 1 {name=l17 lab=tp}
+C {lab_pin.sym} 1100 130 0 1 {name=l18 lab=tn}
+T {Padding, 85 fF across tp-tn (170 fF a side): sets the capacitance floor so that
+7 bank steps plus the varactor span a ratio of about 1.75, no more (both bands with 5 % margins)} 1140 40 0 0 0.18 0.18 {}
+T {--- L2 switch, DC-isolated (R1): la - CBA - sa - MSW - sb - CBB - lb ---} 0 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CBA model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 470 0 1 {name=l19 lab=la}
+C {lab_pin.sym} 0 530 0 1 {name=l20 lab=sa}
+T {12 pF blocking: reactance 2.7 ohm at 4.9 GHz, under 10 % of w L1;
+top plate on la, so the bottom plate's substrate capacitance sits on the switch side} 40 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CBB model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 0 1 {name=l21 lab=lb}
+C {lab_pin.sym} 0 730 0 1 {name=l22 lab=sb}
+T {mirror of CBA} 40 650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MSW l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l23 lab=sa}
+C {lab_pin.sym} 480 600 0 0 {name=l24 lab=gsw}
+C {lab_pin.sym} 520 630 0 1 {name=l25 lab=sb}
+C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
+T {300u: Ron 2.65 ohm differential at slow_cold (2.2 typ), 2.5 % of the 2 w L1 = 69 ohm it is in series with,
+so it costs the high band's Q what 2 ohm would with a 0.8 nH L1; wider adds off junction to la (C_la)
+and compresses the low band; gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
+C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
+T {10 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
+loads la less than 4 % of the low band's loss; 12 pF x 10k = 120 ns settling} 940 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 770 0 1 {name=l29 lab=sb}
+C {lab_pin.sym} 900 830 0 1 {name=l30 lab=bl}
+T {mirror of RSA} 940 780 0 0 0.18 0.18 {}
+T {--- Bank: 1:2:4 cap_cmim with 1:2:4 switches; bit k on (code bit 0) shorts xkp-xkn ---} 0 930 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CB0P model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1020 0 1 {name=l31 lab=tp}
+C {lab_pin.sym} 0 1080 0 1 {name=l32 lab=x0p}
+T {unit 80 fF: step of about 60 fF on-off, the
+LSB that the varactor overlaps 1.4 times} 40 990 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=CB0N model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1220 0 1 {name=l33 lab=tn}
+C {lab_pin.sym} 0 1280 0 1 {name=l34 lab=x0n}
+T {mirror of CB0P} 40 1190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=MB0 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1120 0 1 {name=l35 lab=x0p}
+C {lab_pin.sym} 480 1150 0 0 {name=l36 lab=g0}
+C {lab_pin.sym} 520 1180 0 1 {name=l37 lab=x0n}
+C {lab_pin.sym} 520 1150 0 1 {name=l38 lab=vss}
+T {32u: Ron about 21 ohm, Q of the unit about 30 at 5.8 GHz when on;
+off, its junctions (about 30 fF) leave the unit an off/on ratio of about 0.27} 560 1090 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 1150 0 0 {name=RB0P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1120 0 1 {name=l39 lab=x0p}
+C {lab_pin.sym} 900 1180 0 1 {name=l40 lab=sd0}
+T {20 kohm: bias at vss (on) or avdd (off); light on the tank} 940 1110 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 1350 0 0 {name=RB0N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1320 0 1 {name=l41 lab=x0n}
+C {lab_pin.sym} 900 1380 0 1 {name=l42 lab=sd0}
+T {mirror of RB0P} 940 1310 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1550 0 0 {name=CB1P model=cap_cmim w=7.3u l=7.3u m=2 spiceprefix=X}
+C {lab_pin.sym} 0 1520 0 1 {name=l43 lab=tp}
+C {lab_pin.sym} 0 1580 0 1 {name=l44 lab=x1p}
+T {2 units} 40 1490 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CB1N model=cap_cmim w=7.3u l=7.3u m=2 spiceprefix=X}
+C {lab_pin.sym} 0 1720 0 1 {name=l45 lab=tn}
+C {lab_pin.sym} 0 1780 0 1 {name=l46 lab=x1n}
+T {2 units} 40 1690 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1650 0 0 {name=MB1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1620 0 1 {name=l47 lab=x1p}
+C {lab_pin.sym} 480 1650 0 0 {name=l48 lab=g1}
+C {lab_pin.sym} 520 1680 0 1 {name=l49 lab=x1n}
+C {lab_pin.sym} 520 1650 0 1 {name=l50 lab=vss}
+T {2x MB0: same Q and off/on ratio as the unit} 560 1590 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 1650 0 0 {name=RB1P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1620 0 1 {name=l51 lab=x1p}
+C {lab_pin.sym} 900 1680 0 1 {name=l52 lab=sd1}
+T {as RB0P} 940 1610 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 1850 0 0 {name=RB1N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1820 0 1 {name=l53 lab=x1n}
+C {lab_pin.sym} 900 1880 0 1 {name=l54 lab=sd1}
+T {as RB0P} 940 1810 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2050 0 0 {name=CB2P model=cap_cmim w=7.3u l=7.3u m=4 spiceprefix=X}
+C {lab_pin.sym} 0 2020 0 1 {name=l55 lab=tp}
+C {lab_pin.sym} 0 2080 0 1 {name=l56 lab=x2p}
+T {4 units} 40 1990 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=CB2N model=cap_cmim w=7.3u l=7.3u m=4 spiceprefix=X}
+C {lab_pin.sym} 0 2220 0 1 {name=l57 lab=tn}
+C {lab_pin.sym} 0 2280 0 1 {name=l58 lab=x2n}
+T {4 units} 40 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2150 0 0 {name=MB2 l=0.13u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2120 0 1 {name=l59 lab=x2p}
+C {lab_pin.sym} 480 2150 0 0 {name=l60 lab=g2}
+C {lab_pin.sym} 520 2180 0 1 {name=l61 lab=x2n}
+C {lab_pin.sym} 520 2150 0 1 {name=l62 lab=vss}
+T {4x MB0} 560 2090 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 2150 0 0 {name=RB2P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2120 0 1 {name=l63 lab=x2p}
+C {lab_pin.sym} 900 2180 0 1 {name=l64 lab=sd2}
+T {as RB0P} 940 2110 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 2350 0 0 {name=RB2N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2320 0 1 {name=l65 lab=x2n}
+C {lab_pin.sym} 900 2380 0 1 {name=l66 lab=sd2}
+T {as RB0P} 940 2310 0 0 0.18 0.18 {}
+T {--- Varactors: tank - CV - gate; gate biased at vss by RV; drain, source and well at vtune ---} 0 2480 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CVP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 1 {name=l67 lab=tp}
+C {lab_pin.sym} 0 2630 0 1 {name=l68 lab=gvp}
+T {1 pF coupling: passes about 85 % of the varactor's swing of C;
+it decouples the C-V curve from the tank's common mode} 40 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CVN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 1 {name=l69 lab=tn}
+C {lab_pin.sym} 0 2830 0 1 {name=l70 lab=gvn}
+T {mirror of CVP} 40 2740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2700 0 0 {name=MVP l=0.5u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2670 0 1 {name=l71 lab=vtune}
+C {lab_pin.sym} 480 2700 0 0 {name=l72 lab=gvp}
+C {lab_pin.sym} 520 2730 0 1 {name=l73 lab=vtune}
+C {lab_pin.sym} 520 2700 0 1 {name=l74 lab=vtune}
+T {Inversion-mode PMOS varactor, 48u/0.5u: about 1.4 bank steps of C averaged over the
+real swing (from a transient, R5); transition (Vsg about |Vth|) inside 0.2-1.0 V; L = 0.5u for Q} 560 2640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2900 0 0 {name=MVN l=0.5u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2870 0 1 {name=l75 lab=vtune}
+C {lab_pin.sym} 480 2900 0 0 {name=l76 lab=gvn}
+C {lab_pin.sym} 520 2930 0 1 {name=l77 lab=vtune}
+C {lab_pin.sym} 520 2900 0 1 {name=l78 lab=vtune}
+T {mirror of MVP} 560 2850 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 2700 0 0 {name=RVP w=0.5u l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2670 0 1 {name=l79 lab=gvp}
+C {lab_pin.sym} 900 2730 0 1 {name=l80 lab=vss}
+T {30 kohm gate bias to vss: 3 % of the low band's tank loss; 30k x 1.1 pF = 33 ns} 940 2660 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 2900 0 0 {name=RVN w=0.5u l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2870 0 1 {name=l81 lab=gvn}
+C {lab_pin.sym} 900 2930 0 1 {name=l82 lab=vss}
+T {mirror of RVP} 940 2860 0 0 0.18 0.18 {}
+T {--- Receivers and drivers (avdd domain). Logic pins are dvdd-level; each is received by an
+inverter whose PMOS is narrow and long, since at avdd 1.32 V with dvdd 1.08 V a '1' leaves it
+Vsg = 0.24 V (R12); the drivers after it see full avdd swings. ---} 1600 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MRXBP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l83 lab=avdd}
+C {lab_pin.sym} 1580 0 0 0 {name=l84 lab=band}
+C {lab_pin.sym} 1620 30 0 1 {name=l85 lab=rxb}
+C {lab_pin.sym} 1620 0 0 1 {name=l86 lab=avdd}
+T {receiver PMOS 0.3u/1u: about 40 nA at Vsg 0.24 V, ff 105 C} 1660 -40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MRXBN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=l87 lab=rxb}
+C {lab_pin.sym} 1580 100 0 0 {name=l88 lab=band}
+C {lab_pin.sym} 1620 130 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1620 100 0 1 {name=l90 lab=vss}
+T {receiver NMOS 0.3u/0.5u: twice the PMOS's W/L, so it trips well below a 1.08 V '1'} 1660 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MDB1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 1 {name=l91 lab=avdd}
+C {lab_pin.sym} 2280 0 0 0 {name=l92 lab=rxb}
+C {lab_pin.sym} 2320 30 0 1 {name=l93 lab=gsw}
+C {lab_pin.sym} 2320 0 0 1 {name=l94 lab=avdd}
+T {L2 switch gate driver (gsw = band): 4u/2u charge the switch's 0.8 pF gate in about 1 ns} 2360 -40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MDB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l95 lab=gsw}
+C {lab_pin.sym} 2280 100 0 0 {name=l96 lab=rxb}
+C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 2320 100 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MDB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=avdd}
+C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gsw}
+C {lab_pin.sym} 3020 30 0 1 {name=l101 lab=bl}
+C {lab_pin.sym} 3020 0 0 1 {name=l102 lab=avdd}
+T {L2 switch drain/source bias driver (bl = not band): its Ron, under 1 kohm, is small
+against the 10 kohm bias resistors} 3060 -40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 70 0 1 {name=l103 lab=bl}
+C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gsw}
+C {lab_pin.sym} 3020 130 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 3020 100 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MRX0P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l107 lab=avdd}
+C {lab_pin.sym} 1580 300 0 0 {name=l108 lab=code0}
+C {lab_pin.sym} 1620 330 0 1 {name=l109 lab=rx0}
+C {lab_pin.sym} 1620 300 0 1 {name=l110 lab=avdd}
+T {receiver, as MRXBP} 1660 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MRX0N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l111 lab=rx0}
+C {lab_pin.sym} 1580 400 0 0 {name=l112 lab=code0}
+C {lab_pin.sym} 1620 430 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 1620 400 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MDC0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l115 lab=avdd}
+C {lab_pin.sym} 2280 300 0 0 {name=l116 lab=rx0}
+C {lab_pin.sym} 2320 330 0 1 {name=l117 lab=sd0}
+C {lab_pin.sym} 2320 300 0 1 {name=l118 lab=avdd}
+T {bit 0 drain/source bias driver (sd0 = code0): loads only 20 kohm resistors} 2360 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MDC0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 0 1 {name=l119 lab=sd0}
+C {lab_pin.sym} 2280 400 0 0 {name=l120 lab=rx0}
+C {lab_pin.sym} 2320 430 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 2320 400 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 300 0 0 {name=MDG0P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l123 lab=avdd}
+C {lab_pin.sym} 2980 300 0 0 {name=l124 lab=sd0}
+C {lab_pin.sym} 3020 330 0 1 {name=l125 lab=g0}
+C {lab_pin.sym} 3020 300 0 1 {name=l126 lab=avdd}
+T {bit 0 gate driver (g0 = not code0, on at code bit 0): 2u/1u for gates up to 0.35 pF (bit 2)} 3060 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MDG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=l127 lab=g0}
+C {lab_pin.sym} 2980 400 0 0 {name=l128 lab=sd0}
+C {lab_pin.sym} 3020 430 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 3020 400 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MRX1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l131 lab=avdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l132 lab=code1}
+C {lab_pin.sym} 1620 630 0 1 {name=l133 lab=rx1}
+C {lab_pin.sym} 1620 600 0 1 {name=l134 lab=avdd}
+T {receiver, as MRXBP} 1660 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MRX1N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l135 lab=rx1}
+C {lab_pin.sym} 1580 700 0 0 {name=l136 lab=code1}
+C {lab_pin.sym} 1620 730 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1620 700 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MDC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 570 0 1 {name=l139 lab=avdd}
+C {lab_pin.sym} 2280 600 0 0 {name=l140 lab=rx1}
+C {lab_pin.sym} 2320 630 0 1 {name=l141 lab=sd1}
+C {lab_pin.sym} 2320 600 0 1 {name=l142 lab=avdd}
+T {bit 1 drain/source bias driver, as MDC0P} 2360 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=MDC1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 670 0 1 {name=l143 lab=sd1}
+C {lab_pin.sym} 2280 700 0 0 {name=l144 lab=rx1}
+C {lab_pin.sym} 2320 730 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 2320 700 0 1 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MDG1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=l147 lab=avdd}
+C {lab_pin.sym} 2980 600 0 0 {name=l148 lab=sd1}
+C {lab_pin.sym} 3020 630 0 1 {name=l149 lab=g1}
+C {lab_pin.sym} 3020 600 0 1 {name=l150 lab=avdd}
+T {bit 1 gate driver, as MDG0P} 3060 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MDG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 670 0 1 {name=l151 lab=g1}
+C {lab_pin.sym} 2980 700 0 0 {name=l152 lab=sd1}
+C {lab_pin.sym} 3020 730 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 3020 700 0 1 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MRX2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l155 lab=avdd}
+C {lab_pin.sym} 1580 900 0 0 {name=l156 lab=code2}
+C {lab_pin.sym} 1620 930 0 1 {name=l157 lab=rx2}
+C {lab_pin.sym} 1620 900 0 1 {name=l158 lab=avdd}
+T {receiver, as MRXBP} 1660 860 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MRX2N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l159 lab=rx2}
+C {lab_pin.sym} 1580 1000 0 0 {name=l160 lab=code2}
+C {lab_pin.sym} 1620 1030 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1620 1000 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 900 0 0 {name=MDC2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 870 0 1 {name=l163 lab=avdd}
+C {lab_pin.sym} 2280 900 0 0 {name=l164 lab=rx2}
+C {lab_pin.sym} 2320 930 0 1 {name=l165 lab=sd2}
+C {lab_pin.sym} 2320 900 0 1 {name=l166 lab=avdd}
+T {bit 2 drain/source bias driver, as MDC0P} 2360 860 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=MDC2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 970 0 1 {name=l167 lab=sd2}
+C {lab_pin.sym} 2280 1000 0 0 {name=l168 lab=rx2}
+C {lab_pin.sym} 2320 1030 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 2320 1000 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 900 0 0 {name=MDG2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 870 0 1 {name=l171 lab=avdd}
+C {lab_pin.sym} 2980 900 0 0 {name=l172 lab=sd2}
+C {lab_pin.sym} 3020 930 0 1 {name=l173 lab=g2}
+C {lab_pin.sym} 3020 900 0 1 {name=l174 lab=avdd}
+T {bit 2 gate driver, as MDG0P} 3060 860 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MDG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=l175 lab=g2}
+C {lab_pin.sym} 2980 1000 0 0 {name=l176 lab=sd2}
+C {lab_pin.sym} 3020 1030 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 3020 1000 0 1 {name=l178 lab=vss}

@@ -1,0 +1,45 @@
+* Cuprix top level: hand-written SPICE joining the leaf cells (bias, core, buffer: xschem
+* schematics in cells/*.sch), the coil models (cells/coil.spice) and the sequencer
+* (cells/seq.spice), with the estimated wire loads of the routes between them.
+*
+* Wire loads are the kit's parasitic elements, cparasitic (capacitance to vss) and
+* Rparasitic (metal resistance), so that they follow the corner. They are estimates for
+* the planned floorplan: the core in the middle, the coils beside it, the bias and the
+* buffer at its edge, until the core is drawn and extracted.
+
+.include coil.spice
+.include seq.spice
+
+* cuprix_analog: the whole macro but the sequencer; bias_en and core_en are its inputs.
+* Used as it is by the benches that release the core without the sequencer.
+.subckt cuprix_analog avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn
+Xbias avdd vss iref bias_en core_en band itail_b vbn bias
+Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 core
+Xbuf avdd vss tp tn vbn outp outn buffer
+* The series inductor array: tp - L1 - la - L2 - ct - L2 - lb - L1 - tn.
+XL1P tp la vss coil_l1
+XL2P la ct vss coil_l2
+XL2N ct lb vss coil_l2
+XL1N lb tn vss coil_l1
+* Tail route from the bias cell to the pair's common source: 60 um of wide metal.
+XRWTAIL itail_b itail Rparasitic r=0.3
+XCWTAIL itail vss cparasitic c=30f
+* Tank routes from the core to the coils and the buffer.
+XCWTP tp vss cparasitic c=20f
+XCWTN tn vss cparasitic c=20f
+* la/lb routes from the coil taps to the L2 switch's blocking capacitors (kept short, R4).
+XCWLA la vss cparasitic c=10f
+XCWLB lb vss cparasitic c=10f
+* Buffer output routes to the mixer quad.
+XCWOP outp vss cparasitic c=15f
+XCWON outn vss cparasitic c=15f
+.ends cuprix_analog
+
+* cuprix: the macro with the plan's ports.
+.subckt cuprix avdd dvdd vss iref vtune band code2 code1 code0 en clk rst_n ready outp outn
+Xseq dvdd vss clk en rst_n band code2 code1 code0 bias_en core_en ready cuprix_seq_tx
+Xana avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog
+* bias_en and core_en routes from the sequencer to the bias cell.
+XCWBE bias_en vss cparasitic c=10f
+XCWCE core_en vss cparasitic c=10f
+.ends cuprix

@@ -1,0 +1,631 @@
+"""Measurements on ngspice waveforms for the Cuprix benches.
+
+The benches write their waveforms with
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata FILE vec1 vec2 ...
+
+and a post script imports this module, measures, and prints ``name = value``
+lines. Every function here either returns an honestly measured number or raises
+:class:`MeasureError` with a message that says what was wrong with its input; none
+returns a zero or a default in place of a measurement.
+
+Conventions
+-----------
+* Times are in seconds, frequencies in hertz, voltages in volts, unless a
+  figure's name says otherwise (``_ns``, ``_ghz``, ``_mhz``, ``_mw``, ``_pct``).
+* A *window* ``[t0, t1]`` must lie inside the record; a window that reaches past
+  either end means a truncated run and raises.
+* Cycles are delimited by *rising crossings* of a level, located by linear
+  interpolation between the two samples that bracket the level. The level is the
+  time-weighted mean of the signal over the window unless given: for a
+  differential signal (centred on 0) that is close to 0, and it lets the same code
+  measure a single-ended node sitting at its DC level. The frequency of a periodic
+  signal does not depend on the level chosen.
+* Crossings use a hysteresis: after a counted rising crossing the next one counts
+  only once the signal has gone below ``level - hyst``. ``hyst`` is
+  ``hyst_frac`` (default 0.1) of the half peak-to-peak over the window, so that
+  sample noise or a ringing edge near the level cannot add cycles.
+* Peaks are taken per cycle as the extreme sample refined by the vertex of the
+  parabola through it and its two neighbours (uneven spacing allowed), which
+  removes the sampling error of a plain sample maximum (0.4 % at 34 samples a
+  cycle) without assuming a waveform shape.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+
+import numpy as np
+
+__all__ = [
+    "MeasureError",
+    "read_wrdata",
+    "read_values",
+    "rising_crossings",
+    "frequency",
+    "amplitude",
+    "envelope",
+    "average",
+    "supply_power",
+    "settling_time",
+    "polarity",
+    "require_same_polarity",
+    "band_figures",
+    "wake_figures",
+]
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made honestly from its input."""
+
+
+# --------------------------------------------------------------------------- input
+
+def read_wrdata(path, scale="time", min_rows=10):
+    """Read an ngspice ``wrdata`` file written with wr_singlescale and wr_vecnames.
+
+    The first non-blank line holds the column names; the first must be ``scale``
+    (``time`` for a transient). Every further non-blank line is a row of numbers
+    separated by whitespace, one per column. Returns ``{name: column}`` with the
+    names as written, lower-cased (``v(xdut.outp)``, ``i(vavdd)``).
+
+    Raises MeasureError on: a missing or unreadable file, an empty file, a file
+    with no header line (numbers only: wr_vecnames was not set), a first column
+    other than ``scale``, a repeated name (wr_singlescale was not set), a header
+    with no rows, a row with a different count of fields (truncated or garbled,
+    or a complex vector), a non-numeric or non-finite field, a scale that does not
+    strictly increase, or fewer than ``min_rows`` rows.
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (did the simulation run and write it?)")
+    try:
+        with open(path, "r", encoding="ascii") as fh:
+            text = fh.read()
+    except UnicodeDecodeError as exc:
+        raise MeasureError(f"{path}: not a text file ({exc.reason} at byte {exc.start})") from None
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read: {exc}") from None
+
+    lines = [(n, ln.split()) for n, ln in enumerate(text.splitlines(), start=1) if ln.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file (no header, no data)")
+
+    hline, names = lines[0]
+    names = [nm.lower() for nm in names]
+    if all(_is_number(nm) for nm in names):
+        raise MeasureError(f"{path}: line {hline}: no header line of column names "
+                           "(write it with 'set wr_vecnames')")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: line {hline}: first column is '{names[0]}', expected '{scale}'")
+    seen = set()
+    for nm in names:
+        if nm in seen:
+            raise MeasureError(f"{path}: line {hline}: column '{nm}' appears twice "
+                               "(write it with 'set wr_singlescale')")
+        seen.add(nm)
+
+    rows = lines[1:]
+    if not rows:
+        raise MeasureError(f"{path}: header only, no data rows")
+    ncol = len(names)
+    for n, fields in rows:
+        if len(fields) != ncol:
+            raise MeasureError(f"{path}: line {n}: {len(fields)} fields, the header names {ncol} "
+                               "(truncated or garbled row)")
+    tokens = [tok for _, fields in rows for tok in fields]
+    try:
+        data = np.array(tokens, dtype=float).reshape(len(rows), ncol)
+    except ValueError:
+        for n, fields in rows:
+            for tok in fields:
+                if not _is_number(tok):
+                    raise MeasureError(f"{path}: line {n}: non-numeric field '{tok}'") from None
+        raise MeasureError(f"{path}: unreadable numbers") from None
+    bad = ~np.isfinite(data)
+    if bad.any():
+        r, c = np.argwhere(bad)[0]
+        raise MeasureError(f"{path}: line {rows[r][0]}: non-finite value in column '{names[c]}'")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: only {len(rows)} data rows, at least {min_rows} needed "
+                           "(run stopped early?)")
+    step = np.diff(data[:, 0])
+    if (step <= 0).any():
+        r = int(np.nonzero(step <= 0)[0][0]) + 1
+        raise MeasureError(f"{path}: line {rows[r][0]}: {scale} does not increase "
+                           f"({data[r - 1, 0]!r} then {data[r, 0]!r}); one run per file, "
+                           "and enough digits (set numdgt)")
+    return {nm: data[:, k].copy() for k, nm in enumerate(names)}
+
+
+_VALUE_LINE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#:-]*)\s*=\s*(\S+)")
+
+
+def read_values(path, names=None):
+    """Read ``name = value`` lines (ngspice ``print``/``echo``/``meas`` output).
+
+    Lines without that form (banners, notes) are skipped. The value is the first
+    field after ``=``; it must be a finite number, else the file raises. Names are
+    lower-cased. A name given twice raises (ambiguous). ``names``, if given, lists
+    the names that must be present. Raises MeasureError on a missing file, a file
+    with no such line, or a missing required name.
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, "r", encoding="utf-8", errors="replace") as fh:
+        text = fh.read()
+    out = {}
+    for n, line in enumerate(text.splitlines(), start=1):
+        m = _VALUE_LINE.match(line)
+        if not m:
+            continue
+        name, tok = m.group(1).lower(), m.group(2).rstrip(",;")
+        try:
+            val = float(tok)
+        except ValueError:
+            raise MeasureError(f"{path}: line {n}: value of '{name}' is not a number: '{tok}'") from None
+        if not math.isfinite(val):
+            raise MeasureError(f"{path}: line {n}: value of '{name}' is not finite: '{tok}'")
+        if name in out:
+            raise MeasureError(f"{path}: line {n}: '{name}' given twice")
+        out[name] = val
+    if not out:
+        raise MeasureError(f"{path}: no 'name = value' line")
+    for name in names or ():
+        if name.lower() not in out:
+            raise MeasureError(f"{path}: no value for '{name}'")
+    return out
+
+
+def _is_number(tok):
+    try:
+        float(tok)
+    except ValueError:
+        return False
+    return True
+
+
+# --------------------------------------------------------------------- validation
+
+def _signal(t, *vs, what="signal"):
+    """Check t and the signals: 1-D, equal length, finite, t strictly increasing."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 3:
+        raise MeasureError(f"{what}: time must be a 1-D array of at least 3 points, got shape {t.shape}")
+    if not np.isfinite(t).all():
+        raise MeasureError(f"{what}: time has non-finite values")
+    if (np.diff(t) <= 0).any():
+        raise MeasureError(f"{what}: time does not strictly increase")
+    out = [t]
+    for v in vs:
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape:
+            raise MeasureError(f"{what}: signal has shape {v.shape}, time has {t.shape}")
+        if not np.isfinite(v).all():
+            raise MeasureError(f"{what}: signal has non-finite values")
+        out.append(v)
+    return out
+
+
+def _window(t, t0, t1, what):
+    """Index slice of the samples in [t0, t1]; raise if the window leaves the record."""
+    t0, t1 = float(t0), float(t1)
+    if not (math.isfinite(t0) and math.isfinite(t1)) or t1 <= t0:
+        raise MeasureError(f"{what}: empty or invalid window [{t0!r}, {t1!r}]")
+    tol = 1e-6 * (t1 - t0)          # print rounding of the last time point
+    if t0 < t[0] - tol or t1 > t[-1] + tol:
+        raise MeasureError(
+            f"{what}: window [{t0 * 1e9:.4g}, {t1 * 1e9:.4g}] ns is not inside the record "
+            f"[{t[0] * 1e9:.4g}, {t[-1] * 1e9:.4g}] ns (truncated waveform?)")
+    i0 = int(np.searchsorted(t, t0 - tol, side="left"))
+    i1 = int(np.searchsorted(t, t1 + tol, side="right"))
+    if i1 - i0 < 3:
+        raise MeasureError(f"{what}: only {i1 - i0} samples in the window")
+    return slice(i0, i1)
+
+
+def _tmean(t, x):
+    """Time-weighted (trapezoidal) mean of x over t."""
+    return float(np.sum(0.5 * (x[1:] + x[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+# ----------------------------------------------------------------- crossings, cycles
+
+def rising_crossings(t, v, level=0.0, hyst=0.0):
+    """Times at which v rises through ``level``, by linear interpolation.
+
+    A rising crossing lies between samples j-1 and j with v[j-1] < level <= v[j].
+    With ``hyst`` > 0 a crossing counts only if v went below ``level - hyst`` since
+    the last counted one (and at least once before the first). Returns
+    ``(times, j)``: the crossing times and, for each, the index j of the first
+    sample at or above the level.
+    """
+    t, v = _signal(t, v, what="rising_crossings")
+    d = v - float(level)
+    j = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0] + 1
+    if hyst > 0 and j.size:
+        idx = np.arange(d.size)
+        last_low = np.maximum.accumulate(np.where(d < -hyst, idx, -1))
+        lb = last_low[j - 1]                     # last sample below level-hyst before j
+        prev = np.concatenate(([-1], lb[:-1]))
+        j = j[(lb >= 0) & (lb != prev)]          # first crossing after each dip counts
+    tc = t[j - 1] + (t[j] - t[j - 1]) * (-d[j - 1]) / (d[j] - d[j - 1])
+    return tc, j
+
+
+def _vertex(t, v, k, sign):
+    """Refined extreme at sample k: vertex of the parabola through k-1, k, k+1.
+
+    sign = +1 for a maximum, -1 for a minimum. Falls back to v[k] at the ends of
+    the record, when the parabola opens the wrong way, or when its vertex lies
+    outside [t[k-1], t[k+1]].
+    """
+    k = np.asarray(k)
+    y = v[k].astype(float)
+    ok = (k > 0) & (k < v.size - 1)
+    kk = k[ok]
+    x1 = t[kk - 1] - t[kk]
+    x2 = t[kk + 1] - t[kk]
+    d1 = v[kk - 1] - v[kk]
+    d2 = v[kk + 1] - v[kk]
+    den = x1 * x2 * (x1 - x2)
+    a = (d1 * x2 - d2 * x1) / den
+    b = (d2 * x1 * x1 - d1 * x2 * x2) / den
+    with np.errstate(divide="ignore", invalid="ignore"):
+        xv = -b / (2 * a)
+        yv = v[kk] - b * b / (4 * a)
+    good = (sign * a < 0) & (xv >= x1) & (xv <= x2) & np.isfinite(yv)
+    yk = y[ok]
+    yk[good] = yv[good]
+    y[ok] = yk
+    return y
+
+
+def _cycles(t, v, level, hyst_frac):
+    """Crossing times and per-cycle half peak-to-peak of v (all in the given arrays).
+
+    Returns ``(tc, amp)`` with len(amp) == len(tc) - 1; cycle i runs from tc[i] to
+    tc[i+1] and amp[i] = (max - min)/2 over its samples, peaks refined.
+    """
+    if level is None:
+        level = _tmean(t, v)
+    hyst = hyst_frac * 0.5 * (float(v.max()) - float(v.min()))
+    tc, j = rising_crossings(t, v, level, hyst)
+    if tc.size < 2:
+        return tc, np.empty(0)
+    kmax = np.empty(tc.size - 1, dtype=int)
+    kmin = np.empty(tc.size - 1, dtype=int)
+    for i in range(tc.size - 1):
+        seg = v[j[i]:j[i + 1]]
+        kmax[i] = j[i] + int(np.argmax(seg))
+        kmin[i] = j[i] + int(np.argmin(seg))
+    amp = 0.5 * (_vertex(t, v, kmax, +1) - _vertex(t, v, kmin, -1))
+    return tc, amp
+
+
+def _windowed_cycles(t, v, t0, t1, level, hyst_frac, what):
+    t, v = _signal(t, v, what=what)
+    s = _window(t, t0, t1, what)
+    tw, vw = t[s], v[s]
+    if float(vw.max()) == float(vw.min()):
+        raise MeasureError(f"{what}: signal is flat in the window (no oscillation)")
+    tc, amp = _cycles(tw, vw, level, hyst_frac)
+    if tc.size < 4:
+        raise MeasureError(
+            f"{what}: only {tc.size} rising crossings in [{t0 * 1e9:.4g}, {t1 * 1e9:.4g}] ns, "
+            "at least 4 needed (no oscillation, or window too short)")
+    return tc, amp
+
+
+def frequency(t, v, t0, t1, level=None, hyst_frac=0.1):
+    """Zero-crossing frequency of v over the window [t0, t1], in Hz.
+
+    Rising crossings of ``level`` (default: the time-weighted mean of v over the
+    window; for a differential signal that is about 0) are located by linear
+    interpolation; with n crossings at t_1 .. t_n in the window,
+    f = (n - 1) / (t_n - t_1). Raises if the window is not inside the record or
+    holds fewer than 4 crossings.
+    """
+    tc, _ = _windowed_cycles(t, v, t0, t1, level, hyst_frac, "frequency")
+    return float((tc.size - 1) / (tc[-1] - tc[0]))
+
+
+def amplitude(t, v, t0, t1, level=None, hyst_frac=0.1):
+    """Envelope amplitude of v over the window [t0, t1], in the unit of v.
+
+    For each whole cycle in the window (between successive rising crossings, as in
+    :func:`frequency`) the amplitude is (max - min)/2, peaks refined by a parabola;
+    the result is the mean over those cycles. On a differential voltage this is
+    the "V peak differential" of the specification. Raises as :func:`frequency`.
+    """
+    _, amp = _windowed_cycles(t, v, t0, t1, level, hyst_frac, "amplitude")
+    return float(amp.mean())
+
+
+def envelope(t, v, level=None, hyst_frac=0.1):
+    """Per-cycle amplitude of v over the whole record, for settling.
+
+    Returns ``(tm, amp)``: amp[i] = (max - min)/2 over cycle i (between successive
+    rising crossings, as in :func:`amplitude`) and tm[i] the middle of that cycle.
+    ``level`` defaults to the time-weighted mean over the record; pass 0.0 for a
+    differential signal that grows from rest. The hysteresis is ``hyst_frac`` of
+    the record's half peak-to-peak, so cycles smaller than that (the first ones
+    of a start-up) are not counted. Raises if fewer than 2 cycles are found.
+    """
+    t, v = _signal(t, v, what="envelope")
+    if float(v.max()) == float(v.min()):
+        raise MeasureError("envelope: signal is flat (no oscillation)")
+    tc, amp = _cycles(t, v, level, hyst_frac)
+    if amp.size < 2:
+        raise MeasureError(f"envelope: only {amp.size} whole cycles in the record, at least 2 needed")
+    return 0.5 * (tc[:-1] + tc[1:]), amp
+
+
+def average(t, x, t0, t1):
+    """Time average of x over [t0, t1]: the trapezoidal integral over the window's
+    samples, with x interpolated linearly at t0 and t1, divided by t1 - t0.
+    Raises if the window is not inside the record."""
+    t, x = _signal(t, x, what="average")
+    _window(t, t0, t1, "average")
+    t0, t1 = max(float(t0), t[0]), min(float(t1), t[-1])
+    inner = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inner], [t1]))
+    xw = np.interp(tw, t, x)
+    return _tmean(tw, xw)
+
+
+def supply_power(t, v, i, t0, t1):
+    """Average power delivered by a supply source over [t0, t1], in watts.
+
+    ngspice gives a voltage source's current as flowing into its positive
+    terminal, so a source that supplies the circuit shows a negative i(vsrc); the
+    power delivered is the time average of -v*i. Raises if the result is not
+    positive: the current's sign or the source is wrong.
+    """
+    t, v, i = _signal(t, v, i, what="supply_power")
+    p = average(t, -v * i, t0, t1)
+    if not p > 0:
+        raise MeasureError(f"supply_power: {p:.4g} W is not positive; is i() the supply "
+                           "source's current (ngspice: into its + terminal)?")
+    return p
+
+
+# ------------------------------------------------------------------------ settling
+
+def settling_time(t, x, final, tol_frac, t_start=None):
+    """Earliest time after t_start after which x stays within tol_frac of final.
+
+    The band is |x - final| <= tol_frac * |final|. The last sample at or after
+    t_start outside the band is found; the settling time is where |x - final|
+    meets the band edge between it and the next sample (linear interpolation), or
+    t_start itself (the first sample's time if t_start is None) when x is inside
+    the band throughout. x may be an envelope (times of cycles), whose first point
+    may come after t_start. Raises if x is outside the band at the end of the
+    record (never settles), if final is 0 or tol_frac not positive, if t_start is
+    not before the end, or if x is inside the band from a first point that comes
+    after t_start (the moment of settling is not in the record).
+    """
+    t, x = _signal(t, x, what="settling_time")
+    final, tol_frac = float(final), float(tol_frac)
+    if not math.isfinite(final) or final == 0:
+        raise MeasureError(f"settling_time: final value {final!r} gives no relative band")
+    if not (math.isfinite(tol_frac) and tol_frac > 0):
+        raise MeasureError(f"settling_time: tolerance {tol_frac!r} must be positive")
+    if t_start is None:
+        t_start = float(t[0])
+    t_start = float(t_start)
+    if not (math.isfinite(t_start) and t_start < t[-1]):
+        raise MeasureError(f"settling_time: t_start {t_start:.4g} is not before the record's "
+                           f"end {t[-1]:.4g}")
+    band = tol_frac * abs(final)
+    err = np.abs(x - final)
+    i0 = int(np.searchsorted(t, t_start, side="left"))
+    out = np.nonzero(err[i0:] > band)[0]
+    if out.size == 0:
+        if t_start < t[0]:
+            raise MeasureError("settling_time: x is inside the band from its first point, "
+                               f"{t[0]:.4g}, after t_start {t_start:.4g}: when it settled "
+                               "is not in the record")
+        return t_start
+    k = i0 + int(out[-1])
+    if k == t.size - 1:
+        raise MeasureError(
+            f"settling_time: never settles within {tol_frac:.3g} of {final:.4g}; "
+            f"at the end ({t[-1] * 1e9:.4g} ns) x = {x[-1]:.4g}")
+    e0, e1 = err[k], err[k + 1]
+    return float(t[k] + (t[k + 1] - t[k]) * (e0 - band) / (e0 - e1))
+
+
+# ------------------------------------------------------------------------ polarity
+
+def polarity(t, ref, other, t0, t1, min_corr=0.1):
+    """+1 if ``other`` is in phase with ``ref`` over [t0, t1], -1 if inverted.
+
+    The measure is the normalised correlation of the two signals with their
+    window means removed, rho = <a b> / sqrt(<a a> <b b>) with time-weighted
+    averages; for two sines of one frequency rho = cos(phase), so rho > 0 means a
+    phase within +-90 degrees. Raises if |rho| < min_corr (phase too near 90
+    degrees to decide), if either signal is flat, or if the window is not inside
+    the record.
+    """
+    t, ref, other = _signal(t, ref, other, what="polarity")
+    s = _window(t, t0, t1, "polarity")
+    tw = t[s]
+    a = ref[s] - _tmean(tw, ref[s])
+    b = other[s] - _tmean(tw, other[s])
+    aa, bb, ab = _tmean(tw, a * a), _tmean(tw, b * b), _tmean(tw, a * b)
+    if aa <= 0 or bb <= 0:
+        raise MeasureError("polarity: a signal is flat in the window")
+    rho = ab / math.sqrt(aa * bb)
+    if abs(rho) < min_corr:
+        raise MeasureError(f"polarity: correlation {rho:.3f} is too near 0 to tell the "
+                           "polarity (phase near 90 degrees)")
+    return 1 if rho > 0 else -1
+
+
+def require_same_polarity(t, ref, other, t0, t1, what="signal"):
+    """Raise MeasureError if ``other`` is inverted against ``ref`` (swapped
+    differential wiring, e.g. a buffer output against its tank); else return +1."""
+    p = polarity(t, ref, other, t0, t1)
+    if p != 1:
+        raise MeasureError(f"{what}: polarity is inverted against the reference "
+                           "(swapped differential pair?)")
+    return p
+
+
+# ---------------------------------------------------------------------- band table
+
+def band_figures(points, n_codes=8):
+    """Figures of one band from its (code, tune) points.
+
+    ``points``: dicts with keys code (0 .. n_codes-1), tune (V), f_hz, swing_v,
+    buffer_v and, optionally, power_w (either in every point or in none). Order
+    does not matter. Code k's range is [min f, max f] over its tunes; code 0 is
+    the lowest-frequency code. Returns:
+
+    * fmin_ghz: lowest f over all points; fmax_ghz: highest;
+    * overlap_mhz: least over k = 0 .. n_codes-2 of max_f(k) - min_f(k+1)
+      (negative is a gap between the ranges);
+    * swing_v, buffer_v: least over all points;
+    * power_mw: most over all points (only if power_w is given).
+
+    Raises if a code is missing or out of range, a code has fewer than two
+    distinct tunes, a (code, tune) pair repeats, a value is missing or not finite,
+    an amplitude or power is negative, or the codes' ranges do not rise with the
+    code (their midpoints must increase, else the overlap would be meaningless).
+    """
+    if not points:
+        raise MeasureError("band_figures: no points")
+    keys = ("tune", "f_hz", "swing_v", "buffer_v")
+    with_power = [p.get("power_w") is not None for p in points]
+    if any(with_power) and not all(with_power):
+        raise MeasureError("band_figures: power_w given for some points but not all")
+    has_power = all(with_power)
+
+    rows = []
+    for n, p in enumerate(points):
+        code = p.get("code")
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer, float)) \
+                or not float(code).is_integer() or not 0 <= code < n_codes:
+            raise MeasureError(f"band_figures: point {n}: code {code!r} is not one of 0..{n_codes - 1}")
+        row = {"code": int(code)}
+        for key in keys + (("power_w",) if has_power else ()):
+            if key not in p or p[key] is None:
+                raise MeasureError(f"band_figures: point {n} (code {int(code)}): no {key}")
+            try:
+                val = float(p[key])
+            except (TypeError, ValueError):
+                raise MeasureError(f"band_figures: point {n} (code {int(code)}): {key} "
+                                   f"{p[key]!r} is not a number") from None
+            if not math.isfinite(val):
+                raise MeasureError(f"band_figures: point {n} (code {int(code)}): {key} is not finite")
+            row[key] = val
+        for key in ("f_hz",) + (("power_w",) if has_power else ()):
+            if row[key] <= 0:
+                raise MeasureError(f"band_figures: point {n} (code {row['code']}): {key} "
+                                   f"{row[key]:.4g} is not positive")
+        for key in ("swing_v", "buffer_v"):
+            if row[key] < 0:
+                raise MeasureError(f"band_figures: point {n} (code {row['code']}): {key} "
+                                   f"{row[key]:.4g} is negative")
+        rows.append(row)
+
+    lo, hi = [], []                              # each code's range, by code number
+    for k in range(n_codes):
+        mine = [r for r in rows if r["code"] == k]
+        if not mine:
+            raise MeasureError(f"band_figures: code {k} is missing")
+        tunes = [r["tune"] for r in mine]
+        if len(set(tunes)) != len(tunes):
+            raise MeasureError(f"band_figures: code {k} has a tune twice")
+        if len(mine) < 2:
+            raise MeasureError(f"band_figures: code {k} has {len(mine)} tune, at least 2 needed")
+        f = [r["f_hz"] for r in mine]
+        lo.append(min(f))
+        hi.append(max(f))
+    for k in range(n_codes - 1):
+        if not (lo[k] + hi[k]) < (lo[k + 1] + hi[k + 1]):
+            raise MeasureError(
+                f"band_figures: code {k + 1} ({lo[k + 1] / 1e9:.4f}..{hi[k + 1] / 1e9:.4f} GHz) is "
+                f"not above code {k} ({lo[k] / 1e9:.4f}..{hi[k] / 1e9:.4f} GHz); code 0 must be "
+                "the lowest-frequency code (bank bits swapped?)")
+
+    fig = {
+        "fmin_ghz": min(lo) / 1e9,
+        "fmax_ghz": max(hi) / 1e9,
+        "overlap_mhz": min(hi[k] - lo[k + 1] for k in range(n_codes - 1)) / 1e6,
+        "swing_v": min(r["swing_v"] for r in rows),
+        "buffer_v": min(r["buffer_v"] for r in rows),
+    }
+    if has_power:
+        fig["power_mw"] = max(r["power_w"] for r in rows) * 1e3
+    return fig
+
+
+# ------------------------------------------------------------------------- wake-up
+
+def wake_figures(t, en, ready, vdiff, vth, t_mean0, t_mean1, n_cycles=8):
+    """Wake-up figures: ready time, and amplitude and frequency errors at ready.
+
+    * ready_ns: from en's first rising crossing of vth to ready's first rising
+      crossing of vth, in ns.
+    * amp_err_pct: |A_ready / A_mean - 1| * 100, where A_ready is the envelope
+      value (see :func:`envelope`, differential: level 0) of the cycle that holds
+      the moment of ready, and A_mean is :func:`amplitude` over
+      [t_mean0, t_mean1].
+    * freq_err_pct: |f_ready / f_mean - 1| * 100, where f_ready is the
+      zero-crossing frequency over ``n_cycles`` (8) whole cycles centred on the
+      rising crossing of vdiff nearest to ready (n_cycles/2 either side), and
+      f_mean is :func:`frequency` over [t_mean0, t_mean1].
+
+    vdiff is the differential output, taken as centred on 0. Raises if en never
+    rises, ready rises before en (or is already high when en rises), ready never
+    rises after en, there are not n_cycles/2 cycles either side of ready, or the
+    mean window is not inside the record.
+    """
+    t, en, ready, vdiff = _signal(t, en, ready, vdiff, what="wake_figures")
+    vth = float(vth)
+    if n_cycles < 2 or n_cycles % 2:
+        raise MeasureError(f"wake_figures: n_cycles {n_cycles} must be even and at least 2")
+    en_rises, _ = rising_crossings(t, en, vth)
+    if en_rises.size == 0:
+        raise MeasureError(f"wake_figures: enable never rises through {vth:.3g} V")
+    t_en = float(en_rises[0])
+    if float(np.interp(t_en, t, ready)) >= vth:
+        raise MeasureError(f"wake_figures: ready is already high when enable rises "
+                           f"({t_en * 1e9:.4g} ns)")
+    rdy_rises, _ = rising_crossings(t, ready, vth)
+    if rdy_rises.size and rdy_rises[0] <= t_en:
+        raise MeasureError(f"wake_figures: ready rises at {rdy_rises[0] * 1e9:.4g} ns, before "
+                           f"enable ({t_en * 1e9:.4g} ns)")
+    if rdy_rises.size == 0:
+        raise MeasureError(f"wake_figures: ready never rises through {vth:.3g} V")
+    t_rdy = float(rdy_rises[0])
+
+    a_mean = amplitude(t, vdiff, t_mean0, t_mean1, level=0.0)
+    f_mean = frequency(t, vdiff, t_mean0, t_mean1, level=0.0)
+
+    # The envelope's cycles (level 0, hysteresis as in envelope()).
+    tc, amp = _cycles(t, vdiff, 0.0, 0.1)
+    i = int(np.searchsorted(tc, t_rdy, side="right")) - 1
+    if i < 0 or i >= amp.size:
+        raise MeasureError(f"wake_figures: no whole output cycle holds the moment of ready "
+                           f"({t_rdy * 1e9:.4g} ns)")
+    a_rdy = float(amp[i])
+    k = int(np.argmin(np.abs(tc - t_rdy)))
+    h = n_cycles // 2
+    if k - h < 0 or k + h >= tc.size:
+        raise MeasureError(f"wake_figures: fewer than {h} output cycles on a side of ready "
+                           f"({t_rdy * 1e9:.4g} ns)")
+    f_rdy = n_cycles / (tc[k + h] - tc[k - h])
+
+    return {
+        "ready_ns": (t_rdy - t_en) * 1e9,
+        "amp_err_pct": abs(a_rdy / a_mean - 1.0) * 100.0,
+        "freq_err_pct": abs(f_rdy / f_mean - 1.0) * 100.0,
+    }

@@ -1,0 +1,505 @@
+"""Tests of cuprix.measure on signals with known answers.
+
+Synthetic waveforms are sampled unevenly, as ngspice's transient does, and written
+in wrdata's format so that they go through read_wrdata as a bench's would. The
+small hand-written inputs (good and broken files) are in tests/cases/.
+"""
+
+import math
+import random
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cuprix import measure as m
+from cuprix.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# --------------------------------------------------------------------- helpers
+
+def uneven_times(tstop, dt_max, seed):
+    """Time points 0..tstop with steps drawn in [0.3, 1] * dt_max (a fixed seed)."""
+    rng = np.random.default_rng(seed)
+    steps = dt_max * rng.uniform(0.3, 1.0, int(tstop / (0.3 * dt_max)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < tstop]
+    return np.append(t, tstop)
+
+
+def write_wrdata(path, cols):
+    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(cols)
+    data = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as fh:
+        fh.write(" ".join(f"{n:<22}" for n in names) + "\n")
+        for row in data:
+            fh.write(" ".join(f"{x: .15e}" for x in row) + " \n")
+    return path
+
+
+def tank(t, f, a_pk, vcm=0.9, phase=0.3):
+    """The two sides of a tank with a differential peak a_pk."""
+    x = 0.5 * a_pk * np.sin(2 * math.pi * f * t + phase)
+    return vcm + x, vcm - x
+
+
+# ------------------------------------------------------------------ read_wrdata
+
+def test_read_wrdata_names_and_values():
+    d = m.read_wrdata(CASES / "wrdata_small.txt")
+    assert list(d) == ["time", "v(tp)", "v(xdut.outp)", "i(vavdd)"]
+    assert all(len(c) == 12 for c in d.values())
+    assert d["time"][3] == pytest.approx(3e-10, rel=1e-12)
+    assert d["v(tp)"][5] == pytest.approx(1.1, rel=1e-12)
+    assert d["i(vavdd)"][11] == pytest.approx(-6.1e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty file"),
+    ("header_only.txt", "header only"),
+    ("garbled.txt", r"line 7: non-numeric field '4\.1e-0x'"),
+    ("truncated_row.txt", r"line 13: 3 fields, the header names 4"),
+    ("two_runs.txt", "time does not increase"),
+    ("no_header.txt", "no header line"),
+    ("multiscale.txt", "appears twice"),
+    ("few_rows.txt", "only 3 data rows"),
+    ("nan_value.txt", "non-finite value in column 'i\\(vavdd\\)'"),
+])
+def test_read_wrdata_rejects_bad_files(name, message):
+    with pytest.raises(MeasureError, match=message):
+        m.read_wrdata(CASES / name)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        m.read_wrdata(tmp_path / "never_written.txt")
+
+
+def test_read_wrdata_wrong_scale():
+    with pytest.raises(MeasureError, match="first column is 'time', expected 'v-sweep'"):
+        m.read_wrdata(CASES / "wrdata_small.txt", scale="v-sweep")
+
+
+def test_measure_error_is_a_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+# ------------------------------------------------------------------ read_values
+
+def test_read_values():
+    v = m.read_values(CASES / "values_ok.txt", names=["f_hz", "swing_v"])
+    assert v == {"f_hz": 2.31567e9, "swing_v": 0.61234, "buffer_v": 0.401, "pavg": -1.2345e-2}
+
+
+@pytest.mark.parametrize("name, names, message", [
+    ("values_garbled.txt", None, r"line 2: value of 'swing_v' is not a number"),
+    ("values_twice.txt", None, r"'f_hz' given twice"),
+    ("values_ok.txt", ["power_w"], r"no value for 'power_w'"),
+    ("empty.txt", None, r"no 'name = value' line"),
+    ("wrdata_small.txt", None, r"no 'name = value' line"),
+])
+def test_read_values_rejects(name, names, message):
+    with pytest.raises(MeasureError, match=message):
+        m.read_values(CASES / name, names=names)
+
+
+# ------------------------------------------------------- frequency and amplitude
+
+@pytest.mark.parametrize("f, a_pk, seed", [(2.4e9, 0.8, 1), (5.8e9, 0.45, 2), (2.11e9, 1.1, 3)])
+def test_sine_frequency_and_amplitude(tmp_path, f, a_pk, seed):
+    t = uneven_times(100e-9, 1 / f / 24, seed)
+    outp, outn = tank(t, f, a_pk)
+    d = m.read_wrdata(write_wrdata(tmp_path / "tank.txt",
+                                   {"time": t, "v(xdut.outp)": outp, "v(xdut.outn)": outn}))
+    vd = d["v(xdut.outp)"] - d["v(xdut.outn)"]
+    assert m.frequency(d["time"], vd, 20e-9, 100e-9) == pytest.approx(f, rel=1e-3)
+    assert m.amplitude(d["time"], vd, 20e-9, 100e-9) == pytest.approx(a_pk, rel=1e-3)
+    # One side alone, about its DC level: the same frequency, half the swing.
+    assert m.frequency(d["time"], d["v(xdut.outp)"], 20e-9, 100e-9) == pytest.approx(f, rel=1e-3)
+    assert m.amplitude(d["time"], d["v(xdut.outp)"], 20e-9, 100e-9) == pytest.approx(a_pk / 2, rel=1e-3)
+
+
+def test_factor_of_two_is_caught():
+    f, a = 2.4e9, 0.6
+    t = uneven_times(50e-9, 1 / (2 * f) / 24, 4)
+    ref_f = m.frequency(t, a * np.sin(2 * math.pi * f * t), 10e-9, 50e-9)
+    ref_a = m.amplitude(t, a * np.sin(2 * math.pi * f * t), 10e-9, 50e-9)
+    f2 = m.frequency(t, a * np.sin(2 * math.pi * 2 * f * t), 10e-9, 50e-9)
+    a2 = m.amplitude(t, 2 * a * np.sin(2 * math.pi * f * t), 10e-9, 50e-9)
+    assert ref_f == pytest.approx(f, rel=1e-3)
+    assert ref_a == pytest.approx(a, rel=1e-3)
+    assert f2 == pytest.approx(2 * f, rel=1e-3)
+    assert a2 == pytest.approx(2 * a, rel=1e-3)
+    assert f2 != pytest.approx(f, rel=0.1)
+    assert a2 != pytest.approx(a, rel=0.1)
+
+
+def test_distorted_wave_with_ringing_counts_one_cycle_each():
+    # A clipped, ringing wave crosses its mean more than once per cycle; the
+    # hysteresis must keep one rising crossing per cycle.
+    f = 5.8e9
+    t = uneven_times(40e-9, 1 / f / 60, 5)
+    ph = 2 * math.pi * f * t
+    v = np.clip(1.5 * np.sin(ph), -1, 1) - 0.15 * np.sin(15 * ph)
+    tc, _ = m.rising_crossings(t, v, 0.0)
+    assert tc.size > 1.5 * f * 40e-9                    # the ringing does cross the level
+    assert m.frequency(t, v, 5e-9, 40e-9) == pytest.approx(f, rel=1e-3)
+    assert m.amplitude(t, v, 5e-9, 40e-9) == pytest.approx(
+        0.5 * (v[t > 5e-9].max() - v[t > 5e-9].min()), rel=2e-3)
+
+
+def test_window_beyond_record_is_truncation():
+    f = 2.4e9
+    t = uneven_times(500e-9, 1 / f / 24, 6)
+    v = 0.5 * np.sin(2 * math.pi * f * t)
+    with pytest.raises(MeasureError, match=r"not inside the record.*truncated"):
+        m.frequency(t, v, 600e-9, 700e-9)
+    with pytest.raises(MeasureError, match=r"not inside the record.*truncated"):
+        m.amplitude(t, v, 450e-9, 550e-9)
+
+
+def test_window_edges():
+    f = 2.4e9
+    t = uneven_times(500e-9, 1 / f / 24, 6)
+    v = 0.5 * np.sin(2 * math.pi * f * t)
+    assert m.frequency(t, v, 400e-9, 500e-9) == pytest.approx(f, rel=1e-3)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        m.frequency(t, v, 400e-9, 501e-9)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        m.frequency(t, v, -1e-9, 100e-9)
+    with pytest.raises(MeasureError, match="invalid window"):
+        m.frequency(t, v, 300e-9, 200e-9)
+
+
+def test_no_oscillation_fails():
+    t = uneven_times(100e-9, 20e-12, 7)
+    with pytest.raises(MeasureError, match="flat"):
+        m.frequency(t, np.full_like(t, 0.9), 10e-9, 100e-9)
+    slow = 0.5 * np.sin(2 * math.pi * 35e6 * t)   # 3.5 cycles: 3 rising crossings
+    with pytest.raises(MeasureError, match="only 3 rising crossings.*at least 4 needed"):
+        m.amplitude(t, slow, 0, 100e-9)
+    four = 0.5 * np.sin(2 * math.pi * 45e6 * t)   # 4.5 cycles: 4 crossings are enough
+    assert m.frequency(t, four, 0, 100e-9) == pytest.approx(45e6, rel=1e-3)
+
+
+def test_bad_arrays_fail():
+    t = np.linspace(0, 10e-9, 1000)
+    v = np.sin(2 * math.pi * 2.4e9 * t)
+    with pytest.raises(MeasureError, match="shape"):
+        m.frequency(t, v[:-1], 0, 10e-9)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        m.frequency(t, bad, 0, 10e-9)
+    with pytest.raises(MeasureError, match="strictly increase"):
+        m.frequency(t[::-1], v, 0, 10e-9)
+
+
+# --------------------------------------------------------------- power, average
+
+def test_average_and_supply_power():
+    t = uneven_times(20e-9, 10e-12, 8)
+    x = 1.0 + np.sin(2 * math.pi * 1e9 * t)             # whole periods in [2, 12] ns
+    assert m.average(t, x, 2e-9, 12e-9) == pytest.approx(1.0, abs=1e-4)
+    vdd = np.full_like(t, 1.2)
+    i = -10e-3 * (1 + 0.5 * np.sin(2 * math.pi * 1e9 * t))   # ngspice: supplying is negative
+    assert m.supply_power(t, vdd, i, 2e-9, 12e-9) == pytest.approx(12e-3, rel=1e-4)
+    with pytest.raises(MeasureError, match="not positive"):
+        m.supply_power(t, vdd, -i, 2e-9, 12e-9)
+    with pytest.raises(MeasureError, match="truncated"):
+        m.average(t, x, 15e-9, 25e-9)
+
+
+# --------------------------------------------------------------------- polarity
+
+def test_polarity_buffer_against_tank():
+    f = 5.8e9
+    t = uneven_times(30e-9, 1 / f / 24, 9)
+    tank_d = 0.8 * np.sin(2 * math.pi * f * t)
+    delay = math.radians(50)                              # the buffer's delay
+    buf = 0.35 * np.sin(2 * math.pi * f * t - delay)
+    assert m.polarity(t, tank_d, buf, 10e-9, 30e-9) == 1
+    assert m.require_same_polarity(t, tank_d, buf, 10e-9, 30e-9) == 1
+    # The buffer's outputs wired swapped: outp - outn becomes -(outp - outn).
+    assert m.polarity(t, tank_d, -buf, 10e-9, 30e-9) == -1
+    assert m.polarity(t, tank_d, -tank_d, 10e-9, 30e-9) == -1
+    with pytest.raises(MeasureError, match="buffer: polarity is inverted"):
+        m.require_same_polarity(t, tank_d, -buf, 10e-9, 30e-9, what="buffer")
+
+
+def test_polarity_undecidable_at_quadrature():
+    f = 2.4e9
+    t = uneven_times(30e-9, 1 / f / 24, 10)
+    a = np.sin(2 * math.pi * f * t)
+    b = np.cos(2 * math.pi * f * t)
+    with pytest.raises(MeasureError, match="too near 0"):
+        m.polarity(t, a, b, 5e-9, 30e-9)
+
+
+# ----------------------------------------------------------------- band_figures
+
+def band_points(f0=2.0e9, step=60e6, span=80e6, with_power=True):
+    """8 codes x 2 tunes; code k spans [f0 + k*step, f0 + k*step + span]."""
+    pts = []
+    for k in range(8):
+        for tune, df in ((0.2, 0.0), (1.0, span)):
+            p = {"code": k, "tune": tune, "f_hz": f0 + k * step + df,
+                 "swing_v": 0.6 + 0.01 * k, "buffer_v": 0.4 + 0.01 * k}
+            if with_power:
+                p["power_w"] = 10e-3 + 0.1e-3 * k
+            pts.append(p)
+    return pts
+
+
+def find(pts, code, tune):
+    (p,) = [p for p in pts if p["code"] == code and p["tune"] == tune]
+    return p
+
+
+def test_band_figures_by_hand():
+    fig = m.band_figures(band_points())
+    assert fig["fmin_ghz"] == pytest.approx(2.0, rel=1e-12)
+    assert fig["fmax_ghz"] == pytest.approx(2.0 + (7 * 60 + 80) / 1e3, rel=1e-12)
+    assert fig["overlap_mhz"] == pytest.approx(80 - 60, rel=1e-9)
+    assert fig["swing_v"] == pytest.approx(0.6)
+    assert fig["buffer_v"] == pytest.approx(0.4)
+    assert fig["power_mw"] == pytest.approx(10.7)
+    assert "power_mw" not in m.band_figures(band_points(with_power=False))
+
+
+def test_band_figures_gap_is_negative():
+    pts = band_points()
+    # Code 4's range moves up by 30 MHz: 4..5 overlap 20 + 30 = 50 MHz, and 3..4
+    # becomes max_f(3) - min_f(4) = (2000+180+80) - (2000+240+30) = -10 MHz.
+    for tune in (0.2, 1.0):
+        find(pts, 4, tune)["f_hz"] += 30e6
+    assert m.band_figures(pts)["overlap_mhz"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_band_figures_ignore_order():
+    pts = band_points()
+    find(pts, 2, 1.0)["f_hz"] -= 5e6       # overlap 2..3 becomes 15 MHz, the least
+    want = m.band_figures(pts)
+    assert want["overlap_mhz"] == pytest.approx(15.0, abs=1e-6)
+    for seed in range(5):
+        shuffled = [dict(p) for p in pts]
+        random.Random(seed).shuffle(shuffled)
+        assert m.band_figures(shuffled) == want
+    assert m.band_figures(pts[::-1]) == want
+
+
+@pytest.mark.parametrize("key, worst, pick", [
+    ("swing_v", 0.45, "least"),
+    ("buffer_v", 0.31, "least"),
+    ("power_w", 14e-3, "most"),
+])
+@pytest.mark.parametrize("where", [(0, 0.2), (7, 1.0), (3, 0.2)])
+def test_band_figures_worst_wherever_it_is(key, worst, pick, where):
+    # The worst value at one point, and the next-worst at another; swapping the
+    # two points must not change the answer.
+    other = (5, 1.0) if where != (5, 1.0) else (1, 0.2)
+    second = worst + (0.01 if pick == "least" else -1e-3)
+    name = {"power_w": "power_mw"}.get(key, key)
+    scale = 1e3 if key == "power_w" else 1.0
+    for a, b in ((where, other), (other, where)):
+        pts = band_points()
+        find(pts, *a)[key] = worst
+        find(pts, *b)[key] = second
+        assert m.band_figures(pts)[name] == pytest.approx(worst * scale)
+
+
+@pytest.mark.parametrize("first", [(1, 0.2), (6, 1.0)])
+def test_band_figures_least_overlap_either_way(first):
+    # Two overlaps made small (4 and 9 MHz), at either place: the least is taken.
+    places = [(1, 0.2), (6, 1.0)]
+    for small, smaller in ((9e6, 4e6), (4e6, 9e6)):
+        pts = band_points()
+        for (code, tune), ov in zip(places, (small, smaller)):
+            p = find(pts, code, tune)
+            if tune == 1.0:            # lower the top of code k: overlap k..k+1
+                p["f_hz"] -= 20e6 - ov
+            else:                      # raise the bottom of code k: overlap k-1..k
+                p["f_hz"] += 20e6 - ov
+        assert m.band_figures(pts)["overlap_mhz"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_band_figures_fmin_fmax_wherever():
+    # The extremes at either tune of the end codes, or in a wide code next to
+    # them (code 1 reaching below code 0, code 6 above code 7).
+    cases = (((0, 0.2), (7, 1.0)), ((0, 1.0), (7, 0.2)), ((1, 0.2), (6, 1.0)))
+    for lo_at, hi_at in cases:
+        pts = band_points()
+        find(pts, *lo_at)["f_hz"] = 1.95e9
+        find(pts, *hi_at)["f_hz"] = 2.55e9
+        if lo_at[0] == 1:
+            find(pts, 1, 1.0)["f_hz"] = 2.25e9       # keeps code 1 above code 0
+        if hi_at[0] == 6:
+            find(pts, 6, 0.2)["f_hz"] = 2.30e9       # keeps code 6 below code 7
+        fig = m.band_figures(pts)
+        assert fig["fmin_ghz"] == pytest.approx(1.95)
+        assert fig["fmax_ghz"] == pytest.approx(2.55)
+
+
+def test_band_figures_rejects():
+    pts = band_points()
+    with pytest.raises(MeasureError, match="code 5 is missing"):
+        m.band_figures([p for p in pts if p["code"] != 5])
+    with pytest.raises(MeasureError, match="code 2 has 1 tune"):
+        m.band_figures([p for p in pts if not (p["code"] == 2 and p["tune"] == 1.0)])
+    bad = [dict(p) for p in pts]
+    bad[3]["buffer_v"] = float("nan")
+    with pytest.raises(MeasureError, match="buffer_v is not finite"):
+        m.band_figures(bad)
+    bad = [dict(p) for p in pts]
+    del bad[9]["power_w"]
+    with pytest.raises(MeasureError, match="power_w given for some points but not all"):
+        m.band_figures(bad)
+    bad = [dict(p) for p in pts]
+    del bad[9]["swing_v"]
+    with pytest.raises(MeasureError, match="no swing_v"):
+        m.band_figures(bad)
+    with pytest.raises(MeasureError, match="code 8 is not one of"):
+        m.band_figures(pts + [dict(pts[0], code=8)])
+    with pytest.raises(MeasureError, match="code 0 has a tune twice"):
+        m.band_figures(pts + [dict(pts[0])])
+    with pytest.raises(MeasureError, match="no points"):
+        m.band_figures([])
+    bad = [dict(p) for p in pts]
+    bad[0]["power_w"] = -1e-3
+    with pytest.raises(MeasureError, match="power_w .* is not positive"):
+        m.band_figures(bad)
+
+
+def test_band_figures_reversed_codes_fail():
+    # Bank bits in the wrong order: code 0 highest. The overlap formula would
+    # report a large positive overlap; it must fail instead.
+    pts = [dict(p, code=7 - p["code"]) for p in band_points()]
+    with pytest.raises(MeasureError, match="not above code"):
+        m.band_figures(pts)
+
+
+# ----------------------------------------------------- envelope, settling, wake-up
+
+F0 = 2.4e9
+T_EN = 10e-9          # enable's edge: 10 .. 10.1 ns, crossing 0.6 V at 10.05 ns
+TAU_A = 60e-9         # amplitude: A(t) = A_INF (1 - exp(-(t - T_EN)/TAU_A))
+TAU_F = 60e-9         # frequency: f(t) = F0 (1 + D_F exp(-(t - T_EN)/TAU_F))
+A_INF = 0.6
+D_F = 0.05
+
+
+def ramp(t, t0, lo=0.0, hi=1.2, tr=0.1e-9):
+    return lo + (hi - lo) * np.clip((t - t0) / tr, 0, 1)
+
+
+def growing_sine(t):
+    s = np.clip(t - T_EN, 0, None)
+    amp = A_INF * (1 - np.exp(-s / TAU_A))
+    phase = 2 * math.pi * F0 * (s + D_F * TAU_F * (1 - np.exp(-s / TAU_F)))
+    return amp * np.sin(phase)
+
+
+def wake_record(tstop=700e-9, seed=11):
+    t = uneven_times(tstop, 1 / F0 / 24, seed)
+    return t, ramp(t, T_EN), growing_sine(t)
+
+
+def test_envelope_follows_known_amplitude():
+    t, _, v = wake_record(400e-9)
+    tm, amp = m.envelope(t, v, level=0.0)
+    want = A_INF * (1 - np.exp(-(tm - T_EN) / TAU_A))
+    late = tm > T_EN + 30e-9
+    assert np.max(np.abs(amp[late] - want[late])) < 2e-3 * A_INF
+    assert tm[0] > T_EN                    # nothing before enable
+
+
+def test_settling_time_of_envelope():
+    t, _, v = wake_record(400e-9)
+    tm, amp = m.envelope(t, v, level=0.0)
+    for tol in (0.02, 0.1):
+        want = T_EN + TAU_A * math.log(1 / tol)           # 244.7 ns, 148.2 ns
+        got = m.settling_time(tm, amp, A_INF, tol, t_start=T_EN)
+        assert got == pytest.approx(want, abs=1e-9)
+    # Already settled after t_start: the answer is t_start.
+    assert m.settling_time(tm, amp, A_INF, 0.1, t_start=300e-9) == 300e-9
+    # A wrong final value (twice the true one) never settles.
+    with pytest.raises(MeasureError, match="never settles"):
+        m.settling_time(tm, amp, 2 * A_INF, 0.02, t_start=T_EN)
+
+
+def test_settling_time_interpolates():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    x = np.array([0.0, 0.5, 1.2, 0.9, 1.02, 1.01])
+    # |x - 1| meets 0.05 between t=3 (0.1) and t=4 (0.02): t = 3 + (0.1-0.05)/0.08.
+    assert m.settling_time(t, x, 1.0, 0.05) == pytest.approx(3.625)
+    with pytest.raises(MeasureError, match="t_start"):
+        m.settling_time(t, x, 1.0, 0.05, t_start=6.0)
+    with pytest.raises(MeasureError, match="not in the record"):
+        m.settling_time(t[3:], x[3:] * 0 + 1.01, 1.0, 0.05, t_start=2.0)
+    with pytest.raises(MeasureError, match="no relative band"):
+        m.settling_time(t, x, 0.0, 0.05)
+
+
+T_RDY = 160e-9        # ready's edge: 160 .. 160.1 ns, crossing 0.6 V at 160.05 ns
+
+
+def wake_expected():
+    s = T_RDY + 0.05e-9 - T_EN
+    a_rdy = 1 - math.exp(-s / TAU_A)
+    # Means over 600..700 ns of the amplitude and of the frequency.
+    u0, u1 = 600e-9 - T_EN, 700e-9 - T_EN
+    a_mean = 1 - TAU_A / (u1 - u0) * (math.exp(-u0 / TAU_A) - math.exp(-u1 / TAU_A))
+    f_mean = 1 + D_F * TAU_F / (u1 - u0) * (math.exp(-u0 / TAU_F) - math.exp(-u1 / TAU_F))
+    f_rdy = 1 + D_F * math.exp(-s / TAU_F)
+    return abs(a_rdy / a_mean - 1) * 100, abs(f_rdy / f_mean - 1) * 100
+
+
+def test_wake_figures_known_answer(tmp_path):
+    t, en, vd = wake_record()
+    rdy = ramp(t, T_RDY)
+    d = m.read_wrdata(write_wrdata(tmp_path / "wake.txt",
+                                   {"time": t, "v(en)": en, "v(ready)": rdy, "v(vd)": vd}))
+    fig = m.wake_figures(d["time"], d["v(en)"], d["v(ready)"], d["v(vd)"], 0.6, 600e-9, 700e-9)
+    amp_pct, freq_pct = wake_expected()               # about 8.2 % and 0.41 %
+    assert fig["ready_ns"] == pytest.approx(150.0, abs=1e-3)
+    assert fig["amp_err_pct"] == pytest.approx(amp_pct, abs=0.05)
+    assert fig["freq_err_pct"] == pytest.approx(freq_pct, abs=0.005)
+
+
+def test_wake_figures_catch_a_late_ready():
+    # Ready twice as late: the errors shrink by the exponential, not unchanged.
+    t, en, vd = wake_record()
+    fig = m.wake_figures(t, en, ramp(t, 2 * T_RDY - T_EN), vd, 0.6, 600e-9, 700e-9)
+    assert fig["ready_ns"] == pytest.approx(300.0, abs=1e-3)
+    s = 2 * T_RDY - T_EN + 0.05e-9 - T_EN
+    assert fig["amp_err_pct"] == pytest.approx(100 * math.exp(-s / TAU_A), abs=0.01)
+    assert fig["freq_err_pct"] == pytest.approx(100 * D_F * math.exp(-s / TAU_F), abs=0.002)
+
+
+def test_wake_figures_rejects():
+    t, en, vd = wake_record()
+    rdy = ramp(t, T_RDY)
+    with pytest.raises(MeasureError, match="enable never rises"):
+        m.wake_figures(t, np.zeros_like(t), rdy, vd, 0.6, 600e-9, 700e-9)
+    # Enable's edge swapped (falling): no rising edge to start from.
+    with pytest.raises(MeasureError, match="enable never rises"):
+        m.wake_figures(t, 1.2 - en, rdy, vd, 0.6, 600e-9, 700e-9)
+    with pytest.raises(MeasureError, match="ready never rises"):
+        m.wake_figures(t, en, np.zeros_like(t), vd, 0.6, 600e-9, 700e-9)
+    # Ready's edge swapped (high, then falling at T_RDY): it is high when enable rises.
+    with pytest.raises(MeasureError, match="already high when enable rises"):
+        m.wake_figures(t, en, 1.2 - rdy, vd, 0.6, 600e-9, 700e-9)
+    # A ready pulse before enable.
+    early = ramp(t, 2e-9) - ramp(t, 5e-9) + rdy
+    with pytest.raises(MeasureError, match="before enable"):
+        m.wake_figures(t, en, early, vd, 0.6, 600e-9, 700e-9)
+    # The run stopped at 650 ns: the mean window is not all there.
+    short = t <= 650e-9
+    with pytest.raises(MeasureError, match="truncated"):
+        m.wake_figures(t[short], en[short], rdy[short], vd[short], 0.6, 600e-9, 700e-9)
+    # Ready before the oscillation has any cycles.
+    with pytest.raises(MeasureError, match="cycle"):
+        m.wake_figures(t, en, ramp(t, T_EN + 0.5e-9), vd, 0.6, 600e-9, 700e-9)
