@@ -22,7 +22,9 @@ Vtune vtune_s 0 {tune}
 Rtune vtune_s vtune 1k
 *
 * Band and code pins: dvdd-level bench drivers through 100 ohm, with 100 ps edges where they move.
-Vband band_s 0 {band*dvdd}
+* band toggles at tband (default 1 s: never, within a run).
+.param tband=1
+Vband band_s 0 PWL(0 {band*dvdd} {tband} {band*dvdd} {tband+100p} {(1-band)*dvdd})
 Rband band_s band 100
 Vcode2 code2_s 0 {floor(code/4)*dvdd}
 Rcode2 code2_s code2 100

@@ -17,6 +17,10 @@ Rcen cen_s core_en 100
 .control
 set wr_singlescale
 set wr_vecnames
+* For review: the L2 switch's on-resistance (1/gds at the operating point, differential).
+op
+let review_l2_switch_ron_ohm = 1/@n.xdut.xcore.xmsw.nsg13_lv_nmos[gds]
+print review_l2_switch_ron_ohm
 let n = 0
 foreach c 0 1 2 3 4 5 6 7
   foreach t 0.2 1.0
@@ -25,7 +29,7 @@ foreach c 0 1 2 3 4 5 6 7
     reset
     tran 4p 30n 0 4p
     set idx = "$&n"
-    wrdata highband_{$idx}.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd)
+    wrdata highband_{$idx}.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
     echo "point $&n code $c tune $t" >> highband_points.txt
     let n = n + 1
   end

@@ -25,7 +25,7 @@ foreach c 0 1 2 3 4 5 6 7
     reset
     tran 8p 30n 0 8p
     set idx = "$&n"
-    wrdata lowband_{$idx}.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd)
+    wrdata lowband_{$idx}.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
     echo "point $&n code $c tune $t" >> lowband_points.txt
     let n = n + 1
   end

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Cuprix core: complementary cross-coupled LC oscillator core with the switchable passive network
+T {Cuprix core: complementary cross-coupled LC oscillator core (NMOS pair DC-coupled, PMOS pair
+AC-coupled and biased as the tail's mirror) with the switchable passive network
 (series inductor array's L2 switch, 1:2:4 cap_cmim bank, AC-coupled sg13_lv MOS varactors) and
 the avdd-domain receivers and drivers of its logic inputs. Coils are outside (cells/coil.spice).
 Junction areas: as/ad/ps/pd are left 0, so the kit's sg13_lv models compute them from w and ng.
@@ -21,6 +22,7 @@ C {iopin.sym} -600 -210 0 0 {name=p9 lab=band}
 C {iopin.sym} -600 -180 0 0 {name=p10 lab=code2}
 C {iopin.sym} -600 -150 0 0 {name=p11 lab=code1}
 C {iopin.sym} -600 -120 0 0 {name=p12 lab=code0}
+C {iopin.sym} -600 -90 0 0 {name=p13 lab=vgp}
 T {--- Cross-coupled pairs ---} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tp}
@@ -37,22 +39,42 @@ C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {mirror of MN1} 60 150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=itail}
-C {lab_pin.sym} 480 0 0 0 {name=l10 lab=tn}
+C {lab_pin.sym} 480 0 0 0 {name=l10 lab=gp1}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=tp}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=itail}
-T {PMOS pair: 2x the NMOS width for a similar gm (hole mobility);
-its well tied to its source (itail): no body effect, for headroom at 1.08 V (R7)} 560 -60 0 0 0.18 0.18 {}
+T {PMOS pair: 2x the NMOS width for a similar gm; it is also the tail: its gates are AC-coupled
+from the opposite drain and DC-biased from the bias cell's PMOS diode (vgp), so it mirrors that
+diode (x4 a side). Its source sits a header's drop below avdd and its drain at Vgs(NMOS), which
+leaves it about 0.3 V of Vsd at slow_cold (a tail in series had none, R7).
+Well tied to its source (itail): no body effect} 560 -100 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MP2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l13 lab=itail}
-C {lab_pin.sym} 480 200 0 0 {name=l14 lab=tp}
+C {lab_pin.sym} 480 200 0 0 {name=l14 lab=gp2}
 C {lab_pin.sym} 520 230 0 1 {name=l15 lab=tn}
 C {lab_pin.sym} 520 200 0 1 {name=l16 lab=itail}
 T {mirror of MP1} 560 150 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CPAD model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 1 {name=l17 lab=tp}
-C {lab_pin.sym} 1100 130 0 1 {name=l18 lab=tn}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CCP1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -230 0 1 {name=l131 lab=tn}
+C {lab_pin.sym} 800 -170 0 1 {name=l132 lab=gp1}
+T {1 pF cross-coupling to MP1's gate (about 0.1 pF): 90 % of the swing reaches it} 840 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CCP2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 1 {name=l133 lab=tp}
+C {lab_pin.sym} 800 330 0 1 {name=l134 lab=gp2}
+T {mirror of CCP1} 840 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=RGP1 w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -230 0 1 {name=l135 lab=gp1}
+C {lab_pin.sym} 1000 -170 0 1 {name=l136 lab=vgp}
+T {15 kohm gate bias from vgp: about 5 % of the tank's loss a side;
+15k x 1.1 pF = 17 ns, so the pair's current settles well inside N_CORE} 1040 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 270 0 1 {name=l137 lab=gp2}
+C {lab_pin.sym} 1000 330 0 1 {name=l138 lab=vgp}
+T {mirror of RGP1} 1040 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CPAD model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 70 0 1 {name=l17 lab=tp}
+C {lab_pin.sym} 1300 130 0 1 {name=l18 lab=tn}
 T {Padding, 85 fF across tp-tn (170 fF a side): sets the capacitance floor so that
-7 bank steps plus the varactor span a ratio of about 1.75, no more (both bands with 5 % margins)} 1140 40 0 0 0.18 0.18 {}
+7 bank steps plus the varactor span a ratio of about 1.75, no more (both bands with 5 % margins)} 1340 40 0 0 0.18 0.18 {}
 T {--- L2 switch, DC-isolated (R1): la - CBA - sa - MSW - sb - CBB - lb ---} 0 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CBA model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l19 lab=la}

@@ -13,17 +13,19 @@
 * cuprix_analog: the whole macro but the sequencer; bias_en and core_en are its inputs.
 * Used as it is by the benches that release the core without the sequencer.
 .subckt cuprix_analog avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn
-Xbias avdd vss iref bias_en core_en band itail_b vbn bias
-Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 core
+Xbias avdd vss iref bias_en core_en band itail_b vbn vgt bias
+Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 vgt core
 Xbuf avdd vss tp tn vbn outp outn buffer
 * The series inductor array: tp - L1 - la - L2 - ct - L2 - lb - L1 - tn.
 XL1P tp la vss coil_l1
 XL2P la ct vss coil_l2
 XL2N ct lb vss coil_l2
 XL1N lb tn vss coil_l1
-* Tail route from the bias cell to the pair's common source: 60 um of wide metal.
+* Tail route from the bias cell's header to the PMOS pair's common source: 60 um of wide metal.
 XRWTAIL itail_b itail Rparasitic r=0.3
 XCWTAIL itail vss cparasitic c=30f
+* The tail's gate line from the bias cell's PMOS diode to the pair's bias resistors: 80 um.
+XCWVGT vgt vss cparasitic c=15f
 * Tank routes from the core to the coils and the buffer.
 XCWTP tp vss cparasitic c=20f
 XCWTN tn vss cparasitic c=20f

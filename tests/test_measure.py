@@ -503,3 +503,25 @@ def test_wake_figures_rejects():
     # Ready before the oscillation has any cycles.
     with pytest.raises(MeasureError, match="cycle"):
         m.wake_figures(t, en, ramp(t, T_EN + 0.5e-9), vd, 0.6, 600e-9, 700e-9)
+
+
+def test_errors_at_reads_a_known_step():
+    """A 2.4 GHz output at 0.8 V before 60 ns and 1.0 V after, at 2.4 GHz then 2.5 GHz:
+    taken at 40 ns against 100-140 ns it is 20 % low in amplitude and 4 % in frequency;
+    taken at 120 ns it is within 0.1 % of both."""
+    t = uneven_times(140e-9, 4e-12, seed=7)
+    step = t >= 60e-9
+    phase = np.where(step, 2 * np.pi * 2.5e9 * (t - 60e-9) + 2 * np.pi * 2.4e9 * 60e-9, 2 * np.pi * 2.4e9 * t)
+    v = np.where(step, 1.0, 0.8) * np.sin(phase)
+    early = m.errors_at(t, v, 40e-9, 100e-9, 140e-9)
+    assert early["amp_err_pct"] == pytest.approx(20.0, abs=0.1)
+    assert early["freq_err_pct"] == pytest.approx(4.0, abs=0.1)
+    late = m.errors_at(t, v, 120e-9, 100e-9, 140e-9)
+    assert late["amp_err_pct"] < 0.1 and late["freq_err_pct"] < 0.1
+
+
+def test_errors_at_needs_cycles_around_the_moment():
+    t = uneven_times(20e-9, 4e-12, seed=8)
+    v = np.sin(2 * np.pi * 2.4e9 * t)
+    with pytest.raises(MeasureError, match="cycles on a side"):
+        m.errors_at(t, v, 18.8e-9, 5e-9, 15e-9)

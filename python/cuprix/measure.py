@@ -607,25 +607,40 @@ def wake_figures(t, en, ready, vdiff, vth, t_mean0, t_mean1, n_cycles=8):
         raise MeasureError(f"wake_figures: ready never rises through {vth:.3g} V")
     t_rdy = float(rdy_rises[0])
 
+    errors = errors_at(t, vdiff, t_rdy, t_mean0, t_mean1, n_cycles, what="wake_figures")
+    return {"ready_ns": (t_rdy - t_en) * 1e9, **errors}
+
+
+def errors_at(t, vdiff, t_at, t_mean0, t_mean1, n_cycles=8, what="errors_at"):
+    """Amplitude and frequency of vdiff at the moment t_at against their means.
+
+    * amp_err_pct: |A_at / A_mean - 1| * 100, A_at the envelope value (level 0) of
+      the cycle that holds t_at, A_mean :func:`amplitude` over [t_mean0, t_mean1].
+    * freq_err_pct: |f_at / f_mean - 1| * 100, f_at the zero-crossing frequency
+      over ``n_cycles`` whole cycles centred on the rising crossing nearest t_at,
+      f_mean :func:`frequency` over [t_mean0, t_mean1].
+
+    Raises if no whole cycle holds t_at, there are not n_cycles/2 cycles either
+    side of it, or the mean window is not inside the record.
+    """
+    t, vdiff = _signal(t, vdiff, what=what)
+    t_at = float(t_at)
+    if n_cycles < 2 or n_cycles % 2:
+        raise MeasureError(f"{what}: n_cycles {n_cycles} must be even and at least 2")
     a_mean = amplitude(t, vdiff, t_mean0, t_mean1, level=0.0)
     f_mean = frequency(t, vdiff, t_mean0, t_mean1, level=0.0)
-
-    # The envelope's cycles (level 0, hysteresis as in envelope()).
     tc, amp = _cycles(t, vdiff, 0.0, 0.1)
-    i = int(np.searchsorted(tc, t_rdy, side="right")) - 1
+    i = int(np.searchsorted(tc, t_at, side="right")) - 1
     if i < 0 or i >= amp.size:
-        raise MeasureError(f"wake_figures: no whole output cycle holds the moment of ready "
-                           f"({t_rdy * 1e9:.4g} ns)")
-    a_rdy = float(amp[i])
-    k = int(np.argmin(np.abs(tc - t_rdy)))
+        raise MeasureError(f"{what}: no whole output cycle holds the moment "
+                           f"{t_at * 1e9:.4g} ns")
+    k = int(np.argmin(np.abs(tc - t_at)))
     h = n_cycles // 2
     if k - h < 0 or k + h >= tc.size:
-        raise MeasureError(f"wake_figures: fewer than {h} output cycles on a side of ready "
-                           f"({t_rdy * 1e9:.4g} ns)")
-    f_rdy = n_cycles / (tc[k + h] - tc[k - h])
-
+        raise MeasureError(f"{what}: fewer than {h} output cycles on a side of "
+                           f"{t_at * 1e9:.4g} ns")
+    f_at = n_cycles / (tc[k + h] - tc[k - h])
     return {
-        "ready_ns": (t_rdy - t_en) * 1e9,
-        "amp_err_pct": abs(a_rdy / a_mean - 1.0) * 100.0,
-        "freq_err_pct": abs(f_rdy / f_mean - 1.0) * 100.0,
+        "amp_err_pct": abs(float(amp[i]) / a_mean - 1.0) * 100.0,
+        "freq_err_pct": abs(f_at / f_mean - 1.0) * 100.0,
     }

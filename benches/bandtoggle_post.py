@@ -1,0 +1,60 @@
+"""Post script of the bandtoggle bench: ready and the output after a band change.
+
+Reads bandtoggle.txt (ngspice wrdata) in $SIGNOFF_DIR. The band's edge is the pin's rising
+crossing of dvdd/2 (at 550 ns); ready must be high then, fall after it and rise again.
+Prints drop_ns, ready_ns, amp_err_pct, freq_err_pct (cuprix.measure.errors_at, against the
+buffer output's means over 1100-1200 ns) and, for review, the time from the band's edge
+until the tank's envelope stays within 1 % of its final value and the L2 switch's drain
+(sa) has reached 5 % of avdd.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from cuprix import measure  # noqa: E402
+
+T0, T1 = 1100e-9, 1200e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = measure.read_wrdata(folder / "bandtoggle.txt")
+    t = w["time"]
+    tank = w["v(xdut.xana.tp)"] - w["v(xdut.xana.tn)"]
+    out = w["v(outp)"] - w["v(outn)"]
+    ready = w["v(ready)"]
+    measure.require_same_polarity(t, tank, out, T0, T1, what="bandtoggle: buffer output against the tank")
+    edges = measure.rising_crossings(t, w["v(band)"], level=dvdd / 2)[0]
+    if len(edges) != 1:
+        raise measure.MeasureError(f"bandtoggle: band rises {len(edges)} times, not once")
+    t_band = edges[0]
+    if measure.average(t, ready, t_band - 1e-9, t_band) < dvdd / 2:
+        raise measure.MeasureError("bandtoggle: ready is not high when band changes")
+    falls = measure.rising_crossings(t, -ready, level=-dvdd / 2)[0]
+    falls = falls[falls > t_band]
+    if not len(falls):
+        raise measure.MeasureError("bandtoggle: ready never falls after the band change")
+    rises = measure.rising_crossings(t, ready, level=dvdd / 2)[0]
+    rises = rises[rises > falls[0]]
+    if not len(rises):
+        raise measure.MeasureError("bandtoggle: ready never rises again after the band change")
+    print(f"drop_ns = {(falls[0] - t_band) * 1e9:.6g}")
+    print(f"ready_ns = {(rises[0] - t_band) * 1e9:.6g}")
+    errors = measure.errors_at(t, out, rises[0], T0, T1, what="bandtoggle")
+    print(f"amp_err_pct = {errors['amp_err_pct']:.6g}")
+    print(f"freq_err_pct = {errors['freq_err_pct']:.6g}")
+    tm, env = measure.envelope(t, tank, level=0.0)
+    keep = tm > t_band
+    settle = measure.settling_time(tm[keep], env[keep], measure.amplitude(t, tank, T0, T1, level=0.0), 0.01, t_band)
+    print(f"review_tank_settle_ns = {(settle - t_band) * 1e9:.4g}")
+    below = measure.rising_crossings(t, -w["v(xdut.xana.xcore.sa)"], level=-0.05 * vdd)[0]
+    below = below[below > t_band]
+    print(f"review_switch_drain_settle_ns = {(below[0] - t_band) * 1e9 if len(below) else float('nan'):.4g}")
+    print(f"review_frequency_ghz = {measure.frequency(t, out, T0, T1, level=0.0) / 1e9:.6g}")
+
+
+if __name__ == "__main__":
+    main()
