@@ -17,11 +17,12 @@ Rcen cen_s core_en 100
 .control
 set wr_singlescale
 set wr_vecnames
+* The point counter lives in the const plot, so it outlasts each analysis's own plot.
+let n = 0
 * For review: the L2 switch's on-resistance (1/gds at the operating point, differential).
 op
 let review_l2_switch_ron_ohm = 1/@n.xdut.xcore.xmsw.nsg13_lv_nmos[gds]
 print review_l2_switch_ron_ohm
-let n = 0
 foreach c 0 1 2 3 4 5 6 7
   foreach t 0.2 1.0
     alterparam code = $c

@@ -19,10 +19,10 @@ Rrst rst_s rst_n 100
 * ready's load: the radio's logic input, a kit buffer
 XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 .save v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(en) v(ready) v(xdut.bias_en) v(xdut.core_en)
-+ v(xdut.xana.itail) v(xdut.xana.itail_b) v(xdut.xana.xbias.vbp) v(xdut.xana.xbias.vgt) i(vavdd) i(vdvdd)
++ v(xdut.xana.itail) v(xdut.xana.itail_b) v(xdut.xana.xbias.vpb) v(xdut.xana.vgt) i(vavdd) i(vdvdd)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 8p 700n 0 8p
-wrdata wakeup.txt v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(en) v(ready) v(xdut.bias_en) v(xdut.core_en) v(xdut.xana.itail) v(xdut.xana.itail_b) v(xdut.xana.xbias.vbp) v(xdut.xana.xbias.vgt) i(vavdd) i(vdvdd)
+wrdata wakeup.txt v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(en) v(ready) v(xdut.bias_en) v(xdut.core_en) v(xdut.xana.itail) v(xdut.xana.itail_b) v(xdut.xana.xbias.vpb) v(xdut.xana.vgt) i(vavdd) i(vdvdd)
 .endc

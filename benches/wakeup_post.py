@@ -5,10 +5,11 @@ Reads wakeup.txt (ngspice wrdata) in $SIGNOFF_DIR and prints, with cuprix.measur
   amp_err_pct   buffer output amplitude at ready against its mean over 600-700 ns
   freq_err_pct  buffer output frequency at ready against its mean over 600-700 ns
   vbuf_v        buffer output, V peak differential, averaged over 600-700 ns
-and for review: the bias mirror's settling after bias_en (vbp within 1 % of its value when
+and for review: the bias mirror's settling after bias_en (the tail's diode, vpb, within 1 % of its value when
 core_en rises), the tail's
-after core_en (its gate line vgt, cycle-averaged, within 1 %), the tail current (the tail
-route's drop over its 0.3 ohm typical metal resistance) and the stack's headroom.
+after core_en (the tail current, cycle-averaged, within 1 %), the tail current (the tail
+route's drop over its 0.3 ohm nominal metal resistance) and the stack's headroom: the
+header's drop and the PMOS pair's source-drain voltage.
 """
 import os
 import sys
@@ -52,11 +53,16 @@ def main():
     bias_edge = measure.rising_crossings(t, w["v(xdut.bias_en)"], level=dvdd / 2)[0][0]
     core_edge = measure.rising_crossings(t, w["v(xdut.core_en)"], level=dvdd / 2)[0][0]
     # The mirror settles between bias_en and core_en (core_en's charge sharing disturbs it after).
-    print(f"review_bias_settle_ns = {settle_after(t, w['v(xdut.xana.xbias.vbp)'], bias_edge, core_edge):.4g}")
-    print(f"review_tail_settle_ns = {settle_after(t, w['v(xdut.xana.xbias.vgt)'], core_edge, T1):.4g}")
+    print(f"review_bias_settle_ns = {settle_after(t, w['v(xdut.xana.xbias.vpb)'], bias_edge, core_edge):.4g}")
+    tail_drop = w["v(xdut.xana.itail_b)"] - w["v(xdut.xana.itail)"]
+    print(f"review_tail_settle_ns = {settle_after(t, tail_drop, core_edge, T1):.4g}")
     drop = measure.average(t, w["v(xdut.xana.itail_b)"] - w["v(xdut.xana.itail)"], T0, T1)
     print(f"review_tail_ma = {drop / 0.3 * 1e3:.4g}")
-    print(f"review_headroom_v = {vdd - measure.average(t, w['v(xdut.xana.itail_b)'], T0, T1):.4g}")
+    # The stack's headroom (R7): the header's drop and what is left across the PMOS pair,
+    # the tail's mirror (its source at itail, its drain at the tank's common mode).
+    print(f"review_header_drop_v = {vdd - measure.average(t, w['v(xdut.xana.itail_b)'], T0, T1):.4g}")
+    cm = (w["v(xdut.xana.tp)"] + w["v(xdut.xana.tn)"]) / 2
+    print(f"review_pair_vsd_v = {measure.average(t, w['v(xdut.xana.itail)'] - cm, T0, T1):.4g}")
     print(f"review_tank_swing_v = {measure.amplitude(t, tank, T0, T1):.4g}")
     print(f"review_frequency_ghz = {measure.frequency(t, out, T0, T1) / 1e9:.6g}")
     print(f"review_iavdd_ma = {-measure.average(t, w['i(vavdd)'], T0, T1) * 1e3:.4g}")

@@ -12,326 +12,346 @@ C {iopin.sym} -1800 -840 0 0 {name=p5 lab=core_en}
 C {iopin.sym} -1800 -800 0 0 {name=p6 lab=band}
 C {iopin.sym} -1800 -760 0 0 {name=p7 lab=itail}
 C {iopin.sym} -1800 -720 0 0 {name=p8 lab=vbn}
-T {bias: Cuprix bias cell. I_REF (50 uA, sourced into iref by the bench) -> NMOS diode -> NMOS mirror x6.25} -1400 -1800 0 0 0.30 0.30 {}
-T {-> PMOS diode (1/8 of the high-band tail) -> tail gate line vgt -> band-switched PMOS tail with stacked headers.} -1400 -1760 0 0 0.30 0.30 {}
-T {bias_en low: iref, vbn pulled to vss, every header off, vgt pulled to avdd. core_en low: vgt at avdd and tail headers off, mirror runs.} -1400 -1720 0 0 0.30 0.30 {}
-T {Junction areas (as/ad/ps/pd) are left 0: the kit's sg13_lv models then compute them from w and ng.} -1400 -1680 0 0 0.30 0.30 {}
-T {Bulks: every PMOS to avdd (also the stacked devices: body effect deepens the stack's cut-off), every NMOS to vss.} -1400 -1640 0 0 0.30 0.30 {}
+C {iopin.sym} -1800 -680 0 0 {name=p9 lab=vgt}
+T {bias: Cuprix bias cell. I_REF (50 uA, sourced into iref by the bench) -> NMOS diode -> two NMOS mirror legs (2u/2u units, 12.5 uA each):} -1400 -1800 0 0 0.30 0.30 {}
+T {leg A (6 units) -> PMOS diode A -> vbn for the buffer, band-independent; leg B (7 units, 18 more in the high band) -> PMOS diode B -> vgt.} -1400 -1760 0 0 0.30 0.30 {}
+T {vgt biases the core's AC-coupled PMOS cross pair, which is the tail (8:1 mirror of diode B), under one stacked header that drives itail.} -1400 -1720 0 0 0.30 0.30 {}
+T {bias_en low: iref, vbn pulled to vss, vbp, vpb, vgt pulled to avdd, every header off. core_en low: vgt at avdd and the pair header off, mirrors run.} -1400 -1680 0 0 0.30 0.30 {}
+T {Junction areas (as/ad/ps/pd) are left 0: the kit's sg13_lv models then compute them from w and ng.} -1400 -1640 0 0 0.30 0.30 {}
+T {Bulks: every PMOS to avdd but diode B, whose bulk is its source (as the core pair's is itail); every NMOS to vss.} -1400 -1600 0 0 0.30 0.30 {}
 T {Receivers: dvdd-level inputs into avdd-domain inverters. Worst leakage: avdd 1.32 V, dvdd 1.08 V, ff, 105 C: the PMOS sees Vsg = 0.24 V,} -1400 -1150 0 0 0.25 0.25 {}
 T {so each receiver PMOS is narrow and long (about 25 nA there). Then full-swing avdd logic drives the switches.} -1400 -1120 0 0 0.25 0.25 {}
+T {Reference: NMOS unit 2u/2u, 12.5 uA each at I_REF = 50 uA; long L for matching and output resistance.} 0 -1150 0 0 0.25 0.25 {}
+T {Leg A: diode A (19.2u/0.3u ng=4) at 75 uA has the old diode's 3.9 uA/um, so the vbn leg (one 20u/0.3u unit) keeps 77 uA tt, 68-84 uA over corners.} 0 -1120 0 0 0.25 0.25 {}
+T {Leg B: diode B (10u/0.13u ng=5: the pair's 2 um fingers, 1/4 of a pair side) carries 87.5 uA, 312.5 uA in the high band; vpb reaches vgt through a TG.} 1400 -1240 0 0 0.25 0.25 {}
+T {The core pair mirrors it 8:1 (0.7 / 2.5 mA nominal). Headers: L=0.13u at Vsg = avdd, 6.25 um fingers, the same uA/um in both, so xb tracks itail.} 1400 -1210 0 0 0.25 0.25 {}
+T {The pair's Vsd (0.3-0.8 V) is not the diode's (its Vsg), so channel-length effects give 0.55-0.87 mA low band, 1.76-2.60 mA high band over corners.} 1400 -1180 0 0 0.25 0.25 {}
+T {After core_en the pair current settles (1 %) in 100-150 ns: the core's 15 kohm x 1.1 pF on each gate sets that, not this cell.} 1400 -1150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -1000 0 0 {name=MPRE l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 -1050 -1380 -1030 {lab=avdd}
 N -1380 -970 -1380 -950 {lab=enb0}
-C {lab_pin.sym} -1380 -1050 0 1 {name=l9 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 -950 0 1 {name=l10 sig_type=std_logic lab=enb0}
-C {lab_pin.sym} -1420 -1000 0 0 {name=l11 sig_type=std_logic lab=bias_en}
-C {lab_pin.sym} -1380 -1000 0 1 {name=l12 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 -1050 0 1 {name=l1 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 -950 0 1 {name=l2 sig_type=std_logic lab=enb0}
+C {lab_pin.sym} -1420 -1000 0 0 {name=l3 sig_type=std_logic lab=bias_en}
+C {lab_pin.sym} -1380 -1000 0 1 {name=l4 sig_type=std_logic lab=avdd}
 T {receiver PMOS: narrow/long, leaks ~25 nA at Vsg=0.24 V ff 105 C} -1270 -1025 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -800 0 0 {name=MNRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 -850 -1380 -830 {lab=enb0}
 N -1380 -770 -1380 -750 {lab=vss}
-C {lab_pin.sym} -1380 -850 0 1 {name=l13 sig_type=std_logic lab=enb0}
-C {lab_pin.sym} -1380 -750 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 -800 0 0 {name=l15 sig_type=std_logic lab=bias_en}
-C {lab_pin.sym} -1380 -800 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 -850 0 1 {name=l5 sig_type=std_logic lab=enb0}
+C {lab_pin.sym} -1380 -750 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 -800 0 0 {name=l7 sig_type=std_logic lab=bias_en}
+C {lab_pin.sym} -1380 -800 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {receiver NMOS: strong enough to win over the weak PMOS at a low dvdd '1'} -1270 -825 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -600 0 0 {name=MPRC l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 -650 -1380 -630 {lab=avdd}
 N -1380 -570 -1380 -550 {lab=cenb0}
-C {lab_pin.sym} -1380 -650 0 1 {name=l17 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 -550 0 1 {name=l18 sig_type=std_logic lab=cenb0}
-C {lab_pin.sym} -1420 -600 0 0 {name=l19 sig_type=std_logic lab=core_en}
-C {lab_pin.sym} -1380 -600 0 1 {name=l20 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 -650 0 1 {name=l9 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 -550 0 1 {name=l10 sig_type=std_logic lab=cenb0}
+C {lab_pin.sym} -1420 -600 0 0 {name=l11 sig_type=std_logic lab=core_en}
+C {lab_pin.sym} -1380 -600 0 1 {name=l12 sig_type=std_logic lab=avdd}
 T {receiver PMOS: narrow/long, leaks ~25 nA at Vsg=0.24 V ff 105 C} -1270 -625 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -400 0 0 {name=MNRC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 -450 -1380 -430 {lab=cenb0}
 N -1380 -370 -1380 -350 {lab=vss}
-C {lab_pin.sym} -1380 -450 0 1 {name=l21 sig_type=std_logic lab=cenb0}
-C {lab_pin.sym} -1380 -350 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 -400 0 0 {name=l23 sig_type=std_logic lab=core_en}
-C {lab_pin.sym} -1380 -400 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 -450 0 1 {name=l13 sig_type=std_logic lab=cenb0}
+C {lab_pin.sym} -1380 -350 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 -400 0 0 {name=l15 sig_type=std_logic lab=core_en}
+C {lab_pin.sym} -1380 -400 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {receiver NMOS: strong enough to win over the weak PMOS at a low dvdd '1'} -1270 -425 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -200 0 0 {name=MPRB l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 -250 -1380 -230 {lab=avdd}
 N -1380 -170 -1380 -150 {lab=bandb0}
-C {lab_pin.sym} -1380 -250 0 1 {name=l25 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 -150 0 1 {name=l26 sig_type=std_logic lab=bandb0}
-C {lab_pin.sym} -1420 -200 0 0 {name=l27 sig_type=std_logic lab=band}
-C {lab_pin.sym} -1380 -200 0 1 {name=l28 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 -250 0 1 {name=l17 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 -150 0 1 {name=l18 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} -1420 -200 0 0 {name=l19 sig_type=std_logic lab=band}
+C {lab_pin.sym} -1380 -200 0 1 {name=l20 sig_type=std_logic lab=avdd}
 T {receiver PMOS: narrow/long, leaks ~25 nA at Vsg=0.24 V ff 105 C} -1270 -225 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 0 0 0 {name=MNRB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 -50 -1380 -30 {lab=bandb0}
 N -1380 30 -1380 50 {lab=vss}
-C {lab_pin.sym} -1380 -50 0 1 {name=l29 sig_type=std_logic lab=bandb0}
-C {lab_pin.sym} -1380 50 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 0 0 0 {name=l31 sig_type=std_logic lab=band}
-C {lab_pin.sym} -1380 0 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 -50 0 1 {name=l21 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} -1380 50 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 0 0 0 {name=l23 sig_type=std_logic lab=band}
+C {lab_pin.sym} -1380 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {receiver NMOS: strong enough to win over the weak PMOS at a low dvdd '1'} -1270 -25 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 200 0 0 {name=MPE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 150 -1380 170 {lab=avdd}
 N -1380 230 -1380 250 {lab=en}
-C {lab_pin.sym} -1380 150 0 1 {name=l33 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 250 0 1 {name=l34 sig_type=std_logic lab=en}
-C {lab_pin.sym} -1420 200 0 0 {name=l35 sig_type=std_logic lab=enb0}
-C {lab_pin.sym} -1380 200 0 1 {name=l36 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 150 0 1 {name=l25 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 250 0 1 {name=l26 sig_type=std_logic lab=en}
+C {lab_pin.sym} -1420 200 0 0 {name=l27 sig_type=std_logic lab=enb0}
+C {lab_pin.sym} -1380 200 0 1 {name=l28 sig_type=std_logic lab=avdd}
 T {en buffer (avdd full swing)} -1270 175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 400 0 0 {name=MNE1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 350 -1380 370 {lab=en}
 N -1380 430 -1380 450 {lab=vss}
-C {lab_pin.sym} -1380 350 0 1 {name=l37 sig_type=std_logic lab=en}
-C {lab_pin.sym} -1380 450 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 400 0 0 {name=l39 sig_type=std_logic lab=enb0}
-C {lab_pin.sym} -1380 400 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 350 0 1 {name=l29 sig_type=std_logic lab=en}
+C {lab_pin.sym} -1380 450 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 400 0 0 {name=l31 sig_type=std_logic lab=enb0}
+C {lab_pin.sym} -1380 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {en buffer} -1270 375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 600 0 0 {name=MPE2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 550 -1380 570 {lab=avdd}
 N -1380 630 -1380 650 {lab=enb}
-C {lab_pin.sym} -1380 550 0 1 {name=l41 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 650 0 1 {name=l42 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -1420 600 0 0 {name=l43 sig_type=std_logic lab=en}
-C {lab_pin.sym} -1380 600 0 1 {name=l44 sig_type=std_logic lab=avdd}
-T {enb driver: diode-branch header gate (60 um) and the pull-downs} -1270 575 0 0 0.20 0.20 {}
+C {lab_pin.sym} -1380 550 0 1 {name=l33 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 650 0 1 {name=l34 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1420 600 0 0 {name=l35 sig_type=std_logic lab=en}
+C {lab_pin.sym} -1380 600 0 1 {name=l36 sig_type=std_logic lab=avdd}
+T {enb driver: the diode-leg header gates (25 + 50 um) and the pull-downs} -1270 575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 800 0 0 {name=MNE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 750 -1380 770 {lab=enb}
 N -1380 830 -1380 850 {lab=vss}
-C {lab_pin.sym} -1380 750 0 1 {name=l45 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -1380 850 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 800 0 0 {name=l47 sig_type=std_logic lab=en}
-C {lab_pin.sym} -1380 800 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 750 0 1 {name=l37 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1380 850 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 800 0 0 {name=l39 sig_type=std_logic lab=en}
+C {lab_pin.sym} -1380 800 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {enb driver} -1270 775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1000 0 0 {name=MPT1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 950 -1380 970 {lab=avdd}
 N -1380 1030 -1380 1050 {lab=tn1}
-C {lab_pin.sym} -1380 950 0 1 {name=l49 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 1050 0 1 {name=l50 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} -1420 1000 0 0 {name=l51 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -1380 1000 0 1 {name=l52 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 950 0 1 {name=l41 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 1050 0 1 {name=l42 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} -1420 1000 0 0 {name=l43 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1380 1000 0 1 {name=l44 sig_type=std_logic lab=avdd}
 T {ton = NOR(enb, cenb0) = bias_en AND core_en} -1270 975 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1200 0 0 {name=MPT2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 1150 -1380 1170 {lab=tn1}
 N -1380 1230 -1380 1250 {lab=ton}
-C {lab_pin.sym} -1380 1150 0 1 {name=l53 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} -1380 1250 0 1 {name=l54 sig_type=std_logic lab=ton}
-C {lab_pin.sym} -1420 1200 0 0 {name=l55 sig_type=std_logic lab=cenb0}
-C {lab_pin.sym} -1380 1200 0 1 {name=l56 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 1150 0 1 {name=l45 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} -1380 1250 0 1 {name=l46 sig_type=std_logic lab=ton}
+C {lab_pin.sym} -1420 1200 0 0 {name=l47 sig_type=std_logic lab=cenb0}
+C {lab_pin.sym} -1380 1200 0 1 {name=l48 sig_type=std_logic lab=avdd}
 T {NOR series PMOS} -1270 1175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 1400 0 0 {name=MNT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 1350 -1380 1370 {lab=ton}
 N -1380 1430 -1380 1450 {lab=vss}
-C {lab_pin.sym} -1380 1350 0 1 {name=l57 sig_type=std_logic lab=ton}
-C {lab_pin.sym} -1380 1450 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 1400 0 0 {name=l59 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -1380 1400 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 1350 0 1 {name=l49 sig_type=std_logic lab=ton}
+C {lab_pin.sym} -1380 1450 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 1400 0 0 {name=l51 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1380 1400 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {NOR pull-down} -1270 1375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 1600 0 0 {name=MNT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 1550 -1380 1570 {lab=ton}
 N -1380 1630 -1380 1650 {lab=vss}
-C {lab_pin.sym} -1380 1550 0 1 {name=l61 sig_type=std_logic lab=ton}
-C {lab_pin.sym} -1380 1650 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 1600 0 0 {name=l63 sig_type=std_logic lab=cenb0}
-C {lab_pin.sym} -1380 1600 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 1550 0 1 {name=l53 sig_type=std_logic lab=ton}
+C {lab_pin.sym} -1380 1650 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 1600 0 0 {name=l55 sig_type=std_logic lab=cenb0}
+C {lab_pin.sym} -1380 1600 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {NOR pull-down} -1270 1575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1800 0 0 {name=MPT3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 1750 -1380 1770 {lab=avdd}
 N -1380 1830 -1380 1850 {lab=tonb}
-C {lab_pin.sym} -1380 1750 0 1 {name=l65 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 1850 0 1 {name=l66 sig_type=std_logic lab=tonb}
-C {lab_pin.sym} -1420 1800 0 0 {name=l67 sig_type=std_logic lab=ton}
-C {lab_pin.sym} -1380 1800 0 1 {name=l68 sig_type=std_logic lab=avdd}
-T {tonb driver: low-band header gate (120 um) and TG} -1270 1775 0 0 0.20 0.20 {}
+C {lab_pin.sym} -1380 1750 0 1 {name=l57 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 1850 0 1 {name=l58 sig_type=std_logic lab=tonb}
+C {lab_pin.sym} -1420 1800 0 0 {name=l59 sig_type=std_logic lab=ton}
+C {lab_pin.sym} -1380 1800 0 1 {name=l60 sig_type=std_logic lab=avdd}
+T {tonb driver: pair header gate (400 um) and TG} -1270 1775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 2000 0 0 {name=MNT3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 1950 -1380 1970 {lab=tonb}
 N -1380 2030 -1380 2050 {lab=vss}
-C {lab_pin.sym} -1380 1950 0 1 {name=l69 sig_type=std_logic lab=tonb}
-C {lab_pin.sym} -1380 2050 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 2000 0 0 {name=l71 sig_type=std_logic lab=ton}
-C {lab_pin.sym} -1380 2000 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 1950 0 1 {name=l61 sig_type=std_logic lab=tonb}
+C {lab_pin.sym} -1380 2050 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 2000 0 0 {name=l63 sig_type=std_logic lab=ton}
+C {lab_pin.sym} -1380 2000 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {tonb driver} -1270 1975 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 2200 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 2150 -1380 2170 {lab=avdd}
-N -1380 2230 -1380 2250 {lab=th1}
-C {lab_pin.sym} -1380 2150 0 1 {name=l73 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 2250 0 1 {name=l74 sig_type=std_logic lab=th1}
-C {lab_pin.sym} -1420 2200 0 0 {name=l75 sig_type=std_logic lab=tonb}
-C {lab_pin.sym} -1380 2200 0 1 {name=l76 sig_type=std_logic lab=avdd}
-T {thi = NOR(tonb, bandb0) = tail on AND band} -1270 2175 0 0 0.20 0.20 {}
+N -1380 2230 -1380 2250 {lab=hn1}
+C {lab_pin.sym} -1380 2150 0 1 {name=l65 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1380 2250 0 1 {name=l66 sig_type=std_logic lab=hn1}
+C {lab_pin.sym} -1420 2200 0 0 {name=l67 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1380 2200 0 1 {name=l68 sig_type=std_logic lab=avdd}
+T {hi = NOR(enb, bandb0) = bias_en AND band: gates the high-band mirror switch} -1270 2175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 2400 0 0 {name=MPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -1380 2350 -1380 2370 {lab=th1}
-N -1380 2430 -1380 2450 {lab=thi}
-C {lab_pin.sym} -1380 2350 0 1 {name=l77 sig_type=std_logic lab=th1}
-C {lab_pin.sym} -1380 2450 0 1 {name=l78 sig_type=std_logic lab=thi}
-C {lab_pin.sym} -1420 2400 0 0 {name=l79 sig_type=std_logic lab=bandb0}
-C {lab_pin.sym} -1380 2400 0 1 {name=l80 sig_type=std_logic lab=avdd}
-T {NOR series PMOS} -1270 2375 0 0 0.20 0.20 {}
+N -1380 2350 -1380 2370 {lab=hn1}
+N -1380 2430 -1380 2450 {lab=hi}
+C {lab_pin.sym} -1380 2350 0 1 {name=l69 sig_type=std_logic lab=hn1}
+C {lab_pin.sym} -1380 2450 0 1 {name=l70 sig_type=std_logic lab=hi}
+C {lab_pin.sym} -1420 2400 0 0 {name=l71 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} -1380 2400 0 1 {name=l72 sig_type=std_logic lab=avdd}
+T {NOR series PMOS (its only load is the 7 um switch gate)} -1270 2375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 2600 0 0 {name=MNH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1380 2550 -1380 2570 {lab=thi}
+N -1380 2550 -1380 2570 {lab=hi}
 N -1380 2630 -1380 2650 {lab=vss}
-C {lab_pin.sym} -1380 2550 0 1 {name=l81 sig_type=std_logic lab=thi}
-C {lab_pin.sym} -1380 2650 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 2600 0 0 {name=l83 sig_type=std_logic lab=tonb}
-C {lab_pin.sym} -1380 2600 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 2550 0 1 {name=l73 sig_type=std_logic lab=hi}
+C {lab_pin.sym} -1380 2650 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 2600 0 0 {name=l75 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1380 2600 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {NOR pull-down} -1270 2575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 2800 0 0 {name=MNH2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1380 2750 -1380 2770 {lab=thi}
+N -1380 2750 -1380 2770 {lab=hi}
 N -1380 2830 -1380 2850 {lab=vss}
-C {lab_pin.sym} -1380 2750 0 1 {name=l85 sig_type=std_logic lab=thi}
-C {lab_pin.sym} -1380 2850 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 2800 0 0 {name=l87 sig_type=std_logic lab=bandb0}
-C {lab_pin.sym} -1380 2800 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 2750 0 1 {name=l77 sig_type=std_logic lab=hi}
+C {lab_pin.sym} -1380 2850 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 2800 0 0 {name=l79 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} -1380 2800 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {NOR pull-down} -1270 2775 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 3000 0 0 {name=MPH3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -1380 2950 -1380 2970 {lab=avdd}
-N -1380 3030 -1380 3050 {lab=thib}
-C {lab_pin.sym} -1380 2950 0 1 {name=l89 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1380 3050 0 1 {name=l90 sig_type=std_logic lab=thib}
-C {lab_pin.sym} -1420 3000 0 0 {name=l91 sig_type=std_logic lab=thi}
-C {lab_pin.sym} -1380 3000 0 1 {name=l92 sig_type=std_logic lab=avdd}
-T {thib driver: high-band header gate (288 um)} -1270 2975 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 3200 0 0 {name=MNH3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1380 3150 -1380 3170 {lab=thib}
-N -1380 3230 -1380 3250 {lab=vss}
-C {lab_pin.sym} -1380 3150 0 1 {name=l93 sig_type=std_logic lab=thib}
-C {lab_pin.sym} -1380 3250 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1420 3200 0 0 {name=l95 sig_type=std_logic lab=thi}
-C {lab_pin.sym} -1380 3200 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {thib driver} -1270 3175 0 0 0.20 0.20 {}
-T {Reference: NMOS unit 2u/2u, 12.5 uA each at I_REF = 50 uA; long L for matching and output resistance.} 0 -1150 0 0 0.25 0.25 {}
-T {PMOS unit: W=20u L=0.3u ng=4, 78 uA in the diode (Vsg 0.56 V tt, Vov about 0.2 V), about 74 uA in the tail at avdd-0.35 V.} 0 -1120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MNREF l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 N 20 -1050 20 -1030 {lab=iref}
 N 20 -970 20 -950 {lab=vss}
-C {lab_pin.sym} 20 -1050 0 1 {name=l97 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -950 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 -1000 0 0 {name=l99 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -1000 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -1050 0 1 {name=l81 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 -950 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -1000 0 0 {name=l83 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 -1000 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {I_REF diode: 4 units carry 50 uA (Vgs 0.50 V tt, 0.54 V ss cold)} 130 -1025 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MNMIR l=2u w=2u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
-N 20 -850 20 -830 {lab=nm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MNMIRA l=2u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+N 20 -850 20 -830 {lab=nma}
 N 20 -770 20 -750 {lab=vss}
-C {lab_pin.sym} 20 -850 0 1 {name=l101 sig_type=std_logic lab=nm}
-C {lab_pin.sym} 20 -750 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 -800 0 0 {name=l103 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -800 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {mirror x6.25: 312.5 uA into the PMOS diode; settles the ~3.5 pF gate line within 1 % in about 20 ns at ss cold} 130 -825 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MNSW l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -850 0 1 {name=l85 sig_type=std_logic lab=nma}
+C {lab_pin.sym} 20 -750 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -800 0 0 {name=l87 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 -800 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {leg A mirror x1.5: 75 uA into diode A, always with bias_en (the buffer bias must not move with band)} 130 -825 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MNSWA l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -650 20 -630 {lab=vbp}
-N 20 -570 20 -550 {lab=nm}
-C {lab_pin.sym} 20 -650 0 1 {name=l105 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 -550 0 1 {name=l106 sig_type=std_logic lab=nm}
-C {lab_pin.sym} -20 -600 0 0 {name=l107 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 -600 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {mirror switch (gate en): off, it holds vbp-to-vss leakage to ~60 nA at ff 105 C (the long-L mirror leaks ~20 nA/um); on, 150 mV (body effect), like a cascode} 130 -625 0 0 0.20 0.20 {}
+N 20 -570 20 -550 {lab=nma}
+C {lab_pin.sym} 20 -650 0 1 {name=l89 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -550 0 1 {name=l90 sig_type=std_logic lab=nma}
+C {lab_pin.sym} -20 -600 0 0 {name=l91 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 -600 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {leg A switch (gate en), 30 uA/um as the leg B switches; off, it stacks with the off mirror} 130 -625 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPPUB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -450 20 -430 {lab=avdd}
 N 20 -370 20 -350 {lab=vbp}
-C {lab_pin.sym} 20 -450 0 1 {name=l109 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 -350 0 1 {name=l110 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 -400 0 0 {name=l111 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 -400 0 1 {name=l112 sig_type=std_logic lab=avdd}
-T {power-down: vbp to avdd, so the diode and vbn leg stack under their header} 130 -425 0 0 0.20 0.20 {}
+C {lab_pin.sym} 20 -450 0 1 {name=l93 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 -350 0 1 {name=l94 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 -400 0 0 {name=l95 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 -400 0 1 {name=l96 sig_type=std_logic lab=avdd}
+T {power-down: vbp to avdd, so diode A and the vbn leg stack under their header} 130 -425 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNPDI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -250 20 -230 {lab=iref}
 N 20 -170 20 -150 {lab=vss}
-C {lab_pin.sym} 20 -250 0 1 {name=l113 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -150 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 -200 0 0 {name=l115 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 -200 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -250 0 1 {name=l97 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 -150 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -200 0 0 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 -200 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {power-down: holds the NMOS mirror gate at vss (bench I_REF sinks here)} 130 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPHD l=0.13u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPHDA l=0.13u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -50 20 -30 {lab=avdd}
 N 20 30 20 50 {lab=xd}
-C {lab_pin.sym} 20 -50 0 1 {name=l117 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 50 0 1 {name=l118 sig_type=std_logic lab=xd}
-C {lab_pin.sym} -20 0 0 0 {name=l119 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 0 0 1 {name=l120 sig_type=std_logic lab=avdd}
-T {diode-branch header: 12 um per unit like the tail headers (matched 13 mV drop); cut by bias_en} 130 -25 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPDIO l=0.3u w=20u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -50 0 1 {name=l101 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 50 0 1 {name=l102 sig_type=std_logic lab=xd}
+C {lab_pin.sym} -20 0 0 0 {name=l103 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 0 0 1 {name=l104 sig_type=std_logic lab=avdd}
+T {leg A header: 152 uA (diode A + vbn leg) at about 6 uA/um, as the pair header; cut by bias_en} 130 -25 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPDIO l=0.3u w=19.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 150 20 170 {lab=xd}
 N 20 230 20 250 {lab=vbp}
-C {lab_pin.sym} 20 150 0 1 {name=l121 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 20 250 0 1 {name=l122 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 200 0 0 {name=l123 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 200 0 1 {name=l124 sig_type=std_logic lab=avdd}
-T {PMOS diode: 4 units = 312 uA, 1/8.5 of the high tail: drives the tail gate line} 130 175 0 0 0.20 0.20 {}
+C {lab_pin.sym} 20 150 0 1 {name=l105 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 20 250 0 1 {name=l106 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 200 0 0 {name=l107 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 200 0 1 {name=l108 sig_type=std_logic lab=avdd}
+T {diode A: 75 uA in 19.2 um (4.8 um fingers), 3.9 uA/um as the 4-unit diode it replaces: vbn unchanged} 130 175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPVBN l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 350 20 370 {lab=xd}
 N 20 430 20 450 {lab=vbn}
-C {lab_pin.sym} 20 350 0 1 {name=l125 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 20 450 0 1 {name=l126 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 400 0 0 {name=l127 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 400 0 1 {name=l128 sig_type=std_logic lab=avdd}
-T {vbn leg: 1 unit, about 77 uA tt into the vbn reference (66-87 uA over corners, channel-length modulation)} 130 375 0 0 0.20 0.20 {}
+C {lab_pin.sym} 20 350 0 1 {name=l109 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 20 450 0 1 {name=l110 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 400 0 0 {name=l111 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 400 0 1 {name=l112 sig_type=std_logic lab=avdd}
+T {vbn leg: 1 unit, 77 uA tt into the vbn reference (68-84 uA over corners: its Vsd is avdd - vbn, not the diode's)} 130 375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNVBN l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 550 20 570 {lab=vbn}
 N 20 630 20 650 {lab=vss}
-C {lab_pin.sym} 20 550 0 1 {name=l129 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 650 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l131 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 600 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 550 0 1 {name=l113 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 650 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 600 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {vbn reference = buffer unit: one 2.5 um finger at L=0.13u, 77 uA tt (31 uA/um, vbn 0.63 V); buffer devices are m copies} 130 575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNPDV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 750 20 770 {lab=vbn}
 N 20 830 20 850 {lab=vss}
-C {lab_pin.sym} 20 750 0 1 {name=l133 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 850 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 800 0 0 {name=l135 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 800 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l117 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 850 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 800 0 0 {name=l119 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 800 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {power-down: vbn to vss so the buffer draws nothing} 130 775 0 0 0.20 0.20 {}
-T {Tail: gate line vgt from the PMOS diode through a transmission gate; low segment 10 units always on with the core, high segment 24 units added by band.} 1400 -1150 0 0 0.25 0.25 {}
-T {Headers: L=0.13u at Vsg = avdd, 12 um per tail unit (about 12 mV at tt). Off, each stacks with its tail (gate at avdd): about 0.38 uA at ff 105 C 1.32 V.} 1400 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MNTG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1420 -1050 1420 -1030 {lab=vbp}
-N 1420 -970 1420 -950 {lab=vgt}
-C {lab_pin.sym} 1420 -1050 0 1 {name=l137 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1420 -950 0 1 {name=l138 sig_type=std_logic lab=vgt}
-C {lab_pin.sym} 1380 -1000 0 0 {name=l139 sig_type=std_logic lab=ton}
-C {lab_pin.sym} 1420 -1000 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {TG NMOS 20u: vgt sits at 0.46 V at ss cold, where the PMOS half is nearly off; keeps the TG R*C to a few ns} 1530 -1025 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -800 0 0 {name=MPTG l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1420 -850 1420 -830 {lab=vgt}
-N 1420 -770 1420 -750 {lab=vbp}
-C {lab_pin.sym} 1420 -850 0 1 {name=l141 sig_type=std_logic lab=vgt}
-C {lab_pin.sym} 1420 -750 0 1 {name=l142 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1380 -800 0 0 {name=l143 sig_type=std_logic lab=tonb}
-C {lab_pin.sym} 1420 -800 0 1 {name=l144 sig_type=std_logic lab=avdd}
-T {TG PMOS 20u: carries vgt at tt/ff; the TG opens the diode from vgt while the tail is held off} 1530 -825 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MPPU l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1420 -650 1420 -630 {lab=avdd}
-N 1420 -570 1420 -550 {lab=vgt}
-C {lab_pin.sym} 1420 -650 0 1 {name=l145 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 -550 0 1 {name=l146 sig_type=std_logic lab=vgt}
-C {lab_pin.sym} 1380 -600 0 0 {name=l147 sig_type=std_logic lab=ton}
-C {lab_pin.sym} 1420 -600 0 1 {name=l148 sig_type=std_logic lab=avdd}
-T {pulls vgt (~3.5 pF of tail gate, estimated from area) to avdd in about 5 ns when bias_en or core_en is low} 1530 -625 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MPHL l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1420 -450 1420 -430 {lab=avdd}
-N 1420 -370 1420 -350 {lab=xl}
-C {lab_pin.sym} 1420 -450 0 1 {name=l149 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 -350 0 1 {name=l150 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 1380 -400 0 0 {name=l151 sig_type=std_logic lab=tonb}
-C {lab_pin.sym} 1420 -400 0 1 {name=l152 sig_type=std_logic lab=avdd}
-T {low-band header: 120 um (12 um per unit), 12 mV at 0.74 mA tt} 1530 -425 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPTL l=0.3u w=20u ng=4 m=10 model=sg13_lv_pmos spiceprefix=X}
-N 1420 -250 1420 -230 {lab=xl}
-N 1420 -170 1420 -150 {lab=itail}
-C {lab_pin.sym} 1420 -250 0 1 {name=l153 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 1420 -150 0 1 {name=l154 sig_type=std_logic lab=itail}
-C {lab_pin.sym} 1380 -200 0 0 {name=l155 sig_type=std_logic lab=vgt}
-C {lab_pin.sym} 1420 -200 0 1 {name=l156 sig_type=std_logic lab=avdd}
-T {low-band tail: 10 units, 0.74 mA tt (itail at avdd-0.35 V); moderate L keeps triode current at ss cold} 1530 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPHH l=0.13u w=288u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MNMIRL l=2u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -1050 1420 -1030 {lab=nml}
+N 1420 -970 1420 -950 {lab=vss}
+C {lab_pin.sym} 1420 -1050 0 1 {name=l121 sig_type=std_logic lab=nml}
+C {lab_pin.sym} 1420 -950 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -1000 0 0 {name=l123 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1420 -1000 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {leg B base: 7 units, 87.5 uA into diode B with bias_en (low band: pair 8 x 87.5 = 0.7 mA)} 1530 -1025 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -800 0 0 {name=MNSWL l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -850 1420 -830 {lab=vpb}
+N 1420 -770 1420 -750 {lab=nml}
+C {lab_pin.sym} 1420 -850 0 1 {name=l125 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1420 -750 0 1 {name=l126 sig_type=std_logic lab=nml}
+C {lab_pin.sym} 1380 -800 0 0 {name=l127 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 -800 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {base switch (gate en), 29 uA/um; off, it stacks with the off mirror} 1530 -825 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MNMIRH l=2u w=2u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -650 1420 -630 {lab=nmh}
+N 1420 -570 1420 -550 {lab=vss}
+C {lab_pin.sym} 1420 -650 0 1 {name=l129 sig_type=std_logic lab=nmh}
+C {lab_pin.sym} 1420 -550 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -600 0 0 {name=l131 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1420 -600 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {leg B high-band add: 18 units, 225 uA (diode B 312.5 uA, pair 8 x 312.5 = 2.5 mA)} 1530 -625 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MNSWH l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -450 1420 -430 {lab=vpb}
+N 1420 -370 1420 -350 {lab=nmh}
+C {lab_pin.sym} 1420 -450 0 1 {name=l133 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1420 -350 0 1 {name=l134 sig_type=std_logic lab=nmh}
+C {lab_pin.sym} 1380 -400 0 0 {name=l135 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1420 -400 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {high-band switch (gate hi = bias_en AND band), 32 uA/um} 1530 -425 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPPUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 -250 1420 -230 {lab=avdd}
+N 1420 -170 1420 -150 {lab=vpb}
+C {lab_pin.sym} 1420 -250 0 1 {name=l137 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1420 -150 0 1 {name=l138 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1380 -200 0 0 {name=l139 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 -200 0 1 {name=l140 sig_type=std_logic lab=avdd}
+T {power-down: vpb to avdd, so diode B stacks under its header} 1530 -225 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPHDB l=0.13u w=50u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -50 1420 -30 {lab=avdd}
-N 1420 30 1420 50 {lab=xh}
-C {lab_pin.sym} 1420 -50 0 1 {name=l157 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 50 0 1 {name=l158 sig_type=std_logic lab=xh}
-C {lab_pin.sym} 1380 0 0 0 {name=l159 sig_type=std_logic lab=thib}
-C {lab_pin.sym} 1420 0 0 1 {name=l160 sig_type=std_logic lab=avdd}
-T {high-band header: 288 um, 12 mV at 1.7 mA tt; wide so the tail keeps its Vds at ss cold} 1530 -25 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPTH l=0.3u w=20u ng=4 m=24 model=sg13_lv_pmos spiceprefix=X}
-N 1420 150 1420 170 {lab=xh}
-N 1420 230 1420 250 {lab=itail}
-C {lab_pin.sym} 1420 150 0 1 {name=l161 sig_type=std_logic lab=xh}
-C {lab_pin.sym} 1420 250 0 1 {name=l162 sig_type=std_logic lab=itail}
-C {lab_pin.sym} 1380 200 0 0 {name=l163 sig_type=std_logic lab=vgt}
-C {lab_pin.sym} 1420 200 0 1 {name=l164 sig_type=std_logic lab=avdd}
-T {high-band segment: 24 units added, 2.50 mA total tt (itail at avdd-0.35 V) with the low segment} 1530 175 0 0 0.20 0.20 {}
+N 1420 30 1420 50 {lab=xb}
+C {lab_pin.sym} 1420 -50 0 1 {name=l141 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1420 50 0 1 {name=l142 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1380 0 0 0 {name=l143 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 0 0 1 {name=l144 sig_type=std_logic lab=avdd}
+T {leg B header: 1/8 of the pair header (same fingers, same drop); cut by bias_en} 1530 -25 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPDB l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 150 1420 170 {lab=xb}
+N 1420 230 1420 250 {lab=vpb}
+C {lab_pin.sym} 1420 150 0 1 {name=l145 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1420 250 0 1 {name=l146 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1380 200 0 0 {name=l147 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1420 200 0 1 {name=l148 sig_type=std_logic lab=xb}
+T {diode B: 2 um fingers as the pair; pair/diode = 4 a side; bulk at its source as the pair's} 1530 175 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNTG l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 350 1420 370 {lab=vpb}
+N 1420 430 1420 450 {lab=vgt}
+C {lab_pin.sym} 1420 350 0 1 {name=l149 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1420 450 0 1 {name=l150 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 1380 400 0 0 {name=l151 sig_type=std_logic lab=ton}
+C {lab_pin.sym} 1420 400 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {TG NMOS 20u: carries vgt where it sits low (0.29 V high band ss cold), the PMOS half nearly off there} 1530 375 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MPTG l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 550 1420 570 {lab=vgt}
+N 1420 630 1420 650 {lab=vpb}
+C {lab_pin.sym} 1420 550 0 1 {name=l153 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 1420 650 0 1 {name=l154 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1380 600 0 0 {name=l155 sig_type=std_logic lab=tonb}
+C {lab_pin.sym} 1420 600 0 1 {name=l156 sig_type=std_logic lab=avdd}
+T {TG PMOS 20u: carries vgt at tt/ff; the TG opens diode B from vgt while the pair is held off} 1530 575 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPPU l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 750 1420 770 {lab=avdd}
+N 1420 830 1420 850 {lab=vgt}
+C {lab_pin.sym} 1420 750 0 1 {name=l157 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1420 850 0 1 {name=l158 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 1380 800 0 0 {name=l159 sig_type=std_logic lab=ton}
+C {lab_pin.sym} 1420 800 0 1 {name=l160 sig_type=std_logic lab=avdd}
+T {pulls vgt to avdd when bias_en or core_en is low; the pair gates follow through 15 kohm (about 17 ns)} 1530 775 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPHT l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 950 1420 970 {lab=avdd}
+N 1420 1030 1420 1050 {lab=itail}
+C {lab_pin.sym} 1420 950 0 1 {name=l161 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1420 1050 0 1 {name=l162 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1380 1000 0 0 {name=l163 sig_type=std_logic lab=tonb}
+C {lab_pin.sym} 1420 1000 0 1 {name=l164 sig_type=std_logic lab=avdd}
+T {pair header: 400 um (6.25 um fingers), 11 mV at 2.2 mA tt; off, it stacks with the pair (gates at avdd): 0.37 uA ff 105 C 1.32 V} 1530 975 0 0 0.20 0.20 {}

@@ -17,7 +17,7 @@
 // E0 after en and rst_n are both high:
 //   bias_en rises at E1, core_en at E(1+N_BIAS), ready at E(1+N_BIAS+N_CORE), or
 //   E(1+N_BIAS+N_BAND) if band is high when core_en rises. en to ready is at most
-//   (2+N_BIAS+N_CORE)*T = 400 ns with the default counts.
+//   (2+N_BIAS+N_CORE)*T = 425 ns with the default counts.
 //
 // Longest delays to ready falling
 //   en or rst_n falling: asynchronous, gate delays only, no clock edge: the AND of the
@@ -35,10 +35,14 @@
 // changes one cycle apart, which restarts the count twice and only lengthens it by one
 // cycle.
 module cuprix_seq #(
-  // Cycle counts of the 40 MHz clock. They come from the settling measured at slow_cold
-  // (ss, 1.08 V, -40 C) with 2x margin; the defaults are placeholders until measured.
-  parameter int unsigned N_BIAS = 4,   // bias_en -> core_en: bias mirror settling (>= 3)
-  parameter int unsigned N_CORE = 10,  // core_en or code change -> ready: oscillation
+  // Cycle counts of the 40 MHz clock, from the settling measured at slow_cold (ss, 1.08 V,
+  // -40 C; wakeup bench, schematic) with 2x margin:
+  //   N_BIAS: the tail's mirror diode settles within 1 % 15 ns after bias_en; 2x is 30 ns,
+  //           so the floor of 3 cycles (75 ns) set by the band synchroniser governs.
+  //   N_CORE: the output amplitude is within 1 % 142 ns after core_en (frequency within
+  //           0.5 % at 183 ns); 2x is 284 ns: 12 cycles (300 ns).
+  parameter int unsigned N_BIAS = 3,   // bias_en -> core_en: bias mirror settling (>= 3)
+  parameter int unsigned N_CORE = 12,  // core_en or code change -> ready: oscillation
   parameter int unsigned N_BAND = 16   // high-band wake-up or band change -> ready: the L2
                                        // switch's DC-blocking capacitors settle slowly
 ) (

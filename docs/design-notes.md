@@ -42,9 +42,31 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
   step. Start-up then begins at the real noise floor (about 80 uV on the tank at typical,
   startup bench) instead of an arbitrary initial condition.
 
-## 4. Bench mechanics
+## 4. No headroom for a tail at slow_cold: the oscillator did not start
+
+- Seen: the first whole-circuit run over the corners (`signoff run`, first cut) oscillated at
+  typical but not at slow_cold (ss, 1.08 V, -40 C): the high band showed no oscillation at
+  any of its 16 points (a tank swing of 0.3 nV after 30 ns) and the low band only at codes
+  6-7, tune 0.2 V. At typical the high band's tail gave about 1.5 mA, not its 2.5 mA.
+- Cause: with both pairs DC cross-coupled, the tank's common mode puts Vgs(NMOS) and
+  Vsg(PMOS) in series: 0.72 + 0.70 = 1.42 V at 0.6 mA a side at ss, -40 C (1.25 V at typical;
+  a diode-connected pair of each, scratch run), more than the supply, before any tail
+  voltage. The plan's R7 budget (about 0.6 + 0.55 V) is too low for these devices; letting
+  the tail enter triode does not help, since the stack itself has no room.
+- Fix: the PMOS pair's gates are AC-coupled (1 pF from the opposite drain) and biased
+  through 15 kohm from the bias cell's PMOS diode, so the pair is itself the tail's mirror
+  (x4 a side of a 10u/0.13u diode whose current the band switches: 87.5 or 312.5 uA). The
+  stack is then Vgs(NMOS) + the pair's Vsd + a 400 um header's 11 mV: the pair keeps about
+  0.3 V at slow_cold, high band (bias cell bench). The separate L = 0.3 um tail units and the
+  band-gated second header were removed; one header stays in series (power-down, R9).
+  Channel-length effects leave the high band at 1.76 mA at slow_cold (2.20 mA typical).
+
+## 5. Bench mechanics
 
 - `wrdata name_$&n.txt` reads `n.txt` as a vector name. The index is put in a variable and
   written `name_{$idx}.txt`.
+- A counter made with `let` after an `op` lives in the op's plot and is gone once a
+  transient makes its own plot ("&n: no such variable"): the counter is made first, in
+  the const plot.
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.
