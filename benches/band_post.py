@@ -7,20 +7,16 @@ with its tail current (the tail route's drop over its 0.3 ohm nominal metal resi
 the spread of its periods (one frequency per point, R13).
 Usage: python3 benches/band_post.py lowband|highband
 """
-import os
 import re
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from cuprix import measure  # noqa: E402
+from post_common import measure, run, waveforms
 
 T0, T1 = 18e-9, 30e-9
 
 
 def main(bench):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"]))
+    folder, vdd, dvdd = run()
     listing = (folder / f"{bench}_points.txt").read_text().split("\n")
     points = []
     for line in filter(None, listing):
@@ -28,10 +24,7 @@ def main(bench):
         if not match:
             raise measure.MeasureError(f"{bench}_points.txt: unreadable line {line!r}")
         n, code, tune = int(match[1]), int(match[2]), float(match[3])
-        w = measure.read_wrdata(folder / f"{bench}_{n}.txt")
-        t = w["time"]
-        tank = w["v(xdut.tp)"] - w["v(xdut.tn)"]
-        out = w["v(outp)"] - w["v(outn)"]
+        w, t, tank, out = waveforms(folder / f"{bench}_{n}.txt", tank="xdut")
         # The buffer must keep the tank's polarity (outp with tp): a swapped pair fails here.
         measure.require_same_polarity(t, tank, out, T0, T1, what=f"{bench} point {n}: buffer output against the tank")
         # Power from the macro's supply pins: avdd (the supply that carries it) and dvdd.

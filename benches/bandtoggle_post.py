@@ -1,30 +1,21 @@
 """Post script of the bandtoggle bench: ready and the output after a band change.
 
 Reads bandtoggle.txt (ngspice wrdata) in $SIGNOFF_DIR. The band's edge is the pin's rising
-crossing of dvdd/2 (at 550 ns); ready must be high then, fall after it and rise again.
+crossing of dvdd/2 (at 450 ns); ready must be high then, fall after it and rise again.
 Prints drop_ns, ready_ns, amp_err_pct, freq_err_pct (cuprix.measure.errors_at, against the
-buffer output's means over 1100-1200 ns) and, for review, the time from the band's edge
+buffer output's means over 1300-1400 ns) and, for review, the time from the band's edge
 until the tank's envelope stays within 1 % of its final value and the L2 switch's drain
 (sa) has reached 5 % of avdd.
 """
-import os
-import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from cuprix import measure  # noqa: E402
+from post_common import measure, run, waveforms
 
-T0, T1 = 1100e-9, 1200e-9
+T0, T1 = 1300e-9, 1400e-9
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"]))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    w = measure.read_wrdata(folder / "bandtoggle.txt")
-    t = w["time"]
-    tank = w["v(xdut.xana.tp)"] - w["v(xdut.xana.tn)"]
-    out = w["v(outp)"] - w["v(outn)"]
+    folder, vdd, dvdd = run()
+    w, t, tank, out = waveforms(folder / "bandtoggle.txt")
     ready = w["v(ready)"]
     measure.require_same_polarity(t, tank, out, T0, T1, what="bandtoggle: buffer output against the tank")
     edges = measure.rising_crossings(t, w["v(band)"], level=dvdd / 2)[0]

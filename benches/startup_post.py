@@ -4,22 +4,14 @@ Reads startup.txt (ngspice wrdata) in $SIGNOFF_DIR. The release is core_en's ris
 crossing of dvdd/2. Prints swing_v (V peak differential, averaged over the window) and, for
 review, the time after release at which the tank's envelope first reaches 90 % of it.
 """
-import os
-import sys
-from pathlib import Path
 
-import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from cuprix import measure  # noqa: E402
+from post_common import measure, run, waveforms
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"]))
-    w = measure.read_wrdata(folder / "startup.txt")
-    t = w["time"]
-    tank = w["v(xdut.tp)"] - w["v(xdut.tn)"]
+    folder, _, dvdd = run()
+    w, t, tank, _ = waveforms(folder / "startup.txt", tank="xdut")
     release = measure.rising_crossings(t, w["v(core_en)"], level=dvdd / 2)[0][0]
     swing = measure.amplitude(t, tank, release + 250e-9, release + 300e-9, level=0.0)
     print(f"swing_v = {swing:.6g}")

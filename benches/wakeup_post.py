@@ -11,14 +11,10 @@ after core_en (the tail current, cycle-averaged, within 1 %), the tail current (
 route's drop over its 0.3 ohm nominal metal resistance) and the stack's headroom: the
 header's drop and the PMOS pair's source-drain voltage.
 """
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from cuprix import measure  # noqa: E402
+from post_common import measure, run, waveforms
 
 T0, T1 = 600e-9, 700e-9
 
@@ -36,13 +32,8 @@ def settle_after(t, x, edge, end, tol=0.01):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"]))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    w = measure.read_wrdata(folder / "wakeup.txt")
-    t = w["time"]
-    tank = w["v(xdut.xana.tp)"] - w["v(xdut.xana.tn)"]
-    out = w["v(outp)"] - w["v(outn)"]
+    folder, vdd, dvdd = run()
+    w, t, tank, out = waveforms(folder / "wakeup.txt")
     measure.require_same_polarity(t, tank, out, T0, T1, what="wakeup: buffer output against the tank")
     wake = measure.wake_figures(t, w["v(en)"], w["v(ready)"], out, dvdd / 2, T0, T1)
     print(f"ready_ns = {wake['ready_ns']:.6g}")

@@ -27,18 +27,22 @@
 * Noise in transient: ngspice's devices are silent in transient, and a balanced oscillator
 * with no noise would sit on its metastable point. So each coil's loss carries its own
 * thermal noise, In: Gaussian white current (trrandom, which repeats for a given seed)
-* across Rp with sigma = sqrt(4 k T / Rp * 1/(2 ts)) at T = 300 K and ts = 50 ps:
-* 0.52 uA for L1 (Rp = 618 ohm), 0.36 uA for L2 (Rp = 1.31 kohm). Its sample-and-hold
-* spectrum is within 1.3 dB of flat up to 6 GHz, and each 50 ps step is a breakpoint that
-* shortens ngspice's time step, so no finer step is used. It sets the start-up
-* from rest at the real noise floor (about sqrt(kT/C), some 60 uV on the tank).
+* across Rp with sigma = sqrt(4 k T / Rp * 1/(2 ts)) at T = 300 K and ts = 100 ps:
+* 0.37 uA for L1 (Rp = 618 ohm), 0.25 uA for L2 (Rp = 1.31 kohm). Its sample-and-hold
+* spectrum is 2.5 dB below flat at 5.8 GHz, which only moves start-up by a fraction of a
+* cycle; each step is a breakpoint that shortens ngspice's time step, so no finer one is
+* used. It sets the start-up from rest at the real noise floor (about sqrt(kT/C), some
+* 60 uV on the tank). The noise starts at coil_noise_td (default 0): a bench that measures
+* only a powered-down macro sets it past its run, since the ringing it excites in the tank
+* holds ngspice's time step to a few ps for nothing.
+.param coil_noise_td=0
 
 .subckt coil_l1 a b vss
 .param l=1.05n w1=1.4451e10 w2=3.4558e10
 L1 a m {l}
 R1 m b {l*w1*w2/(12*(w1+w2))}
 Rp a b {12*l*(w1+w2)}
-In a b dc 0 trrandom(2 50p 0 0.52u 0)
+In a b dc 0 trrandom(2 100p {coil_noise_td} 0.37u 0)
 Ca a vss 15f
 Cb b vss 15f
 .ends coil_l1
@@ -48,7 +52,7 @@ Cb b vss 15f
 L1 a m {l}
 R1 m b {l*w0/24}
 Rp a b {24*l*w0}
-In a b dc 0 trrandom(2 50p 0 0.36u 0)
+In a b dc 0 trrandom(2 100p {coil_noise_td} 0.25u 0)
 Ca a vss 20f
 Cb b vss 20f
 .ends coil_l2

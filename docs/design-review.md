@@ -11,14 +11,14 @@ whole `signoff run signoff/cuprix.toml` (build/signoff/cuprix/report.json).
 
 | ID | finding | shown by | status |
 |---|---|---|---|
-| R1 | L2 switch at the tank's common mode | The switch is DC-isolated (cells/core.sch: CBA, CBB 12 pF; RSA, RSB 10 kohm to bl, which is vss when on and avdd when off; gate gsw at avdd). highband rows at slow_cold in `signoff run`. Ron printed: not yet (see "not yet shown"). | shown at every corner by the highband rows; Ron figure not yet printed |
+| R1 | L2 switch at the tank's common mode | The switch is DC-isolated (cells/core.sch: CBA, CBB 12 pF; RSA, RSB 10 kohm to bl, which is vss when on and avdd when off; gate gsw at avdd). highband rows at slow_cold in `signoff run`; the highband bench prints review_l2_switch_ron_ohm (1/gds at the operating point): 2.61 ohm at slow_cold, 2.20 at typ, 3.20 at slow_hot (`signoff sim ... highband --corner C`). That is over the plan's 2 ohm budget, by the choice in design note 2 (L1 is 1.05 nH, not 0.8). | shown; Ron over the plan's budget by design (note 2) |
 | R2 | la's capacitance missing from the plan | L2 sized with the switch's off junction on la (docs/design-notes.md 2): lowband_fmax at every corner in `signoff run`. model_agreement: the model is not built. | lowband_fmax shown; model part pending |
 | R3 | the capacitance floor did not close | The floor set from the ratio the bands need (design note 1); lowband_fmax and highband_fmax at every corner. | shown |
 | R4 | wiring in series with L1 | L1's model includes the feed to the switch (cells/coil.spice); highband rows. After extraction: the core is not drawn. | schematic only; extraction pending (drawn_core) |
 | R5 | overlap budgeted on the small-signal C-V | The varactor is sized from transients at the real swing; lowband_overlap and highband_overlap at every corner. | shown |
-| R6 | one tail current for both bands | The tail's ratio is switched by band (cells/bias.sch: 10 units low, 24 more high); swing rows; power row at typ. | shown |
-| R7 | no headroom budget at slow_cold | The PMOS pair's well is tied to itail (no body effect); the tail may enter triode; startup row at slow_cold; wakeup prints review_headroom_v (avdd less the tail node). | shown by the startup row; headroom printed by wakeup |
-| R8 | the reference cannot slew the tail's gate | Two-stage mirror (PMOS diode at 1/8 of the high-band tail drives the gate line); wake_* at slow_cold; wakeup prints review_bias_settle_ns and review_tail_settle_ns. | shown |
+| R6 | one tail current for both bands | The tail's ratio is switched by band (cells/bias.sch: the diode's mirror current 87.5 uA low, 312.5 uA high, x8 in the pair); swing rows; power row at typ. | shown |
+| R7 | no headroom budget at slow_cold | The plan's budget did not close with these devices (design note 4): the PMOS pair is now AC-coupled and is itself the tail's mirror, so the stack is Vgs(NMOS) + the pair's Vsd + a header's drop. The startup row at slow_cold; wakeup prints review_header_drop_v and review_pair_vsd_v. | shown by the startup and band rows at slow_cold; headroom printed by wakeup |
+| R8 | the reference cannot slew the tail's gate | Two-stage mirror: the NMOS mirror (x7, x25 in the high band) into a PMOS diode of 1/4 of a pair side drives the gate line, which now only feeds the pair's 15 kohm bias resistors. wake_* at slow_cold; wakeup prints review_bias_settle_ns (15 ns at slow_cold) and review_tail_settle_ns; N_BIAS and N_CORE come from these with 2x margin (rtl/cuprix_seq.sv). | shown |
 | R9 | long L does not cut the tail's leakage | Stacked PMOS headers in series with each tail segment; powerdown row at fast_hot. | shown |
 | R10 | power-down needed a running clock | rtl/cuprix_seq.sv clears bias_en, core_en and ready from (en & rst_n) asynchronously; pdown cases 16-17 stop the clock at 500 ns and drop en at 550 ns, and the post script fails if ready is still high. Icarus case in seqtest: not built. | transistor bench shown; seqtest pending |
 | R11 | ready ignored band and code changes | The RTL restarts the count on every change once core_en is high. seqtest toggle cases and a transistor bench toggling band: not built. | not yet shown (seqtest, bandtoggle pending) |
