@@ -6,6 +6,7 @@ Cuprix bandtoggle: band toggled while the macro runs (R11; second review, case 1
 * for review the time the tank takes to settle after the band's edge.
 .include ../cells/cuprix.spice
 .include common.spice
+.include pins.spice
 .param band=0 code=0 tune=0.6 tband=450n
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
 Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n)

@@ -6,6 +6,7 @@ Cuprix highband: the high band at every code, tune 0.2 V and 1.0 V (16 points)
 * power from avdd and dvdd.
 .include ../cells/cuprix.spice
 .include common.spice
+.include pins.spice
 .param band=1 code=0 tune=0.2
 Xdut avdd 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog
 * the enables, from dvdd-level bench drivers through 100 ohm

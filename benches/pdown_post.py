@@ -1,38 +1,47 @@
-"""Post script of the pdown bench: the power-down current into avdd.
+"""Post script of the pdown bench: the power-down current into avdd over the pins' states.
 
-Reads pdown_cases.txt and pdown_N.txt (ngspice wrdata) in $SIGNOFF_DIR. For each case, the
-current into the avdd pin is averaged over the last 100 ns of its transient. Prints
-iavdd_ua (the most over the cases) and, for review, each case with its dvdd current and
-ready's level at the end (it must be low: en is low in every case at the end; in the case
-run before en fell, ready must have been high at 480-490 ns).
+Reads pdown.txt (ngspice wrdata) in $SIGNOFF_DIR. The states are found from the band and
+code pins themselves: a state runs from one pin edge to the next (or the end), and its
+band and code are read from the pins' levels. For each, the current into the avdd pin is
+averaged over its last 100 ns. Prints iavdd_ua (the most over the 16 states) and, for
+review, each state with its dvdd current. Fails unless all 16 states are there and ready
+stays low (en is low throughout).
 """
-import re
+import numpy as np
 
 from post_common import measure, run
+
+PINS = ("v(band)", "v(code2)", "v(code1)", "v(code0)")
 
 
 def main():
     folder, _, dvdd = run()
-    worst, cases = None, 0
-    for line in filter(None, (folder / "pdown_cases.txt").read_text().split("\n")):
-        match = re.match(r"case (\d+) (.*)$", line.strip())
-        if not match:
-            raise measure.MeasureError(f"pdown_cases.txt: unreadable line {line!r}")
-        w = measure.read_wrdata(folder / f"pdown_{match[1]}.txt")
-        t = w["time"]
-        t1 = t[-1]
-        iavdd = -measure.average(t, w["i(vavdd)"], t1 - 100e-9, t1)
-        idvdd = -measure.average(t, w["i(vdvdd)"], t1 - 100e-9, t1)
-        ready = w["v(ready)"][-1]
-        if ready > dvdd / 2:
-            raise measure.MeasureError(f"pdown case {match[1]} ({match[2]}): ready is still high at the end")
-        if "ready high before" in match[2] and measure.average(t, w["v(ready)"], 480e-9, 490e-9) < dvdd / 2:
-            raise measure.MeasureError(f"pdown case {match[1]}: ready was not high before en fell, so the case shows nothing")
-        print(f"review_case{match[1]}: {match[2]}: iavdd {iavdd * 1e6:.4g} uA, idvdd {idvdd * 1e6:.4g} uA, ready {ready:.3f} V")
+    w = measure.read_wrdata(folder / "pdown.txt")
+    t = w["time"]
+    if np.max(w["v(ready)"]) > dvdd / 2:
+        raise measure.MeasureError("pdown: ready rose with en low")
+    edges = sorted({float(x) for pin in PINS for x in np.concatenate(
+        [measure.rising_crossings(t, w[pin], level=dvdd / 2)[0], measure.rising_crossings(t, -w[pin], level=-dvdd / 2)[0]])})
+    # Pins that move together (code 1 -> 2 moves two bits) make one state change.
+    merged = []
+    for edge in edges:
+        if not merged or edge - merged[-1] > 5e-9:
+            merged.append(edge)
+    bounds = [t[0]] + merged + [t[-1]]
+    seen, worst = set(), None
+    for start, end in zip(bounds, bounds[1:]):
+        if end - start < 120e-9:
+            raise measure.MeasureError(f"pdown: a state from {start * 1e9:.4g} to {end * 1e9:.4g} ns is too short to settle and measure")
+        bits = [measure.average(t, w[pin], end - 100e-9, end) > dvdd / 2 for pin in PINS]
+        band, code = int(bits[0]), 4 * bits[1] + 2 * bits[2] + bits[3]
+        iavdd = -measure.average(t, w["i(vavdd)"], end - 100e-9, end)
+        idvdd = -measure.average(t, w["i(vdvdd)"], end - 100e-9, end)
+        print(f"review_band{band}_code{code}: iavdd {iavdd * 1e6:.4g} uA, idvdd {idvdd * 1e6:.4g} uA "
+              f"({(end - 100e-9) * 1e9:.0f}-{end * 1e9:.0f} ns)")
+        seen.add((band, code))
         worst = iavdd if worst is None else max(worst, iavdd)
-        cases += 1
-    if cases != 17:
-        raise measure.MeasureError(f"pdown: {cases} cases, not 17")
+    if len(seen) != 16:
+        raise measure.MeasureError(f"pdown: {len(seen)} distinct pin states, not 16")
     print(f"iavdd_ua = {worst * 1e6:.6g}")
 
 

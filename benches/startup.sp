@@ -6,6 +6,7 @@ Cuprix startup: the core released from rest at the least loop gain, 315 ns
 * startup_post.py: swing_v, the tank swing averaged over 250-300 ns after the release.
 .include ../cells/cuprix.spice
 .include common.spice
+.include pins.spice
 .param band=1 code=0 tune=1.0
 Xdut avdd 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog
 Vben ben_s 0 {dvdd}

@@ -6,6 +6,7 @@ Cuprix wakeup: the whole circuit with the sequencer, from rest, 700 ns
 * review the bias and tail settling times, the tail current and the stack's headroom.
 .include ../cells/cuprix.spice
 .include common.spice
+.include pins.spice
 .param band=0 code=0 tune=0.6
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
 * 40 MHz clock from a bench generator through 50 ohm, 100 ps edges

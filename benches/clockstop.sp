@@ -1,0 +1,27 @@
+Cuprix clockstop: en dropped with the clock stopped (R10), 1.3 us
+* The whole circuit with the sequencer wakes in the low band (code 0, tune 0.6 V); ready
+* rises at about 430 ns. The clock's last edge is at 453 ns (19 cycles); en falls at 500 ns
+* with no clock edge after it. clockstop_post.py prints iavdd_ua, the current into avdd over
+* 1200-1300 ns, once the L2 switch's blocking capacitors have recharged from avdd through
+* their 10 kohm (the tank's common mode falls by about 0.6 V when the core stops, 120 ns
+* time constant), and ready_fall_ns, from en's falling edge to ready's; it fails unless ready was
+* high before en fell.
+.include ../cells/cuprix.spice
+.include common.spice
+.include pins.spice
+.param band=0 code=0 tune=0.6
+Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
+Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n 19)
+Rclk clk_s clk 50
+Ven en_s 0 PWL(0 0 10n 0 10.1n {dvdd} 500n {dvdd} 500.1n 0)
+Ren en_s en 100
+Vrst rst_s 0 {dvdd}
+Rrst rst_s rst_n 100
+XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
+.save i(vavdd) v(ready) v(en) v(clk)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 1300n 0 20p
+wrdata clockstop.txt i(vavdd) v(ready) v(en) v(clk)
+.endc
