@@ -525,3 +525,16 @@ def test_errors_at_needs_cycles_around_the_moment():
     v = np.sin(2 * np.pi * 2.4e9 * t)
     with pytest.raises(MeasureError, match="cycles on a side"):
         m.errors_at(t, v, 18.8e-9, 5e-9, 15e-9)
+
+
+def test_read_wrdata_drops_ngspice_repeated_final_point():
+    """ngspice can write a transient's last time point twice: that row is dropped."""
+    small = m.read_wrdata(CASES / "wrdata_small.txt")
+    twice = m.read_wrdata(CASES / "final_point_twice.txt")
+    assert len(twice["time"]) == len(small["time"])
+    assert twice["i(vavdd)"][-1] == small["i(vavdd)"][-1]
+
+
+def test_read_wrdata_rejects_a_repeat_before_the_end():
+    with pytest.raises(MeasureError, match=r"line 7: time does not increase"):
+        m.read_wrdata(CASES / "middle_point_twice.txt")

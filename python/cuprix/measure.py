@@ -78,7 +78,9 @@ def read_wrdata(path, scale="time", min_rows=10):
     other than ``scale``, a repeated name (wr_singlescale was not set), a header
     with no rows, a row with a different count of fields (truncated or garbled,
     or a complex vector), a non-numeric or non-finite field, a scale that does not
-    strictly increase, or fewer than ``min_rows`` rows.
+    strictly increase, or fewer than ``min_rows`` rows. The one exception: ngspice
+    may write a transient's final time point twice, so a last row whose scale
+    equals the row before it is dropped; a repeat anywhere else still fails.
     """
     path = os.fspath(path)
     if not os.path.isfile(path):
@@ -133,6 +135,8 @@ def read_wrdata(path, scale="time", min_rows=10):
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: only {len(rows)} data rows, at least {min_rows} needed "
                            "(run stopped early?)")
+    if len(rows) > 1 and data[-1, 0] == data[-2, 0]:
+        data, rows = data[:-1], rows[:-1]
     step = np.diff(data[:, 0])
     if (step <= 0).any():
         r = int(np.nonzero(step <= 0)[0][0]) + 1

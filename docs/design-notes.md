@@ -61,12 +61,42 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
   band-gated second header were removed; one header stays in series (power-down, R9).
   Channel-length effects leave the high band at 1.76 mA at slow_cold (2.20 mA typical).
 
-## 5. Bench mechanics
+## 5. Power-down after running: a slow recharge from avdd
+
+- Seen: the clockstop bench (R10) read 28.6 uA into avdd over 50-150 ns after en fell with
+  the clock stopped, against 5 uA (`signoff sim signoff/cuprix.toml clockstop --corner
+  fast_hot`, first version); the current fell from 80 uA with a time constant of about
+  120 ns.
+- Cause: when the core stops, the tank's common mode falls from about 0.6 V towards 0, and
+  la/lb take the L2 switch's 12 pF blocking capacitors down with them; their switch-side
+  plates, held at avdd through 10 kohm in the low band, recharge from avdd (10k x 12p =
+  120 ns). It is a transient, not a leakage: the macro's avdd current is under 5 uA about
+  400 ns after en falls.
+- Fix: the bench measures 700-800 ns after en's fall (1200-1300 ns), as the row asks
+  ("after it settles"); the datasheet must state the settling after power-down.
+
+## 6. Bench mechanics
 
 - `wrdata name_$&n.txt` reads `n.txt` as a vector name. The index is put in a variable and
   written `name_{$idx}.txt`.
 - A counter made with `let` after an `op` lives in the op's plot and is gone once a
   transient makes its own plot ("&n: no such variable"): the counter is made first, in
   the const plot.
+- The sequencer's Icarus simulation in d_cosim runs once per ngspice process: after
+  `reset` the next transient reports "This VVP simulation has already run and can not be
+  reused" and the RTL's outputs stay 0 (found when pdown looped over its cases with the
+  sequencer in the circuit). So every deck with the sequencer runs one transient: pdown
+  steps the band and code pins through their 16 states in one run, and the clock-stopped
+  case is its own bench (clockstop).
+- The coils' noise source has a breakpoint at each of its steps and keeps the tank ringing,
+  which held ngspice's step to about 3.5 ps even in power-down (43,000 steps for 150 ns);
+  pdown, where nothing oscillates, starts the noise after its run (coil_noise_td), and the
+  noise's step is 100 ps, not 20 ps.
+- ngspice's default reltol (1e-3) would halve the long sequencer runs' steps, but with it
+  the wakeup and bandtoggle runs stopped at 65.5 ns with "Timestep too small" on a supply
+  branch, at an edge that the sequencer's d_cosim outputs (scratch runs of both): those
+  benches keep the project's reltol of 1e-4, and CI takes about 38 minutes on 8 cores
+  instead of its 30-minute aim, the band-toggle run (1.4 us, most of it at 5 GHz) being
+  the last to start and the longest.
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.
