@@ -1,9 +1,9 @@
-Cuprix clockstop: en dropped with the clock stopped (R10), 1.3 us
+Cuprix clockstop: en dropped with the clock stopped (R10), 1.0 us
 * The whole circuit with the sequencer wakes in the low band (code 0, tune 0.6 V); ready
 * rises at about 430 ns. The clock's last edge is at 453 ns (19 cycles); en falls at 500 ns
 * with no clock edge after it. clockstop_post.py prints iavdd_ua, the current into avdd over
-* 1200-1300 ns, once the L2 switch's blocking capacitors have recharged from avdd through
-* their 10 kohm (the tank's common mode falls by about 0.6 V when the core stops, 120 ns
+* 900-1000 ns, once the L2 switch's blocking capacitors have recharged from avdd through
+* their 5 kohm (the tank's common mode falls by about 0.6 V when the core stops, 60 ns
 * time constant), and ready_fall_ns, from en's falling edge to ready's; it fails unless ready was
 * high before en fell.
 .include ../cells/cuprix.spice
@@ -22,6 +22,6 @@ XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 1300n 0 20p
+tran 20p 1000n 0 20p
 wrdata clockstop.txt i(vavdd) v(ready) v(en) v(clk)
 .endc

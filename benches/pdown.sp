@@ -3,7 +3,7 @@ Cuprix pdown: power-down current into avdd, from one transient, band pins in eve
 * power-down state) and the clock running. The band and code pins step through all 16
 * states, band 0 with codes 0-7, then band 1 with codes 0-7, each held 150 ns; the state
 * after the band's change is held 1250 ns, since the L2 switch's 12 pF blocking capacitors
-* recharge through 10 kohm (120 ns) from avdd. pdown_post.py averages the avdd current over
+* recharge through 5 kohm (60 ns) from avdd. pdown_post.py averages the avdd current over
 * the last 100 ns of each state and prints iavdd_ua, the most over the states. The reference
 * current comes from the bench's own supply (common.spice), so the figure excludes it.
 * (One run: the sequencer's Icarus simulation in d_cosim cannot be reset within a deck.)

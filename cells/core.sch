@@ -93,12 +93,12 @@ C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
 T {300u: Ron 2.65 ohm differential at slow_cold (2.2 typ), 2.5 % of the 2 w L1 = 69 ohm it is in series with,
 so it costs the high band's Q what 2 ohm would with a 0.8 nH L1; wider adds off junction to la (C_la)
 and compresses the low band; gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
-T {10 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
-loads la less than 4 % of the low band's loss; 12 pF x 10k = 120 ns settling} 940 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
+loads la with about 8 % of the low band's loss; 12 pF x 5k = 60 ns settling after a band change} 940 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 1 {name=l29 lab=sb}
 C {lab_pin.sym} 900 830 0 1 {name=l30 lab=bl}
 T {mirror of RSA} 940 780 0 0 0.18 0.18 {}
@@ -228,14 +228,14 @@ C {lab_pin.sym} 2320 70 0 1 {name=l95 lab=gsw}
 C {lab_pin.sym} 2280 100 0 0 {name=l96 lab=rxb}
 C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2320 100 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MDB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MDB2P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=avdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gsw}
 C {lab_pin.sym} 3020 30 0 1 {name=l101 lab=bl}
 C {lab_pin.sym} 3020 0 0 1 {name=l102 lab=avdd}
-T {L2 switch drain/source bias driver (bl = not band): its Ron, under 1 kohm, is small
-against the 10 kohm bias resistors} 3060 -40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L2 switch drain/source bias driver (bl = not band): 8u/4u, about 0.2 kohm, small against
+the 5 kohm bias resistors, so the blocking capacitors settle with their own 60 ns} 3060 -40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 70 0 1 {name=l103 lab=bl}
 C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gsw}
 C {lab_pin.sym} 3020 130 0 1 {name=l105 lab=vss}

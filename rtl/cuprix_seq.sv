@@ -43,11 +43,11 @@ module cuprix_seq #(
   //           0.5 % at 183 ns); 2x is 284 ns: 12 cycles (300 ns).
   parameter int unsigned N_BIAS = 3,   // bias_en -> core_en: bias mirror settling (>= 3)
   parameter int unsigned N_CORE = 12,  // core_en or code change -> ready: oscillation
-  //   N_BAND: after a band change the buffer output is within 10 % in amplitude 348 ns and
-  //           within 0.5 % in frequency 371 ns after the band pin's edge (bandtoggle bench;
-  //           the L2 switch's 12 pF blocking capacitors discharge through 10 kohm); 2x is
-  //           742 ns: 30 cycles (750 ns). A wake-up in the high band takes it too.
-  parameter int unsigned N_BAND = 30   // high-band wake-up or band change -> ready
+  //   N_BAND: after a band change the buffer output is within 10 % in amplitude 168 ns and
+  //           within 0.5 % in frequency 186 ns after the band pin's edge (bandtoggle bench;
+  //           the L2 switch's 12 pF blocking capacitors discharge through 5 kohm); 2x is
+  //           373 ns: 15 cycles (375 ns). A wake-up in the high band takes it too.
+  parameter int unsigned N_BAND = 15   // high-band wake-up or band change -> ready
 ) (
   input  logic       clk,      // 40 MHz
   input  logic       en,       // asynchronous enable, active high

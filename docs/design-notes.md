@@ -72,10 +72,24 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
   plates, held at avdd through 10 kohm in the low band, recharge from avdd (10k x 12p =
   120 ns). It is a transient, not a leakage: the macro's avdd current is under 5 uA about
   400 ns after en falls.
-- Fix: the bench measures 700-800 ns after en's fall (1200-1300 ns), as the row asks
-  ("after it settles"); the datasheet must state the settling after power-down.
+- Fix: the bench measures after the current has settled, as the row asks (now 400-500 ns
+  after en's fall, with the 5 kohm of note 6); the datasheet must state the settling after
+  power-down.
 
-## 6. Bench mechanics
+## 6. A band change took 750 ns to settle
+
+- Seen: the bandtoggle bench at slow_cold (band low to high while ready is high) put the
+  buffer output within 10 % in amplitude 348 ns and within 0.5 % in frequency 371 ns after
+  the band pin's edge; with twice that margin N_BAND was 30 cycles (750 ns), and the bench
+  ran 1.4 us, most of it at 5 GHz, the longest run in CI.
+- Cause: the L2 switch's 12 pF blocking capacitors discharge through the 10 kohm bias
+  resistors (120 ns), and the switch's Ron follows its drain and source down to vss.
+- Fix: 5 kohm (RSA, RSB; the driver of their node bl widened to 8u/4u so that it adds little),
+  60 ns. The low band loses a little Q (slow_hot: swing 1.093 to 1.088 V, fmax 2.606 to
+  2.605 GHz) and the band change settles in 168 ns (10 % amplitude) and 186 ns (0.5 %
+  frequency) at slow_cold: N_BAND is 15 cycles (375 ns).
+
+## 7. Bench mechanics
 
 - `wrdata name_$&n.txt` reads `n.txt` as a vector name. The index is put in a variable and
   written `name_{$idx}.txt`.
@@ -95,8 +109,7 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
 - ngspice's default reltol (1e-3) would halve the long sequencer runs' steps, but with it
   the wakeup and bandtoggle runs stopped at 65.5 ns with "Timestep too small" on a supply
   branch, at an edge that the sequencer's d_cosim outputs (scratch runs of both): those
-  benches keep the project's reltol of 1e-4, and CI takes about 38 minutes on 8 cores
-  instead of its 30-minute aim, the band-toggle run (1.4 us, most of it at 5 GHz) being
-  the last to start and the longest.
+  benches keep the project's reltol of 1e-4; the band-toggle run (now 1.05 us) is the
+  last to start and sets how long CI takes.
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.

@@ -11,7 +11,7 @@ whole `signoff run signoff/cuprix.toml` (build/signoff/cuprix/report.json).
 
 | ID | finding | shown by | status |
 |---|---|---|---|
-| R1 | L2 switch at the tank's common mode | The switch is DC-isolated (cells/core.sch: CBA, CBB 12 pF; RSA, RSB 10 kohm to bl, which is vss when on and avdd when off; gate gsw at avdd). highband rows at slow_cold in `signoff run`; the highband bench prints review_l2_switch_ron_ohm (1/gds at the operating point): 2.61 ohm at slow_cold, 2.20 at typ, 3.20 at slow_hot (`signoff sim ... highband --corner C`). That is over the plan's 2 ohm budget, by the choice in design note 2 (L1 is 1.05 nH, not 0.8). | shown; Ron over the plan's budget by design (note 2) |
+| R1 | L2 switch at the tank's common mode | The switch is DC-isolated (cells/core.sch: CBA, CBB 12 pF; RSA, RSB 5 kohm to bl, which is vss when on and avdd when off; gate gsw at avdd). highband rows at slow_cold in `signoff run`; the highband bench prints review_l2_switch_ron_ohm (1/gds at the operating point): 2.61 ohm at slow_cold, 2.20 at typ, 3.20 at slow_hot (`signoff sim ... highband --corner C`). That is over the plan's 2 ohm budget, by the choice in design note 2 (L1 is 1.05 nH, not 0.8). | shown; Ron over the plan's budget by design (note 2) |
 | R2 | la's capacitance missing from the plan | L2 sized with the switch's off junction on la (docs/design-notes.md 2): lowband_fmax at every corner in `signoff run`. model_agreement: the model is not built. | lowband_fmax shown; model part pending |
 | R3 | the capacitance floor did not close | The floor set from the ratio the bands need (design note 1); lowband_fmax and highband_fmax at every corner. | shown |
 | R4 | wiring in series with L1 | L1's model includes the feed to the switch (cells/coil.spice); highband rows. After extraction: the core is not drawn. | schematic only; extraction pending (drawn_core) |
@@ -29,7 +29,7 @@ whole `signoff run signoff/cuprix.toml` (build/signoff/cuprix/report.json).
 
 | case | what was found | what was done | status |
 |---|---|---|---|
-| 1 | After a band change ready can rise before the L2 switch's blocking capacitors have settled | The sequencer has its own count, N_BAND, for a band change and for a wake-up in the high band. The bandtoggle bench measured, at slow_cold, the buffer output within 10 % in amplitude 348 ns and within 0.5 % in frequency 371 ns after the band pin's edge (blocking capacitors included; 516 ns to 1 % in amplitude); N_BAND = 30 cycles (750 ns) is twice the latter. The project's rows bandtoggle_amplitude and bandtoggle_frequency hold ready to the 10 % and 0.5 % limits there. | fixed |
+| 1 | After a band change ready can rise before the L2 switch's blocking capacitors have settled | The sequencer has its own count, N_BAND, for a band change and for a wake-up in the high band. The bandtoggle bench measured, at slow_cold, the buffer output within 10 % in amplitude 168 ns and within 0.5 % in frequency 186 ns after the band pin's edge, blocking capacitors included (their bias resistors cut to 5 kohm, design note 6); N_BAND = 15 cycles (375 ns) is twice the latter. The project's rows bandtoggle_amplitude and bandtoggle_frequency hold ready to the 10 % and 0.5 % limits there. | fixed |
 | 2 | A change during the settling count did not restart it | The RTL restarts the full count on every change of band or code once core_en is high, whether or not ready is high; a change involving band takes N_BAND. Checked by a scratch Icarus bench when the RTL was written; the committed seqtest is not built. | fixed in the RTL; its seqtest case pending |
 | 3 | band and code had no stated timing | band and code are asynchronous pins: each bit passes two flops before the change detector. The longest delay from a pin change to ready falling is 3 clock cycles (75 ns) plus setup and clock-to-Q (rtl/cuprix_seq.sv, README ports). | fixed |
 | 4 | iref's direction was opposite in the port table and the bias block | The bench sources 50 uA into iref through a PMOS mirror on its own supply (benches/common.spice), into the bias cell's NMOS diode; the README's port table says so. | fixed |
