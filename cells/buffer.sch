@@ -38,8 +38,9 @@ C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=vss}
-T {10u/0.13u at about 1 mA (vbn mirror ratio): gm about 10 mS, gain above 1 at 5.825 GHz
-on 60 fF plus its own drain; gate about 30 fF (budget 40 fF)} 960 -60 0 0 0.18 0.18 {}
+T {10u/0.13u: 4 vbn units (0.31 mA at rest, typ); driven by the tank's swing it averages about
+1 mA (output common mode 0.8 V, typ), gain above 1 at 5.825 GHz on 60 fF plus its own drain;
+gate about 30 fF (budget 40 fF)} 960 -60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MBN l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 880 200 0 0 {name=l14 lab=gn}
