@@ -110,6 +110,7 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
   the wakeup and bandtoggle runs stopped at 65.5 ns with "Timestep too small" on a supply
   branch, at an edge that the sequencer's d_cosim outputs (scratch runs of both): those
   benches keep the project's reltol of 1e-4; the band-toggle run (now 1.05 us) is the
-  last to start and sets how long CI takes.
+  last to start and sets how long CI takes: 1882 s on 8 cores in the CI run of ad343d1,
+  over the 30 minutes aimed at (signoff/pending: ci_time).
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.
