@@ -64,8 +64,8 @@ T {mirror of CCP1} 840 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=RGP1 w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -230 0 1 {name=l135 lab=gp1}
 C {lab_pin.sym} 1000 -170 0 1 {name=l136 lab=vgp}
-T {15 kohm gate bias from vgp: about 5 % of the tank's loss a side;
-15k x 1.1 pF = 17 ns, so the pair's current settles well inside N_CORE} 1040 -240 0 0 0.18 0.18 {}
+T {15 kohm gate bias from vgp: an estimated 5 % of the tank's loss a side; 15k x 1.1 pF = 17 ns,
+and the pair's current settles within 1 % 100-150 ns after core_en (bias cell bench), inside N_CORE} 1040 -240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 1 {name=l137 lab=gp2}
 C {lab_pin.sym} 1000 330 0 1 {name=l138 lab=vgp}
@@ -90,14 +90,15 @@ C {lab_pin.sym} 520 570 0 1 {name=l23 lab=sa}
 C {lab_pin.sym} 480 600 0 0 {name=l24 lab=gsw}
 C {lab_pin.sym} 520 630 0 1 {name=l25 lab=sb}
 C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
-T {300u: Ron 2.65 ohm differential at slow_cold (2.2 typ), 2.5 % of the 2 w L1 = 69 ohm it is in series with,
+T {300u: Ron 2.61 ohm differential at slow_cold, 2.20 typ (highband bench, 1/gds), under 4 % of the 2 w L1 = 69 ohm it is in series with,
 so it costs the high band's Q what 2 ohm would with a 0.8 nH L1; wider adds off junction to la (C_la)
 and compresses the low band; gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
 T {5 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
-loads la with about 8 % of the low band's loss; 12 pF x 5k = 60 ns settling after a band change} 940 560 0 0 0.18 0.18 {}
+loads la with an estimated 8 % of the low band's loss (slow_hot low-band swing 1.093 to 1.088 V
+against 10 kohm, lowband bench); 12 pF x 5k = 60 ns settling after a band change} 940 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 1 {name=l29 lab=sb}
 C {lab_pin.sym} 900 830 0 1 {name=l30 lab=bl}
