@@ -13,6 +13,8 @@ C {iopin.sym} -1800 -800 0 0 {name=p6 lab=band}
 C {iopin.sym} -1800 -760 0 0 {name=p7 lab=itail}
 C {iopin.sym} -1800 -720 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -1800 -680 0 0 {name=p9 lab=vgt}
+C {iopin.sym} -1800 -640 0 0 {name=p10 lab=vmid}
+C {iopin.sym} -1800 -600 0 0 {name=p11 lab=vvg}
 T {bias: Cuprix bias cell. I_REF (50 uA, sourced into iref by the bench) -> NMOS diode -> two NMOS mirror legs (2u/2u units, 12.5 uA each):} -1400 -1800 0 0 0.30 0.30 {}
 T {leg A (6 units) -> PMOS diode A -> vbn for the buffer, band-independent; leg B (7 units, 18 more in the high band) -> PMOS diode B -> vgt.} -1400 -1760 0 0 0.30 0.30 {}
 T {vgt biases the core's AC-coupled PMOS cross pair, which is the tail (8:1 mirror of diode B), under one stacked header that drives itail.} -1400 -1720 0 0 0.30 0.30 {}
@@ -355,3 +357,22 @@ C {lab_pin.sym} 1420 1050 0 1 {name=l162 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1380 1000 0 0 {name=l163 sig_type=std_logic lab=tonb}
 C {lab_pin.sym} 1420 1000 0 1 {name=l164 sig_type=std_logic lab=avdd}
 T {pair header: 400 um (6.25 um fingers), 11 mV at 2.2 mA tt; off, it stacks with the pair (gates at avdd): 0.37 uA ff 105 C 1.32 V} 1530 975 0 0 0.20 0.20 {}
+T {Divider for the core's references: vmid, the off level of the switch gates (F4: less oxide stress), and vvg, the varactors' gate bias} 3000 -1240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -1000 0 0 {name=MPDV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -1030 0 1 {name=l2001 lab=avdd}
+C {lab_pin.sym} 2980 -1000 0 0 {name=l2002 lab=enb}
+C {lab_pin.sym} 3020 -970 0 1 {name=l2003 lab=dtop}
+C {lab_pin.sym} 3020 -1000 0 1 {name=l2004 lab=avdd}
+T {cut by bias_en: the divider draws nothing in power-down, and vmid and vvg fall to vss} 3060 -1040 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -800 0 0 {name=RD1 w=0.5u l=115.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -830 0 1 {name=l2005 lab=dtop}
+C {lab_pin.sym} 3000 -770 0 1 {name=l2006 lab=vmid}
+T {60 kohm: 10 uA through the divider at 1.2 V} 3040 -840 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=RD2 w=0.5u l=69.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -630 0 1 {name=l2007 lab=vmid}
+C {lab_pin.sym} 3000 -570 0 1 {name=l2008 lab=vvg}
+T {36 kohm: vmid = avdd/2} 3040 -640 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=0.5u l=46.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -430 0 1 {name=l2009 lab=vvg}
+C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vss}
+T {24 kohm: vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}

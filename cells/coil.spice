@@ -38,7 +38,7 @@
 .param coil_noise_td=0
 
 .subckt coil_l1 a b vss
-.param l=1.05n w1=1.4451e10 w2=3.4558e10
+.param l=0.95n w1=1.4451e10 w2=3.4558e10
 L1 a m {l}
 R1 m b {l*w1*w2/(12*(w1+w2))}
 Rp a b {12*l*(w1+w2)}
@@ -46,6 +46,14 @@ In a b dc 0 trrandom(2 100p {coil_noise_td} 0.37u 0)
 Ca a vss 15f
 Cb b vss 15f
 .ends coil_l1
+
+.subckt coil_feed a b vss
+.param l=0.1n w2=3.4558e10
+L1 a m {l}
+R1 m b {l*w2/12}
+Ca a vss 2.5f
+Cb b vss 2.5f
+.ends coil_feed
 
 .subckt coil_l2 a b vss
 .param l=3.78n w0=1.4451e10

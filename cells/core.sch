@@ -23,6 +23,10 @@ C {iopin.sym} -600 -180 0 0 {name=p10 lab=code2}
 C {iopin.sym} -600 -150 0 0 {name=p11 lab=code1}
 C {iopin.sym} -600 -120 0 0 {name=p12 lab=code0}
 C {iopin.sym} -600 -90 0 0 {name=p13 lab=vgp}
+C {iopin.sym} -600 -60 0 0 {name=p14 lab=ct}
+C {iopin.sym} -600 -30 0 0 {name=p15 lab=core_en}
+C {iopin.sym} -600 0 0 0 {name=p16 lab=vmid}
+C {iopin.sym} -600 30 0 0 {name=p17 lab=vvg}
 T {--- Cross-coupled pairs ---} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tp}
@@ -70,18 +74,21 @@ C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=28.8u model=rppd body=vs
 C {lab_pin.sym} 1000 270 0 1 {name=l137 lab=gp2}
 C {lab_pin.sym} 1000 330 0 1 {name=l138 lab=vgp}
 T {mirror of RGP1} 1040 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CPAD model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CPADA model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 1 {name=l17 lab=tp}
 C {lab_pin.sym} 1300 130 0 1 {name=l18 lab=tn}
+C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CPADB model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 1 {name=l17b lab=tn}
+C {lab_pin.sym} 1300 330 0 1 {name=l18b lab=tp}
 T {Padding, 85 fF across tp-tn (170 fF a side): sets the capacitance floor so that
 7 bank steps plus the varactor span a ratio of about 1.75, no more (both bands with 5 % margins)} 1340 40 0 0 0.18 0.18 {}
 T {--- L2 switch, DC-isolated (R1): la - CBA - sa - MSW - sb - CBB - lb ---} 0 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CBA model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CBA model=cap_cmim w=29.8u l=29.8u m=9 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l19 lab=la}
 C {lab_pin.sym} 0 530 0 1 {name=l20 lab=sa}
-T {12 pF blocking: reactance 2.7 ohm at 4.9 GHz, under 10 % of w L1;
+T {12 pF blocking as 9 units (the generator stops at 30 um): 2.7 ohm at 4.9 GHz, under 10 % of w L1;
 top plate on la, so the bottom plate's substrate capacitance sits on the switch side} 40 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CBB model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CBB model=cap_cmim w=29.8u l=29.8u m=9 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=l21 lab=lb}
 C {lab_pin.sym} 0 730 0 1 {name=l22 lab=sb}
 T {mirror of CBA} 40 650 0 0 0.18 0.18 {}
@@ -172,7 +179,7 @@ C {sg13g2_pr/rppd.sym} 900 2350 0 0 {name=RB2N w=0.5u l=38.5u model=rppd body=vs
 C {lab_pin.sym} 900 2320 0 1 {name=l65 lab=x2n}
 C {lab_pin.sym} 900 2380 0 1 {name=l66 lab=sd2}
 T {as RB0P} 940 2310 0 0 0.18 0.18 {}
-T {--- Varactors: tank - CV - gate; gate biased at vss by RV; drain, source and well at vtune ---} 0 2480 0 0 0.3 0.3 {}
+T {--- Varactors: tank - CV - gate; gate biased at vvg by RV; drain, source and well at vtune ---} 0 2480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CVP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2570 0 1 {name=l67 lab=tp}
 C {lab_pin.sym} 0 2630 0 1 {name=l68 lab=gvp}
@@ -197,11 +204,11 @@ C {lab_pin.sym} 520 2900 0 1 {name=l78 lab=vtune}
 T {mirror of MVP} 560 2850 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 2700 0 0 {name=RVP w=0.5u l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2670 0 1 {name=l79 lab=gvp}
-C {lab_pin.sym} 900 2730 0 1 {name=l80 lab=vss}
-T {30 kohm gate bias to vss: 3 % of the low band's tank loss; 30k x 1.1 pF = 33 ns} 940 2660 0 0 0.18 0.18 {}
+C {lab_pin.sym} 900 2730 0 1 {name=l80 lab=vvg}
+T {30 kohm gate bias to vvg: 3 % of the low band's tank loss; 30k x 1.1 pF = 33 ns} 940 2660 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 2900 0 0 {name=RVN w=0.5u l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2870 0 1 {name=l81 lab=gvn}
-C {lab_pin.sym} 900 2930 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 900 2930 0 1 {name=l82 lab=vvg}
 T {mirror of RVP} 940 2860 0 0 0.18 0.18 {}
 T {--- Receivers and drivers (avdd domain). Logic pins are dvdd-level; each is received by an
 inverter whose PMOS is narrow and long, since at avdd 1.32 V with dvdd 1.08 V a '1' leaves it
@@ -223,22 +230,22 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l91 lab=avdd}
 C {lab_pin.sym} 2280 0 0 0 {name=l92 lab=rxb}
 C {lab_pin.sym} 2320 30 0 1 {name=l93 lab=gsw}
 C {lab_pin.sym} 2320 0 0 1 {name=l94 lab=avdd}
-T {L2 switch gate driver (gsw = band): 4u/2u charge the switch's 0.8 pF gate in about 1 ns} 2360 -40 0 0 0.18 0.18 {}
+T {L2 switch gate driver (gsw = band, low level vmid, so the off switch's oxide sees avdd + swing - vmid): 4u/2u, 0.8 pF gate in about 1 ns} 2360 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MDB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l95 lab=gsw}
 C {lab_pin.sym} 2280 100 0 0 {name=l96 lab=rxb}
-C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vmid}
 C {lab_pin.sym} 2320 100 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MDB2P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=avdd}
-C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gsw}
+C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gb}
 C {lab_pin.sym} 3020 30 0 1 {name=l101 lab=bl}
 C {lab_pin.sym} 3020 0 0 1 {name=l102 lab=avdd}
 T {L2 switch drain/source bias driver (bl = not band): 8u/4u, about 0.2 kohm, small against
 the 5 kohm bias resistors, so the blocking capacitors settle with their own 60 ns} 3060 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 70 0 1 {name=l103 lab=bl}
-C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gsw}
+C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gb}
 C {lab_pin.sym} 3020 130 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 3020 100 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MRX0P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -272,7 +279,7 @@ T {bit 0 gate driver (g0 = not code0, on at code bit 0): 2u/1u for gates up to 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MDG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 1 {name=l127 lab=g0}
 C {lab_pin.sym} 2980 400 0 0 {name=l128 lab=sd0}
-C {lab_pin.sym} 3020 430 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 3020 430 0 1 {name=l129 lab=vmid}
 C {lab_pin.sym} 3020 400 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MRX1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l131 lab=avdd}
@@ -305,7 +312,7 @@ T {bit 1 gate driver, as MDG0P} 3060 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MDG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 670 0 1 {name=l151 lab=g1}
 C {lab_pin.sym} 2980 700 0 0 {name=l152 lab=sd1}
-C {lab_pin.sym} 3020 730 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 3020 730 0 1 {name=l153 lab=vmid}
 C {lab_pin.sym} 3020 700 0 1 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MRX2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l155 lab=avdd}
@@ -338,5 +345,91 @@ T {bit 2 gate driver, as MDG0P} 3060 860 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MDG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l175 lab=g2}
 C {lab_pin.sym} 2980 1000 0 0 {name=l176 lab=sd2}
-C {lab_pin.sym} 3020 1030 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 3020 1030 0 1 {name=l177 lab=vmid}
 C {lab_pin.sym} 3020 1000 0 1 {name=l178 lab=vss}
+T {--- band: full-swing copy for the bl driver (gsw's low level is vmid, which would leave MDB2 half on) ---} 2300 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1300 0 0 {name=MDB3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1270 0 1 {name=l1001 lab=avdd}
+C {lab_pin.sym} 2280 1300 0 0 {name=l1002 lab=rxb}
+C {lab_pin.sym} 2320 1330 0 1 {name=l1003 lab=gb}
+C {lab_pin.sym} 2320 1300 0 1 {name=l1004 lab=avdd}
+T {gb = band, 0 to avdd} 2360 1260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1400 0 0 {name=MDB3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1370 0 1 {name=l1005 lab=gb}
+C {lab_pin.sym} 2280 1400 0 0 {name=l1006 lab=rxb}
+C {lab_pin.sym} 2320 1430 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 2320 1400 0 1 {name=l1008 lab=vss}
+T {--- Power-down: the centre tap to vss while core_en is low, so the tank's common mode collapses at once ---} 4000 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MRXEP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l1009 lab=avdd}
+C {lab_pin.sym} 3980 0 0 0 {name=l1010 lab=core_en}
+C {lab_pin.sym} 4020 30 0 1 {name=l1011 lab=rxe}
+C {lab_pin.sym} 4020 0 0 1 {name=l1012 lab=avdd}
+T {receiver, as MRXBP} 4060 -40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 100 0 0 {name=MRXEN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 70 0 1 {name=l1013 lab=rxe}
+C {lab_pin.sym} 3980 100 0 0 {name=l1014 lab=core_en}
+C {lab_pin.sym} 4020 130 0 1 {name=l1015 lab=vss}
+C {lab_pin.sym} 4020 100 0 1 {name=l1016 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=MCT l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 270 0 1 {name=l1017 lab=ct}
+C {lab_pin.sym} 3980 300 0 0 {name=l1018 lab=rxe}
+C {lab_pin.sym} 4020 330 0 1 {name=l1019 lab=vss}
+C {lab_pin.sym} 4020 300 0 1 {name=l1020 lab=vss}
+T {4u: about 0.3 kohm, drains the common mode's 27 pF in under 10 ns; off, its junction sits on ct, an AC ground} 4060 260 0 0 0.18 0.18 {}
+T {--- Decoupling of the off-level and varactor-gate references (divider in the bias cell) ---} 4000 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 650 0 0 {name=CDM model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 620 0 1 {name=l1021 lab=vmid}
+C {lab_pin.sym} 4000 680 0 1 {name=l1022 lab=vss}
+T {1 pF: holds vmid while a gate driver dumps up to 0.3 pC into it} 4040 590 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 850 0 0 {name=CDV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 820 0 1 {name=l1023 lab=vvg}
+C {lab_pin.sym} 4000 880 0 1 {name=l1024 lab=vss}
+T {1 pF: AC ground for the varactor gates' bias resistors} 4040 790 0 0 0.18 0.18 {}
+T {--- MIM bottom plates (Metal5 to substrate, 7 aF/um2 and 28 aF/um of edge), on the node each plate faces ---} 4000 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 1100 0 0 {name=CPSA model=cparasitic C=86f spiceprefix=X}
+C {lab_pin.sym} 4000 1070 0 1 {name=l1025 lab=sa}
+C {lab_pin.sym} 4000 1130 0 1 {name=l1026 lab=vss}
+T {CBA: 9 units of 29.8 um, 9 x (6.2 + 3.3) fF} 4040 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 1300 0 0 {name=CPSB model=cparasitic C=86f spiceprefix=X}
+C {lab_pin.sym} 4000 1270 0 1 {name=l1027 lab=sb}
+C {lab_pin.sym} 4000 1330 0 1 {name=l1028 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4400 1100 0 0 {name=CPG1 model=cparasitic C=7.6f spiceprefix=X}
+C {lab_pin.sym} 4400 1070 0 1 {name=l1029 lab=gp1}
+C {lab_pin.sym} 4400 1130 0 1 {name=l1030 lab=vss}
+T {CCP1, CCP2, CVP, CVN: 25.8 um, 4.7 + 2.9 fF} 4440 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 4400 1300 0 0 {name=CPG2 model=cparasitic C=7.6f spiceprefix=X}
+C {lab_pin.sym} 4400 1270 0 1 {name=l1031 lab=gp2}
+C {lab_pin.sym} 4400 1330 0 1 {name=l1032 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4400 1500 0 0 {name=CPVP model=cparasitic C=7.6f spiceprefix=X}
+C {lab_pin.sym} 4400 1470 0 1 {name=l1033 lab=gvp}
+C {lab_pin.sym} 4400 1530 0 1 {name=l1034 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4400 1700 0 0 {name=CPVN model=cparasitic C=7.6f spiceprefix=X}
+C {lab_pin.sym} 4400 1670 0 1 {name=l1035 lab=gvn}
+C {lab_pin.sym} 4400 1730 0 1 {name=l1036 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4800 1100 0 0 {name=CPX0P model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 4800 1070 0 1 {name=l1037 lab=x0p}
+C {lab_pin.sym} 4800 1130 0 1 {name=l1038 lab=vss}
+T {bank units: 7.3 um, 1.2 fF each} 4840 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 4800 1300 0 0 {name=CPX0N model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 4800 1270 0 1 {name=l1039 lab=x0n}
+C {lab_pin.sym} 4800 1330 0 1 {name=l1040 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4800 1500 0 0 {name=CPX1P model=cparasitic C=2.4f spiceprefix=X}
+C {lab_pin.sym} 4800 1470 0 1 {name=l1041 lab=x1p}
+C {lab_pin.sym} 4800 1530 0 1 {name=l1042 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4800 1700 0 0 {name=CPX1N model=cparasitic C=2.4f spiceprefix=X}
+C {lab_pin.sym} 4800 1670 0 1 {name=l1043 lab=x1n}
+C {lab_pin.sym} 4800 1730 0 1 {name=l1044 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4800 1900 0 0 {name=CPX2P model=cparasitic C=4.8f spiceprefix=X}
+C {lab_pin.sym} 4800 1870 0 1 {name=l1045 lab=x2p}
+C {lab_pin.sym} 4800 1930 0 1 {name=l1046 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4800 2100 0 0 {name=CPX2N model=cparasitic C=4.8f spiceprefix=X}
+C {lab_pin.sym} 4800 2070 0 1 {name=l1047 lab=x2n}
+C {lab_pin.sym} 4800 2130 0 1 {name=l1048 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5200 1100 0 0 {name=CPPA model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 5200 1070 0 1 {name=l1049 lab=tn}
+C {lab_pin.sym} 5200 1130 0 1 {name=l1050 lab=vss}
+T {pads: 5.3 um, 0.8 fF each} 5240 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 5200 1300 0 0 {name=CPPB model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 5200 1270 0 1 {name=l1051 lab=tp}
+C {lab_pin.sym} 5200 1330 0 1 {name=l1052 lab=vss}

@@ -13,14 +13,17 @@
 * cuprix_analog: the whole macro but the sequencer; bias_en and core_en are its inputs.
 * Used as it is by the benches that release the core without the sequencer.
 .subckt cuprix_analog avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn
-Xbias avdd vss iref bias_en core_en band itail_b vbn vgt bias
-Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 vgt core
+Xbias avdd vss iref bias_en core_en band itail_b vbn vgt vmid vvg bias
+Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 vgt ct core_en vmid vvg core
 Xbuf avdd vss tp tn vbn outp outn buffer
-* The series inductor array: tp - L1 - la - L2 - ct - L2 - lb - L1 - tn.
-XL1P tp la vss coil_l1
-XL2P la ct vss coil_l2
-XL2N ct lb vss coil_l2
-XL1N lb tn vss coil_l1
+* The series inductor array: tp - L1 - ta - L2 - ct - L2 - tb - L1 - tn, and the feeds
+* from the taps ta, tb to the L2 switch's blocking capacitors at la, lb.
+XL1P tp ta vss coil_l1
+XL2P ta ct vss coil_l2
+XL2N ct tb vss coil_l2
+XL1N tb tn vss coil_l1
+XFA ta la vss coil_feed
+XFB tb lb vss coil_feed
 * Tail route from the bias cell's header to the PMOS pair's common source: 60 um of wide metal.
 XRWTAIL itail_b itail Rparasitic r=0.3
 XCWTAIL itail vss cparasitic c=30f
@@ -29,9 +32,6 @@ XCWVGT vgt vss cparasitic c=15f
 * Tank routes from the core to the coils and the buffer.
 XCWTP tp vss cparasitic c=20f
 XCWTN tn vss cparasitic c=20f
-* la/lb routes from the coil taps to the L2 switch's blocking capacitors (kept short, R4).
-XCWLA la vss cparasitic c=10f
-XCWLB lb vss cparasitic c=10f
 * Buffer output routes to the mixer quad.
 XCWOP outp vss cparasitic c=15f
 XCWON outn vss cparasitic c=15f
