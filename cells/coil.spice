@@ -38,7 +38,7 @@
 .param coil_noise_td=0
 
 .subckt coil_l1 a b vss
-.param l=0.95n w1=1.4451e10 w2=3.4558e10
+.param l=1.07n w1=1.4451e10 w2=3.4558e10
 L1 a m {l}
 R1 m b {l*w1*w2/(12*(w1+w2))}
 Rp a b {12*l*(w1+w2)}
@@ -56,7 +56,7 @@ Cb b vss 2.5f
 .ends coil_feed
 
 .subckt coil_l2 a b vss
-.param l=3.78n w0=1.4451e10
+.param l=3.80n w0=1.4451e10
 L1 a m {l}
 R1 m b {l*w0/24}
 Rp a b {24*l*w0}

@@ -74,10 +74,10 @@ C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=28.8u model=rppd body=vs
 C {lab_pin.sym} 1000 270 0 1 {name=l137 lab=gp2}
 C {lab_pin.sym} 1000 330 0 1 {name=l138 lab=vgp}
 T {mirror of RGP1} 1040 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CPADA model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CPADA model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 1 {name=l17 lab=tp}
 C {lab_pin.sym} 1300 130 0 1 {name=l18 lab=tn}
-C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CPADB model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CPADB model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l17b lab=tn}
 C {lab_pin.sym} 1300 330 0 1 {name=l18b lab=tp}
 T {Padding, 85 fF across tp-tn (170 fF a side): sets the capacitance floor so that
