@@ -1,17 +1,13 @@
-* Cuprix top level: hand-written SPICE joining the leaf cells (bias, core, buffer: xschem
-* schematics in cells/*.sch), the coil models (cells/coil.spice) and the sequencer
-* (cells/seq.spice), with the estimated wire loads of the routes between them.
-*
-* Wire loads are the kit's parasitic elements, cparasitic (capacitance to vss) and
-* Rparasitic (metal resistance), so that they follow the corner. They are estimates for
-* the planned floorplan: the core in the middle, the coils beside it, the bias and the
-* buffer at its edge, until the core is drawn and extracted.
+* ============================================================================
+* cuprix.spice: top level, leaf cells joined with coils and wire loads
+* ============================================================================
+* Wire loads are the kit's cparasitic and Rparasitic, so they follow the corner. They are
+* estimates for the routes outside the drawn core.
 
 .include coil.spice
 .include seq.spice
 
-* cuprix_analog: the whole macro but the sequencer; bias_en and core_en are its inputs.
-* Used as it is by the benches that release the core without the sequencer.
+* ---- cuprix_analog: all but the sequencer ----
 .subckt cuprix_analog avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn
 Xbias avdd vss iref bias_en core_en band itail_b vbn vgt vmid vvg bias
 Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 vgt ct core_en vmid vvg core
@@ -37,7 +33,7 @@ XCWOP outp vss cparasitic c=15f
 XCWON outn vss cparasitic c=15f
 .ends cuprix_analog
 
-* cuprix: the macro with the plan's ports.
+* ---- cuprix: the macro ----
 .subckt cuprix avdd dvdd vss iref vtune band code2 code1 code0 en clk rst_n ready outp outn
 Xseq dvdd vss clk en rst_n band code2 code1 code0 bias_en core_en ready cuprix_seq_tx
 Xana avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog

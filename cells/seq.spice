@@ -1,22 +1,10 @@
-* cuprix_seq_tx: the Cuprix sequencer in transistor-level benches.
-*
-* The logic is rtl/cuprix_seq.sv, compiled for Icarus Verilog and run inside ngspice by
-* the XSPICE d_cosim model (simulation="ivlng"). Pins meet the analog world through kit
-* standard cells at transistor level, powered from dvdd/vss:
-*   pin -> sg13g2_buf_1 -> adc_bridge -> d_cosim (RTL) -> dac_bridge -> sg13g2_buf_2 -> pin
-* so every input pin presents a real gate load and every output is a real driver whose
-* levels, edges and supply current come from the dvdd node itself.
-*
-* The deck supplies: .param dvdd (logic supply in volts, also the supply source's value),
-* the kit's MOS models and stdcell SPICE (sg13g2_buf_1, sg13g2_buf_2), and $ROOT replaced
-* by the project root. The compiled RTL is built from the project root by
-*   iverilog -g2012 -o build/rtl/cuprix_seq.vvp rtl/cuprix_seq.sv
-* Limits of the bridges: their analog side is referred to ground node 0 (keep vss at 0 V);
-* ngspice lowercases the sim_args path (the root must have no capital letters); one
-* instance per deck (ivlng runs a single Icarus simulation per process).
-*
-* d_cosim maps bits in the RTL module's port declaration order, vectors MSB first:
-* inputs clk en rst_n band code[2:0], outputs bias_en core_en ready.
+* ============================================================================
+* seq.spice: the sequencer RTL behind kit standard cells
+* ============================================================================
+* rtl/cuprix_seq.sv runs in Icarus through d_cosim; pins pass kit buffers at transistor
+* level, so loads, levels and edges are real. Keep vss at node 0 (the bridges refer to
+* it), keep the project root free of capitals (ngspice lowercases sim_args), and use one
+* instance a deck (ivlng runs one Icarus simulation a process).
 
 .subckt cuprix_seq_tx dvdd vss clk en rst_n band code2 code1 code0 bias_en core_en ready
 

@@ -1,42 +1,11 @@
 `timescale 1ns/1ps
-// Cuprix wake-up and settling sequencer.
-//
-// Enables the bias, releases the core N_BIAS clock cycles later, and raises ready when the
-// oscillator has settled: N_CORE cycles after the core, or N_BAND cycles when it wakes in
-// the high band. Once the core runs, every change of band or code drops ready and reruns
-// the settling count (N_BAND if band changed, N_CORE otherwise).
-//
-// Reset and enable
-//   en low or rst_n low clears bias_en, core_en and ready asynchronously: no clock is
-//   needed, so a stopped clock cannot hold the macro on. Only the release is synchronised,
-//   by a two-flop synchroniser of (en & rst_n) that is itself cleared asynchronously. Its
-//   output is bias_en and the asynchronous clear (asserted at once, released on a clock
-//   edge) of every other flop. Every flop has an asynchronous clear: no X after reset.
-//
-// Timing at the 40 MHz clock (T = 25 ns), edges counted from the first rising clock edge
-// E0 after en and rst_n are both high:
-//   bias_en rises at E1, core_en at E(1+N_BIAS), ready at E(1+N_BIAS+N_CORE), or
-//   E(1+N_BIAS+N_BAND) if band is high when core_en rises. en to ready is at most
-//   (2+N_BIAS+N_CORE)*T = 425 ns with the default counts.
-//
-// Longest delays to ready falling
-//   en or rst_n falling: asynchronous, gate delays only, no clock edge: the AND of the
-//     two pins, the synchroniser flop's reset-to-Q, the reset net's buffers, then the
-//     output flop's reset-to-Q. With sg13g2_dfrbpq_1 (reset-to-Q 0.22-0.31 ns typical,
-//     0.35-0.5 ns slow at 1.08 V) that is about 1 ns typical and under 2 ns slow.
-//   band or code pin change: ready falls on the third rising edge after the pin change,
-//     so at most 3 cycles (75 ns) plus the setup window and one clock-to-Q. If the change
-//     lands in the first synchroniser flop's setup window and resolves to the old value,
-//     it is taken one edge later, which still falls inside that bound.
-//
-// band and code are asynchronous pins. Each bit passes through two flops; the change
-// detector compares the synchronised value with its registered previous value. The bits
-// are synchronised one by one: a code change that skews across an edge shows as two
-// changes one cycle apart, which restarts the count twice and only lengthens it by one
-// cycle.
+// ============================================================================
+// cuprix_seq.sv: wake-up and settling sequencer
+// ============================================================================
+
 module cuprix_seq #(
-  // Cycle counts of the 40 MHz clock, from the settling measured at slow_cold (ss, 1.08 V,
-  // -40 C; wakeup bench, schematic) with 2x margin:
+  // Counts of the 40 MHz clock: settling measured at slow_cold (wakeup and bandtoggle
+  // benches, schematic) with 2x margin.
   //   N_BIAS: the tail's mirror diode settles within 1 % 15 ns after bias_en; 2x is 30 ns,
   //           so the floor of 3 cycles (75 ns) set by the band synchroniser governs.
   //   N_CORE: the output amplitude is within 1 % 142 ns after core_en (frequency within
@@ -71,6 +40,8 @@ module cuprix_seq #(
   localparam int unsigned CW   = $clog2(NMAX + 1);
 
   // ---- Reset-release synchroniser ----------------------------------------------------
+  // en or rst_n low clears every flop at once, with no clock, so a stopped clock cannot
+  // hold the macro on; only the release is synchronised.
   logic arst_n;                // both pins high: the sequencer may run
   logic rel_q1, rel_q2;        // rel_q2: synchronised release, cleared asynchronously
 
@@ -90,6 +61,9 @@ module cuprix_seq #(
   assign run_n = rel_q2;
 
   // ---- band and code: two-flop synchronisers and change detector ----------------------
+  // A pin change drops ready on the third rising edge after it: at most 75 ns plus setup
+  // and clock-to-Q. Bits are synchronised one by one, so a skewed code change restarts the
+  // count twice, one cycle apart.
   logic [3:0] pin_q1, pin_q2, pin_prev;   // {band, code[2:0]}
   logic       band_chg, code_chg;
 
