@@ -10,10 +10,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP := build/rtl/cuprix_seq.vvp
 PYTHON ?= python3
 
-.PHONY: all main views netlists rtl typ check test signoff clean
+.PHONY: all main views netlists rtl layout typ check test signoff clean
 all: main
 
-views: netlists rtl
+views: netlists rtl layout
 netlists: $(NETLISTS)
 rtl: $(VVP)
 
@@ -22,6 +22,20 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $< >build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* (see build/netlist/$*.log)"; exit 1; }
+
+# Core layout: Magic draws it, then KLayout adds rppd's EXTBlock, which Magic does not write.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl tools/rppd_block.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >magic.log 2>&1 </dev/null
+	@test -s build/layout/core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) tools/rppd_block.py build/layout/core_magic.gds $@
+
+docs/core_layout.png: build/layout/core.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
 
 $(VVP): rtl/cuprix_seq.sv
 	@mkdir -p $(@D)

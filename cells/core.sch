@@ -386,50 +386,4 @@ C {sg13g2_pr/cap_cmim.sym} 4000 850 0 0 {name=CDV model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 4000 820 0 1 {name=l1023 lab=vvg}
 C {lab_pin.sym} 4000 880 0 1 {name=l1024 lab=vss}
 T {1 pF: AC ground for the varactor gates' bias resistors} 4040 790 0 0 0.18 0.18 {}
-T {--- MIM bottom plates (Metal5 to substrate, 7 aF/um2 and 28 aF/um of edge), on the node each plate faces ---} 4000 1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 1100 0 0 {name=CPSA model=cparasitic C=86f spiceprefix=X}
-C {lab_pin.sym} 4000 1070 0 1 {name=l1025 lab=sa}
-C {lab_pin.sym} 4000 1130 0 1 {name=l1026 lab=vss}
-T {CBA: 9 units of 29.8 um, 9 x (6.2 + 3.3) fF} 4040 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 1300 0 0 {name=CPSB model=cparasitic C=86f spiceprefix=X}
-C {lab_pin.sym} 4000 1270 0 1 {name=l1027 lab=sb}
-C {lab_pin.sym} 4000 1330 0 1 {name=l1028 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4400 1100 0 0 {name=CPG1 model=cparasitic C=7.6f spiceprefix=X}
-C {lab_pin.sym} 4400 1070 0 1 {name=l1029 lab=gp1}
-C {lab_pin.sym} 4400 1130 0 1 {name=l1030 lab=vss}
-T {CCP1, CCP2, CVP, CVN: 25.8 um, 4.7 + 2.9 fF} 4440 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 1300 0 0 {name=CPG2 model=cparasitic C=7.6f spiceprefix=X}
-C {lab_pin.sym} 4400 1270 0 1 {name=l1031 lab=gp2}
-C {lab_pin.sym} 4400 1330 0 1 {name=l1032 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4400 1500 0 0 {name=CPVP model=cparasitic C=7.6f spiceprefix=X}
-C {lab_pin.sym} 4400 1470 0 1 {name=l1033 lab=gvp}
-C {lab_pin.sym} 4400 1530 0 1 {name=l1034 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4400 1700 0 0 {name=CPVN model=cparasitic C=7.6f spiceprefix=X}
-C {lab_pin.sym} 4400 1670 0 1 {name=l1035 lab=gvn}
-C {lab_pin.sym} 4400 1730 0 1 {name=l1036 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 1100 0 0 {name=CPX0P model=cparasitic C=1.2f spiceprefix=X}
-C {lab_pin.sym} 4800 1070 0 1 {name=l1037 lab=x0p}
-C {lab_pin.sym} 4800 1130 0 1 {name=l1038 lab=vss}
-T {bank units: 7.3 um, 1.2 fF each} 4840 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 4800 1300 0 0 {name=CPX0N model=cparasitic C=1.2f spiceprefix=X}
-C {lab_pin.sym} 4800 1270 0 1 {name=l1039 lab=x0n}
-C {lab_pin.sym} 4800 1330 0 1 {name=l1040 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 1500 0 0 {name=CPX1P model=cparasitic C=2.4f spiceprefix=X}
-C {lab_pin.sym} 4800 1470 0 1 {name=l1041 lab=x1p}
-C {lab_pin.sym} 4800 1530 0 1 {name=l1042 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 1700 0 0 {name=CPX1N model=cparasitic C=2.4f spiceprefix=X}
-C {lab_pin.sym} 4800 1670 0 1 {name=l1043 lab=x1n}
-C {lab_pin.sym} 4800 1730 0 1 {name=l1044 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 1900 0 0 {name=CPX2P model=cparasitic C=4.8f spiceprefix=X}
-C {lab_pin.sym} 4800 1870 0 1 {name=l1045 lab=x2p}
-C {lab_pin.sym} 4800 1930 0 1 {name=l1046 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 2100 0 0 {name=CPX2N model=cparasitic C=4.8f spiceprefix=X}
-C {lab_pin.sym} 4800 2070 0 1 {name=l1047 lab=x2n}
-C {lab_pin.sym} 4800 2130 0 1 {name=l1048 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5200 1100 0 0 {name=CPPA model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 5200 1070 0 1 {name=l1049 lab=tn}
-C {lab_pin.sym} 5200 1130 0 1 {name=l1050 lab=vss}
-T {pads: 5.3 um, 0.8 fF each} 5240 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5200 1300 0 0 {name=CPPB model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 5200 1270 0 1 {name=l1051 lab=tp}
 C {lab_pin.sym} 5200 1330 0 1 {name=l1052 lab=vss}
