@@ -1,0 +1,54 @@
+Cuprix core_bank: differential tank capacitance of the core at every bank code, low band
+* The core alone, held at the tank's common mode by the two sources on tp and tn, which also
+* drive 1 V differential at 2.3 GHz. C is the imaginary part of the differential admittance
+* over w (cross-tank capacitance plus half of each node's capacitance to ground).
+.param code=0 vcm=0.55 vtune=0.6 ftest=2.3e9
+.param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4)}
+Xcore avdd 0 itail tp tn la lb vtune band code2 code1 code0 vgp ct core_en vmid vvg core
+Vavdd avdd 0 {vdd}
+Itail avdd itail 0.7m
+Vvgp vgp 0 0
+Vvtune vtune 0 {vtune}
+Vband band 0 0
+Vcode0 code0 0 {dvdd*bit0}
+Vcode1 code1 0 {dvdd*bit1}
+Vcode2 code2 0 {dvdd*bit2}
+Vcoreen core_en 0 {dvdd}
+Vvmid vmid 0 {vdd/2}
+Vvvg vvg 0 {vdd/5}
+Vct ct 0 {vcm}
+Vla la 0 {vcm}
+Vlb lb 0 {vcm}
+Vtp tp 0 dc {vcm} ac 0.5
+Vtn tn 0 dc {vcm} ac 0.5 180
+.control
+let cdiff = vector(8)
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  ac lin 1 2.3e9 2.3e9
+  let idiff = (i(vtn) - i(vtp)) / 2
+  let c_now = imag(idiff / (v(tp) - v(tn))) / (2 * pi * 2.3e9)
+  let cdiff[$c] = c_now
+  echo "code $c cdiff $&c_now"
+end
+let steps = vector(7)
+let k = 0
+while k < 7
+  let steps[k] = cdiff[k] - cdiff[k + 1]
+  let k = k + 1
+end
+let mean = (cdiff[0] - cdiff[7]) / 7
+let dev = abs(steps - mean) / mean
+let dnl = vecmax(dev)
+let cmax = cdiff[0] * 1e15
+let cmin = cdiff[7] * 1e15
+let lsb = mean * 1e15
+let range = cmax - cmin
+echo "dnl_lsb = $&dnl"
+echo "cmax_ff = $&cmax"
+echo "cmin_ff = $&cmin"
+echo "lsb_ff = $&lsb"
+echo "range_ff = $&range"
+.endc
+.end
