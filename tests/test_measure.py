@@ -538,3 +538,65 @@ def test_read_wrdata_drops_ngspice_repeated_final_point():
 def test_read_wrdata_rejects_a_repeat_before_the_end():
     with pytest.raises(MeasureError, match=r"line 7: time does not increase"):
         m.read_wrdata(CASES / "middle_point_twice.txt")
+
+
+# --------------------------------------------------------------- terminal_stress
+
+def off_switch(t, f=2.4e9):
+    """An off NMOS switch on a tank: drain and source swing 0.6 V and 0.5 V in
+    antiphase around 1.32 V, gate at 0.66 V, bulk at ground."""
+    x = np.sin(2 * np.pi * f * t)
+    return {"d": 1.32 + 0.6 * x, "g": 0.66, "s": 1.32 - 0.5 * x, "b": 0.0}
+
+
+def test_terminal_stress_finds_the_worst_pair():
+    t = uneven_times(20e-9, 8e-12, seed=11)
+    volts, pair = m.terminal_stress(t, off_switch(t), 10e-9, 20e-9)
+    assert volts == pytest.approx(1.92, abs=1e-3)
+    assert pair == "d-b"
+
+
+def test_terminal_stress_ignores_the_order_of_terminals():
+    t = uneven_times(20e-9, 8e-12, seed=12)
+    terminals = off_switch(t)
+    backwards = dict(reversed(list(terminals.items())))
+    assert m.terminal_stress(t, backwards, 10e-9, 20e-9) == m.terminal_stress(t, terminals, 10e-9, 20e-9)
+
+
+def test_terminal_stress_names_the_higher_terminal_first():
+    """Gate above drain: the pair reads g-d, not d-g."""
+    t = uneven_times(5e-9, 8e-12, seed=13)
+    volts, pair = m.terminal_stress(t, {"d": 0.2 + 0 * t, "g": 1.5}, 1e-9, 5e-9)
+    assert (round(volts, 9), pair) == (1.3, "g-d")
+
+
+def test_terminal_stress_refines_a_coarse_peak():
+    """At 12 samples a cycle the plain sample maximum is up to 3 % low; the vertex is within 0.2 %."""
+    t = np.arange(0, 10e-9, 1 / (5.8e9 * 12)) + 3e-12
+    x = np.sin(2 * np.pi * 5.8e9 * t)
+    volts, _ = m.terminal_stress(t, {"d": x, "s": -x}, 2e-9, 9e-9)
+    assert volts == pytest.approx(2.0, rel=2e-3)
+
+
+def test_terminal_stress_reads_only_the_window():
+    """A 3 V spike before the window does not count."""
+    t = uneven_times(20e-9, 8e-12, seed=14)
+    d = np.where(t < 5e-9, 3.0, 1.0)
+    volts, _ = m.terminal_stress(t, {"d": d, "s": 0.0}, 10e-9, 20e-9)
+    assert volts == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["one terminal", "nan", "window", "shape"])
+def test_terminal_stress_refuses_bad_input(case):
+    t = uneven_times(20e-9, 8e-12, seed=15)
+    terminals, t0, t1 = off_switch(t), 10e-9, 20e-9
+    if case == "one terminal":
+        terminals = {"d": terminals["d"]}
+    elif case == "nan":
+        terminals["s"] = np.where(t > 15e-9, np.nan, terminals["s"])
+    elif case == "window":
+        t1 = 25e-9
+    else:
+        terminals["d"] = terminals["d"][:-5]
+    with pytest.raises(MeasureError):
+        m.terminal_stress(t, terminals, t0, t1)

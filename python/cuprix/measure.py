@@ -56,6 +56,7 @@ __all__ = [
     "require_same_polarity",
     "band_figures",
     "wake_figures",
+    "terminal_stress",
 ]
 
 
@@ -480,6 +481,41 @@ def require_same_polarity(t, ref, other, t0, t1, what="signal"):
         raise MeasureError(f"{what}: polarity is inverted against the reference "
                            "(swapped differential pair?)")
     return p
+
+
+# ------------------------------------------------------------------ device stress
+
+def terminal_stress(t, terminals, t0, t1):
+    """Largest voltage across any two terminals of one device over [t0, t1].
+
+    ``terminals`` maps a terminal name (d, g, s, b) to its node's waveform on t, or
+    to a number for a fixed node such as ground. Terminals on one node are
+    compared too, and read 0. Returns ``(volts, pair)`` where pair is ``"a-b"``
+    with v(a) above v(b) at the worst instant. The largest sample is refined by
+    the vertex of the parabola through it and its neighbours. Raises with fewer
+    than two terminals, on a non-finite or misshapen waveform, or if the window
+    is not inside the record.
+    """
+    if len(terminals) < 2:
+        raise MeasureError(f"terminal_stress: {len(terminals)} terminal(s), at least 2 needed")
+    t = _signal(t, what="terminal_stress")[0]
+    s = _window(t, t0, t1, "terminal_stress")
+    tw = t[s]
+    nodes = {}
+    for name, v in terminals.items():
+        v = np.broadcast_to(np.asarray(v, dtype=float), t.shape) if np.ndim(v) == 0 else v
+        nodes[name] = _signal(t, v, what=f"terminal_stress: terminal {name}")[1][s]
+    best, pair = -1.0, None
+    names = sorted(nodes)
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            d = nodes[a] - nodes[b]
+            k = int(np.argmax(np.abs(d)))
+            sign = 1.0 if d[k] >= 0 else -1.0
+            peak = float(_vertex(tw, sign * d, np.array([k]), +1)[0])
+            if peak > best:
+                best, pair = peak, (f"{a}-{b}" if sign > 0 else f"{b}-{a}")
+    return best, pair
 
 
 # ---------------------------------------------------------------------- band table
