@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP := build/rtl/cuprix_seq.vvp
 PYTHON ?= python3
 
-.PHONY: all main views netlists rtl typ check test signoff clean
+.PHONY: all main views netlists rtl typ check test signoff crossings clean
 all: main
 
 views: netlists rtl
@@ -43,6 +43,11 @@ signoff: views
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 check: test signoff
+
+# The shortest benches at the corner crossings, outside CI: writes doc/crossings.md.
+CROSSINGS_JOBS ?= 3
+crossings: views
+	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py: runs the crossing corners, writes doc/crossings.md
+# ----------------------------------------------------------------------------
+import argparse
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings.toml"
+OUT = ROOT / "build" / "crossings"
+DOC = ROOT / "doc" / "crossings.md"
+
+# ---- Crossings and benches ----
+CROSSINGS = {
+    "slow_cold":    "ss, 1.08 V, -40 C, wcs passives",
+    "fast_hot_low": "ff, 1.08 V, 105 C, bcs passives",
+    "ff_wcs_cold":  "ff, 1.32 V, -40 C, wcs passives",
+    "ss_bcs_hot":   "ss, 1.08 V, 105 C, bcs passives",
+    "ff_wcs_hot":   "ff, 1.32 V, 105 C, wcs passives",
+}
+JOBS = [(bench, corner)
+        for bench in ("lowband", "highband", "startup")
+        for corner in ("slow_cold", "fast_hot_low", "ff_wcs_cold", "ss_bcs_hot")]
+JOBS += [("pdown", "fast_hot_low"), ("pdown", "ff_wcs_hot"), ("clockstop", "ff_wcs_hot")]
+
+
+def command(bench, corner):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", str(OUT / f"{bench}-{corner}")]
+
+
+def simulate(job):
+    bench, corner = job
+    out = OUT / f"{bench}-{corner}"
+    start = time.monotonic()
+    done = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True, text=True)
+    (OUT / f"{bench}-{corner}.log").write_text(done.stdout + done.stderr)
+    rows = read_table(out / "spec" / "table.md")
+    problem = None
+    if done.returncode != 0 or not rows:
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        problem = lines[-2] if len(lines) > 1 else (lines[-1] if lines else "no output")
+        for line in lines:
+            if "exited with" in line or "error" in line.lower():
+                problem = line
+                break
+    print(f"{bench} at {corner}: {len(rows)} rows, exit {done.returncode}, {time.monotonic() - start:.0f} s", flush=True)
+    return job, rows, problem, time.monotonic() - start
+
+
+def read_table(path):
+    """Rows of signoff's own table.md: {about: (limit, value, unit, where, status)}."""
+    if not path.is_file():
+        return {}
+    rows = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            about, limit, worst, unit, where, _, _, status = cells
+            rows[about] = (limit, worst, unit, where, status)
+    return rows
+
+
+# ---- Report ----
+def cell(entry):
+    limit, worst, unit, where, status = entry
+    if not worst:
+        return status
+    mark = "**missed**" if "miss" in status else status.split(" on ")[0]
+    return f"{worst} {unit} ({mark})".replace("  ", " ")
+
+
+def write(results, commit, dirty, jobs):
+    by_bench = {}
+    for (bench, corner), rows, problem, seconds in results:
+        by_bench.setdefault(bench, {})[corner] = (rows, problem, seconds)
+
+    misses, failures = [], []
+    for (bench, corner), rows, problem, _ in results:
+        if problem:
+            failures.append(f"- {bench} at {corner}: the run failed ({problem}).")
+        for about, entry in rows.items():
+            if "miss" in entry[4]:
+                misses.append(f"- {bench} at {corner}: {about}, {entry[1]} {entry[2]} against {entry[0]}.")
+
+    text = ["# Cuprix at the corner crossings", "",
+            "The shortest bench of each block was run once at the crossings of process, supply,",
+            "temperature and passives that the specification's ranges allow, on the schematic with",
+            "estimated wire loads. These runs are outside CI. The figures and verdicts are those",
+            "that `signoff sim` printed, against the specification's limits.", "",
+            "## 1. Runs", "",
+            f"The file was written by `make crossings` (tools/crossings.py, at most {jobs} runs at once) at commit",
+            f"{commit}{' with uncommitted changes' if dirty else ''}. Each run was:", "",
+            "    " + " ".join(command("BENCH", "CORNER")).replace(str(ROOT) + "/", ""), "",
+            "The crossings are listed in the table below.", "",
+            "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
+    text += [f"| {name} | {what} |" for name, what in CROSSINGS.items()]
+    text += ["", "## 2. Misses", ""]
+    if misses or failures:
+        text += ["The rows missed and the runs that failed are listed below.", ""]
+        text += misses + failures
+    else:
+        text += ["No row was missed and every run completed."]
+    for number, (bench, corners) in enumerate(by_bench.items(), start=3):
+        names = list(corners)
+        abouts = []
+        for rows, _, _ in corners.values():
+            abouts += [about for about in rows if about not in abouts]
+        text += ["", f"## {number}. {bench}", "",
+                 f"The table below gives the {bench} bench's rows at each crossing it was run at.", "",
+                 "| Row | Limit | " + " | ".join(names) + " |",
+                 "|---|---|" + "---|" * len(names)]
+        for about in abouts:
+            limit = next(rows[about][0] for rows, _, _ in corners.values() if about in rows)
+            values = [cell(corners[name][0][about]) if about in corners[name][0] else "not run" for name in names]
+            text.append(f"| {about} | {limit} | " + " | ".join(values) + " |")
+        failed = [f"{name}: {problem}" for name, (_, problem, _) in corners.items() if problem]
+        if failed:
+            text += ["", "Failed runs: " + "; ".join(failed) + "."]
+        text += ["", "Run time (s, wall clock): " + ", ".join(f"{name} {seconds:.0f}" for name, (_, _, seconds) in corners.items()) + "."]
+    DOC.parent.mkdir(exist_ok=True)
+    DOC.write_text("\n".join(text) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=3)
+    jobs = min(max(parser.parse_args().jobs, 1), 3)
+    OUT.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(simulate, JOBS))
+    write(results, commit, dirty, jobs)
+    print(f"wrote {DOC.relative_to(ROOT)}")
+    return 1 if any(problem for _, _, problem, _ in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
