@@ -22,13 +22,19 @@ Rcen cen_s core_en 100
 + v(xdut.xbias.en) v(xdut.xbias.enb) v(xdut.xbias.enb0) v(xdut.xbias.hi) v(xdut.xbias.hn1)
 + v(xdut.xbias.nma) v(xdut.xbias.nmh) v(xdut.xbias.nml) v(xdut.xbias.tn1) v(xdut.xbias.ton)
 + v(xdut.xbias.tonb) v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.xb) v(xdut.xbias.xd)
-+ v(xdut.xbuf.gn) v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.g0) v(xdut.xcore.g1)
-+ v(xdut.xcore.g2) v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw)
-+ v(xdut.xcore.gvn) v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2)
-+ v(xdut.xcore.rxb) v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0)
-+ v(xdut.xcore.sd1) v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n)
-+ v(xdut.xcore.x1p) v(xdut.xcore.x2n) v(xdut.xcore.x2p)
++ v(xdut.xbuf.gn) v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.bs0) v(xdut.xcore.bs1)
++ v(xdut.xcore.bs2) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.gb)
++ v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw) v(xdut.xcore.gvn) v(xdut.xcore.gvp)
++ v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2) v(xdut.xcore.rxb) v(xdut.xcore.rxe)
++ v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0) v(xdut.xcore.sd1) v(xdut.xcore.sd2)
++ v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n) v(xdut.xcore.x1p) v(xdut.xcore.x2n)
++ v(xdut.xcore.x2p)
 
+* Points
+* Code 7 has every bank switch off and code 0 every one on; each at both tune ends. Every
+* point runs 150 ns from its operating point and keeps 115-150 ns, because sa and the
+* varactor gates drift for about 100 ns after start-up (sa's peak falls 30 mV from 30 to
+* 230 ns at fast_cold). stress_post.py reads 120-150 ns.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,13 +56,13 @@ foreach c 7 0
 + v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh)
 + v(xdut.xbias.nml) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb)
 + v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.xb) v(xdut.xbias.xd) v(xdut.xbuf.gn)
-+ v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2)
-+ v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw)
-+ v(xdut.xcore.gvn) v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1)
-+ v(xdut.xcore.rx2) v(xdut.xcore.rxb) v(xdut.xcore.rxe) v(xdut.xcore.sa)
-+ v(xdut.xcore.sb) v(xdut.xcore.sd0) v(xdut.xcore.sd1) v(xdut.xcore.sd2)
-+ v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n) v(xdut.xcore.x1p)
-+ v(xdut.xcore.x2n) v(xdut.xcore.x2p)
++ v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2)
++ v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.gb) v(xdut.xcore.gp1)
++ v(xdut.xcore.gp2) v(xdut.xcore.gsw) v(xdut.xcore.gvn) v(xdut.xcore.gvp)
++ v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2) v(xdut.xcore.rxb)
++ v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0)
++ v(xdut.xcore.sd1) v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p)
++ v(xdut.xcore.x1n) v(xdut.xcore.x1p) v(xdut.xcore.x2n) v(xdut.xcore.x2p)
     echo "point $&n band 0 code $c tune $t" >> stress_points.txt
     let n = n + 1
   end
@@ -78,13 +84,13 @@ foreach c 7 0
 + v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh)
 + v(xdut.xbias.nml) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb)
 + v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.xb) v(xdut.xbias.xd) v(xdut.xbuf.gn)
-+ v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2)
-+ v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw)
-+ v(xdut.xcore.gvn) v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1)
-+ v(xdut.xcore.rx2) v(xdut.xcore.rxb) v(xdut.xcore.rxe) v(xdut.xcore.sa)
-+ v(xdut.xcore.sb) v(xdut.xcore.sd0) v(xdut.xcore.sd1) v(xdut.xcore.sd2)
-+ v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n) v(xdut.xcore.x1p)
-+ v(xdut.xcore.x2n) v(xdut.xcore.x2p)
++ v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2)
++ v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.gb) v(xdut.xcore.gp1)
++ v(xdut.xcore.gp2) v(xdut.xcore.gsw) v(xdut.xcore.gvn) v(xdut.xcore.gvp)
++ v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2) v(xdut.xcore.rxb)
++ v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0)
++ v(xdut.xcore.sd1) v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p)
++ v(xdut.xcore.x1n) v(xdut.xcore.x1p) v(xdut.xcore.x2n) v(xdut.xcore.x2p)
     echo "point $&n band 1 code $c tune $t" >> stress_points.txt
     let n = n + 1
   end

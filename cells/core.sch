@@ -103,7 +103,7 @@ and compresses the low band; gate at avdd, drain and source at vss when on} 560 
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
-T {5 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
+T {5 kohm: holds sa at vss (on) or vmid (off: at avdd the swing took sa to 2.03 V above the bulk, F4);
 loads la with an estimated 8 % of the low band's loss (slow_hot low-band swing 1.093 to 1.088 V
 against 10 kohm, lowband bench); 12 pF x 5k = 60 ns settling after a band change} 940 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -129,11 +129,11 @@ T {32u: Ron about 21 ohm, Q of the unit about 30 at 5.8 GHz when on;
 off, its junctions (about 30 fF) leave the unit an off/on ratio of about 0.27} 560 1090 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 1150 0 0 {name=RB0P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1120 0 1 {name=l39 lab=x0p}
-C {lab_pin.sym} 900 1180 0 1 {name=l40 lab=sd0}
-T {20 kohm: bias at vss (on) or avdd (off); light on the tank} 940 1110 0 0 0.18 0.18 {}
+C {lab_pin.sym} 900 1180 0 1 {name=l40 lab=bs0}
+T {20 kohm: bias at vss (on) or vmid (off, about avdd x 0.45, so drain plus swing stays under avdd); light on the tank} 940 1110 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 1350 0 0 {name=RB0N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1320 0 1 {name=l41 lab=x0n}
-C {lab_pin.sym} 900 1380 0 1 {name=l42 lab=sd0}
+C {lab_pin.sym} 900 1380 0 1 {name=l42 lab=bs0}
 T {mirror of RB0P} 940 1310 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1550 0 0 {name=CB1P model=cap_cmim w=7.3u l=7.3u m=2 spiceprefix=X}
 C {lab_pin.sym} 0 1520 0 1 {name=l43 lab=tp}
@@ -151,11 +151,11 @@ C {lab_pin.sym} 520 1650 0 1 {name=l50 lab=vss}
 T {2x MB0: same Q and off/on ratio as the unit} 560 1590 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 1650 0 0 {name=RB1P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1620 0 1 {name=l51 lab=x1p}
-C {lab_pin.sym} 900 1680 0 1 {name=l52 lab=sd1}
+C {lab_pin.sym} 900 1680 0 1 {name=l52 lab=bs1}
 T {as RB0P} 940 1610 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 1850 0 0 {name=RB1N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1820 0 1 {name=l53 lab=x1n}
-C {lab_pin.sym} 900 1880 0 1 {name=l54 lab=sd1}
+C {lab_pin.sym} 900 1880 0 1 {name=l54 lab=bs1}
 T {as RB0P} 940 1810 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2050 0 0 {name=CB2P model=cap_cmim w=7.3u l=7.3u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 2020 0 1 {name=l55 lab=tp}
@@ -173,11 +173,11 @@ C {lab_pin.sym} 520 2150 0 1 {name=l62 lab=vss}
 T {4x MB0} 560 2090 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 2150 0 0 {name=RB2P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2120 0 1 {name=l63 lab=x2p}
-C {lab_pin.sym} 900 2180 0 1 {name=l64 lab=sd2}
+C {lab_pin.sym} 900 2180 0 1 {name=l64 lab=bs2}
 T {as RB0P} 940 2110 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 2350 0 0 {name=RB2N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2320 0 1 {name=l65 lab=x2n}
-C {lab_pin.sym} 900 2380 0 1 {name=l66 lab=sd2}
+C {lab_pin.sym} 900 2380 0 1 {name=l66 lab=bs2}
 T {as RB0P} 940 2310 0 0 0.18 0.18 {}
 T {--- Varactors: tank - CV - gate; gate biased at vvg by RV; drain, source and well at vtune ---} 0 2480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CVP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
@@ -230,19 +230,19 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l91 lab=avdd}
 C {lab_pin.sym} 2280 0 0 0 {name=l92 lab=rxb}
 C {lab_pin.sym} 2320 30 0 1 {name=l93 lab=gsw}
 C {lab_pin.sym} 2320 0 0 1 {name=l94 lab=avdd}
-T {L2 switch gate driver (gsw = band, low level vmid, so the off switch's oxide sees avdd + swing - vmid): 4u/2u, 0.8 pF gate in about 1 ns} 2360 -40 0 0 0.18 0.18 {}
+T {L2 switch gate driver (gsw = band): 4u/2u, 0.8 pF gate in about 1 ns} 2360 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MDB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l95 lab=gsw}
 C {lab_pin.sym} 2280 100 0 0 {name=l96 lab=rxb}
-C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vmid}
+C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2320 100 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MDB2P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=avdd}
+C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=vmid}
 C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gb}
 C {lab_pin.sym} 3020 30 0 1 {name=l101 lab=bl}
 C {lab_pin.sym} 3020 0 0 1 {name=l102 lab=avdd}
-T {L2 switch drain/source bias driver (bl = not band): 8u/4u, about 0.2 kohm, small against
-the 5 kohm bias resistors, so the blocking capacitors settle with their own 60 ns} 3060 -40 0 0 0.18 0.18 {}
+T {L2 switch drain/source bias driver (bl = not band, high level vmid): 8u/4u. Into the high band the
+capacitors settle with their own 60 ns; into the low band they charge from vmid (about 6 kohm), about 200 ns} 3060 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 70 0 1 {name=l103 lab=bl}
 C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gb}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 2320 270 0 1 {name=l115 lab=avdd}
 C {lab_pin.sym} 2280 300 0 0 {name=l116 lab=rx0}
 C {lab_pin.sym} 2320 330 0 1 {name=l117 lab=sd0}
 C {lab_pin.sym} 2320 300 0 1 {name=l118 lab=avdd}
-T {bit 0 drain/source bias driver (sd0 = code0): loads only 20 kohm resistors} 2360 260 0 0 0.18 0.18 {}
+T {bit 0 logic copy (sd0 = code0): feeds the gate driver} 2360 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MDC0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 1 {name=l119 lab=sd0}
 C {lab_pin.sym} 2280 400 0 0 {name=l120 lab=rx0}
@@ -279,7 +279,7 @@ T {bit 0 gate driver (g0 = not code0, on at code bit 0): 2u/1u for gates up to 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MDG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 1 {name=l127 lab=g0}
 C {lab_pin.sym} 2980 400 0 0 {name=l128 lab=sd0}
-C {lab_pin.sym} 3020 430 0 1 {name=l129 lab=vmid}
+C {lab_pin.sym} 3020 430 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 3020 400 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MRX1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l131 lab=avdd}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 2320 570 0 1 {name=l139 lab=avdd}
 C {lab_pin.sym} 2280 600 0 0 {name=l140 lab=rx1}
 C {lab_pin.sym} 2320 630 0 1 {name=l141 lab=sd1}
 C {lab_pin.sym} 2320 600 0 1 {name=l142 lab=avdd}
-T {bit 1 drain/source bias driver, as MDC0P} 2360 560 0 0 0.18 0.18 {}
+T {bit 1 logic copy, as MDC0P} 2360 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=MDC1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 670 0 1 {name=l143 lab=sd1}
 C {lab_pin.sym} 2280 700 0 0 {name=l144 lab=rx1}
@@ -312,7 +312,7 @@ T {bit 1 gate driver, as MDG0P} 3060 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MDG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 670 0 1 {name=l151 lab=g1}
 C {lab_pin.sym} 2980 700 0 0 {name=l152 lab=sd1}
-C {lab_pin.sym} 3020 730 0 1 {name=l153 lab=vmid}
+C {lab_pin.sym} 3020 730 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 3020 700 0 1 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MRX2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l155 lab=avdd}
@@ -330,7 +330,7 @@ C {lab_pin.sym} 2320 870 0 1 {name=l163 lab=avdd}
 C {lab_pin.sym} 2280 900 0 0 {name=l164 lab=rx2}
 C {lab_pin.sym} 2320 930 0 1 {name=l165 lab=sd2}
 C {lab_pin.sym} 2320 900 0 1 {name=l166 lab=avdd}
-T {bit 2 drain/source bias driver, as MDC0P} 2360 860 0 0 0.18 0.18 {}
+T {bit 2 logic copy, as MDC0P} 2360 860 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=MDC2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 970 0 1 {name=l167 lab=sd2}
 C {lab_pin.sym} 2280 1000 0 0 {name=l168 lab=rx2}
@@ -345,9 +345,9 @@ T {bit 2 gate driver, as MDG0P} 3060 860 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MDG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l175 lab=g2}
 C {lab_pin.sym} 2980 1000 0 0 {name=l176 lab=sd2}
-C {lab_pin.sym} 3020 1030 0 1 {name=l177 lab=vmid}
+C {lab_pin.sym} 3020 1030 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 3020 1000 0 1 {name=l178 lab=vss}
-T {--- band: full-swing copy for the bl driver (gsw's low level is vmid, which would leave MDB2 half on) ---} 2300 1200 0 0 0.3 0.3 {}
+T {--- band: full-swing copy for the bl driver ---} 2300 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1300 0 0 {name=MDB3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1270 0 1 {name=l1001 lab=avdd}
 C {lab_pin.sym} 2280 1300 0 0 {name=l1002 lab=rxb}
@@ -381,7 +381,7 @@ T {--- Decoupling of the off-level and varactor-gate references (divider in the 
 C {sg13g2_pr/cap_cmim.sym} 4000 650 0 0 {name=CDM model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 620 0 1 {name=l1021 lab=vmid}
 C {lab_pin.sym} 4000 680 0 1 {name=l1022 lab=vss}
-T {1 pF: holds vmid while a gate driver dumps up to 0.3 pC into it} 4040 590 0 0 0.18 0.18 {}
+T {1 pF: holds vmid, the off switches' drain/source level, against the bias drivers' edges} 4040 590 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 850 0 0 {name=CDV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 820 0 1 {name=l1023 lab=vvg}
 C {lab_pin.sym} 4000 880 0 1 {name=l1024 lab=vss}
@@ -433,3 +433,36 @@ T {pads: 5.3 um, 0.8 fF each} 5240 1040 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 5200 1300 0 0 {name=CPPB model=cparasitic C=0.8f spiceprefix=X}
 C {lab_pin.sym} 5200 1270 0 1 {name=l1051 lab=tp}
 C {lab_pin.sym} 5200 1330 0 1 {name=l1052 lab=vss}
+T {bit 0 drain/source bias driver (bs0 = code0, high level vmid): loads only 20 kohm resistors} 3760 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 300 0 0 {name=MDS0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 270 0 1 {name=l3000 lab=vmid}
+C {lab_pin.sym} 3680 300 0 0 {name=l3001 lab=rx0}
+C {lab_pin.sym} 3720 330 0 1 {name=l3002 lab=bs0}
+C {lab_pin.sym} 3720 300 0 1 {name=l3003 lab=avdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 400 0 0 {name=MDS0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 370 0 1 {name=l3004 lab=bs0}
+C {lab_pin.sym} 3680 400 0 0 {name=l3005 lab=rx0}
+C {lab_pin.sym} 3720 430 0 1 {name=l3006 lab=vss}
+C {lab_pin.sym} 3720 400 0 1 {name=l3007 lab=vss}
+T {bit 1 drain/source bias driver, as MDS0P} 3760 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 600 0 0 {name=MDS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 570 0 1 {name=l3010 lab=vmid}
+C {lab_pin.sym} 3680 600 0 0 {name=l3011 lab=rx1}
+C {lab_pin.sym} 3720 630 0 1 {name=l3012 lab=bs1}
+C {lab_pin.sym} 3720 600 0 1 {name=l3013 lab=avdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 700 0 0 {name=MDS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 670 0 1 {name=l3014 lab=bs1}
+C {lab_pin.sym} 3680 700 0 0 {name=l3015 lab=rx1}
+C {lab_pin.sym} 3720 730 0 1 {name=l3016 lab=vss}
+C {lab_pin.sym} 3720 700 0 1 {name=l3017 lab=vss}
+T {bit 2 drain/source bias driver, as MDS0P} 3760 860 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 900 0 0 {name=MDS2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 870 0 1 {name=l3020 lab=vmid}
+C {lab_pin.sym} 3680 900 0 0 {name=l3021 lab=rx2}
+C {lab_pin.sym} 3720 930 0 1 {name=l3022 lab=bs2}
+C {lab_pin.sym} 3720 900 0 1 {name=l3023 lab=avdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1000 0 0 {name=MDS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 970 0 1 {name=l3024 lab=bs2}
+C {lab_pin.sym} 3680 1000 0 0 {name=l3025 lab=rx2}
+C {lab_pin.sym} 3720 1030 0 1 {name=l3026 lab=vss}
+C {lab_pin.sym} 3720 1000 0 1 {name=l3027 lab=vss}

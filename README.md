@@ -113,6 +113,8 @@ off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
     make check    # the tests, then `signoff run` on every configuration in signoff/
 
 `.ci/run` installs what it uses and calls `make check`. `make typ` runs every bench at typical.
+`make crossings` runs the shortest benches at the corner crossings, outside CI, and writes
+doc/crossings.md (benches/crossings.toml holds those corners).
 
 ## Layout of the repository
 

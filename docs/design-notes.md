@@ -114,3 +114,47 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
   over the 30 minutes aimed at (signoff/pending: ci_time).
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.
+
+## 8. Thin-oxide stress on the off switches
+
+The thin oxide of sg13_lv is rated by the kit for 1.2 V logic with no stated maximum, so
+the highest supply, 1.32 V, is taken as its limit. The stress bench reads the largest
+voltage across any two terminals of every thin-oxide device over 120-150 ns of each point
+(both bands, codes 0 and 7, tune 0.2 and 1.0 V) at fast_cold.
+
+- Seen: with the switches' gates at vmid (avdd/2) when off, the off L2 switch read 2.031 V
+  from source to bulk and 1.36 V from drain to gate, and the off bank switches 1.916 V from
+  drain to bulk and 1.25 V from drain to gate (`signoff sim signoff/cuprix.toml stress
+  --corner fast_cold`, commit 917fb15).
+- Cause: the off switches' drains and sources were held at avdd, for the least junction
+  capacitance, and the tank's swing rides on that level (0.71 V at sa, 0.60 V at the bank
+  nodes). The gate level only sets drain to gate, so no ratio of RD1-RD3 alone brings the
+  junction to the bulk under 1.32 V. This was read from the first run's per-pair figures,
+  not simulated as a separate attempt.
+- Fix: the off switches' drains and sources are held at vmid and their gates at vss. vmid
+  was lowered from avdd/2 to about 0.45 avdd (0.595 V at 1.32 V), the centre of sa's swing,
+  so sa stays between -0.04 V and 1.30 V. The bl driver's PMOS source moved to vmid, and
+  each bank bit has its own bias driver (MDS0-MDS2) whose high level is vmid, since sd0-sd2
+  still feed the gate drivers at full swing. The divider went from 120 to 24 kohm (RD1
+  12.96k, RD2 6.24k, RD3 4.8k, vvg still avdd/5), so vmid recharges the blocking capacitors
+  in about 200 ns after a change to the low band instead of several microseconds.
+
+The table below gives the figures of the fast_cold runs before and after the fix.
+
+| Figure (fast_cold)                         | Before     | After      |
+|--------------------------------------------|------------|------------|
+| Off L2 switch, worst pair                  | 2.031 V s-b | 1.332 V d-s |
+| Off bank switches, worst pair              | 1.916 V d-b | 1.186 V d-b |
+| On L2 switch (high band), gate to drain    | 1.345 V    | 1.345 V    |
+| On bank switches, gate to bulk             | 1.352 V    | 1.350 V    |
+| Low band's top frequency (lowband bench)   | 2.5261 GHz | 2.5131 GHz |
+| Low band's power (lowband bench)           | 5.31 mW    | 5.39 mW    |
+
+The off bank switches are now under 1.32 V. The off L2 switch is limited by the
+differential swing across it (sa to sb, 1.332 V at code 7, tune 0.2 V), which no bias level
+changes. The lower reverse bias adds junction capacitance at la and in the bank's floor,
+which costs the low band's top 13 MHz at fast_cold (margin 1.2 % against 2.4835 GHz). The
+high band at slow_hot after the fix reached 6.216 GHz (the run before the fix was not
+made at that corner). The on switches' gates ride 25-30 mV above avdd on the tank's
+ripple, and the pairs see 1.43 V (NMOS) and 1.53 V (PMOS), so those rows stay open until
+the swing is limited.
