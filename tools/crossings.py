@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
+REPORT_ONLY = False
 
 # ---- Crossings and benches ----
 CROSSINGS = {
@@ -36,20 +37,28 @@ def command(bench, corner):
 def simulate(job):
     bench, corner = job
     out = OUT / f"{bench}-{corner}"
-    start = time.monotonic()
-    done = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{bench}-{corner}.log").write_text(done.stdout + done.stderr)
+    log = OUT / f"{bench}-{corner}.log"
+    timing = OUT / f"{bench}-{corner}.seconds"
+    if not REPORT_ONLY:
+        start = time.monotonic()
+        done = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True, text=True)
+        log.write_text(done.stdout + done.stderr)
+        timing.write_text(f"{time.monotonic() - start:.0f}\n")
+        print(f"{bench} at {corner}: exit {done.returncode}, {timing.read_text().strip()} s", flush=True)
     rows = read_table(out / "spec" / "table.md")
+    lines = [line for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
+
+    # Failures
+    # signoff exits non-zero for a missed row too, so only a run with no table or an error line counts as failed.
     problem = None
-    if done.returncode != 0 or not rows:
-        lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-        problem = lines[-2] if len(lines) > 1 else (lines[-1] if lines else "no output")
-        for line in lines:
-            if "exited with" in line or "error" in line.lower():
-                problem = line
-                break
-    print(f"{bench} at {corner}: {len(rows)} rows, exit {done.returncode}, {time.monotonic() - start:.0f} s", flush=True)
-    return job, rows, problem, time.monotonic() - start
+    for line in lines:
+        if "exited with" in line or "error" in line.lower() or "timed out" in line.lower():
+            problem = line
+            break
+    if not rows and not problem:
+        problem = lines[-1] if lines else "no output"
+    seconds = float(timing.read_text()) if timing.is_file() else float("nan")
+    return job, rows, problem, seconds
 
 
 def read_table(path):
@@ -94,7 +103,9 @@ def write(results, commit, dirty, jobs):
             "that `signoff sim` printed, against the specification's limits.", "",
             "## 1. Runs", "",
             f"The file was written by `make crossings` (tools/crossings.py, at most {jobs} runs at once) at commit",
-            f"{commit}{' with uncommitted changes' if dirty else ''}. Each run was:", "",
+            f"{commit}{' with uncommitted changes' if dirty else ''}."
+            + (" This copy was rewritten from those runs' outputs by `tools/crossings.py --report`." if REPORT_ONLY else "")
+            + " Each run was:", "",
             "    " + " ".join(command("BENCH", "CORNER")).replace(str(ROOT) + "/", ""), "",
             "The crossings are listed in the table below.", "",
             "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
@@ -127,13 +138,22 @@ def write(results, commit, dirty, jobs):
 
 
 def main():
+    global REPORT_ONLY
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
-    jobs = min(max(parser.parse_args().jobs, 1), 3)
+    parser.add_argument("--report", action="store_true", help="rewrite the file from the last runs in build/crossings")
+    options = parser.parse_args()
+    jobs = min(max(options.jobs, 1), 3)
+    REPORT_ONLY = options.report
     OUT.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                capture_output=True, text=True).stdout.strip())
+    stamp = OUT / "commit.txt"
+    if REPORT_ONLY:
+        commit, dirty = stamp.read_text().split()[0], "dirty" in stamp.read_text()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                    capture_output=True, text=True).stdout.strip())
+        stamp.write_text(f"{commit}{' dirty' if dirty else ''}\n")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(simulate, JOBS))
     write(results, commit, dirty, jobs)

@@ -141,14 +141,14 @@ voltage across any two terminals of every thin-oxide device over 120-150 ns of e
 
 The table below gives the figures of the fast_cold runs before and after the fix.
 
-| Figure (fast_cold)                         | Before     | After      |
-|--------------------------------------------|------------|------------|
-| Off L2 switch, worst pair                  | 2.031 V s-b | 1.332 V d-s |
-| Off bank switches, worst pair              | 1.916 V d-b | 1.186 V d-b |
-| On L2 switch (high band), gate to drain    | 1.345 V    | 1.345 V    |
-| On bank switches, gate to bulk             | 1.352 V    | 1.350 V    |
-| Low band's top frequency (lowband bench)   | 2.5261 GHz | 2.5131 GHz |
-| Low band's power (lowband bench)           | 5.31 mW    | 5.39 mW    |
+| Figure (fast_cold)                       | Before      | After       |
+|------------------------------------------|-------------|-------------|
+| Off L2 switch, worst pair                | 2.031 V s-b | 1.332 V d-s |
+| Off bank switches, worst pair            | 1.916 V d-b | 1.186 V d-b |
+| On L2 switch (high band), gate to drain  | 1.345 V     | 1.345 V     |
+| On bank switches, gate to bulk           | 1.352 V     | 1.350 V     |
+| Low band's top frequency (lowband bench) | 2.5261 GHz  | 2.5131 GHz  |
+| Low band's power (lowband bench)         | 5.31 mW     | 5.39 mW     |
 
 The off bank switches are now under 1.32 V. The off L2 switch is limited by the
 differential swing across it (sa to sb, 1.332 V at code 7, tune 0.2 V), which no bias level
@@ -157,4 +157,6 @@ which costs the low band's top 13 MHz at fast_cold (margin 1.2 % against 2.4835 
 high band at slow_hot after the fix reached 6.216 GHz (the run before the fix was not
 made at that corner). The on switches' gates ride 25-30 mV above avdd on the tank's
 ripple, and the pairs see 1.43 V (NMOS) and 1.53 V (PMOS), so those rows stay open until
-the swing is limited.
+the swing is limited. Note that the low band's top already misses 2.4835 GHz at the crossing
+of ff transistors with wcs passives, 1.32 V, -40 C (2.4259 GHz, doc/crossings.md), and
+this fix takes about 0.5 % more from it. The low band must be re-centred for that crossing (F2).
