@@ -7,7 +7,7 @@ that `signoff sim` printed, against the specification's limits.
 
 ## 1. Runs
 
-The file was written by `make crossings` (tools/crossings.py, at most 3 runs at once) at commit
+The file was written by `make crossings` (tools/crossings.py, at most 2 runs at once) at commit
 9ff5092. This copy was rewritten from those runs' outputs by `tools/crossings.py --report`. Each run was:
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/BENCH-CORNER
