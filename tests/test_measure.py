@@ -538,3 +538,117 @@ def test_read_wrdata_drops_ngspice_repeated_final_point():
 def test_read_wrdata_rejects_a_repeat_before_the_end():
     with pytest.raises(MeasureError, match=r"line 7: time does not increase"):
         m.read_wrdata(CASES / "middle_point_twice.txt")
+
+
+# --------------------------------------------------------------------- settling
+
+F_BAND = 5.8e9
+T_REC = 200e-9
+
+
+def chirp(t, f0, drift, a0=0.7, a_drift=0.0):
+    """A sine whose frequency and amplitude move linearly over the record, by the
+    fractions drift and a_drift from t = 0 to T_REC."""
+    phase = 2 * math.pi * f0 * (t + 0.5 * drift * t * t / T_REC)
+    return a0 * (1 + a_drift * t / T_REC) * np.sin(phase + 0.4)
+
+
+def band_record(tmp_path, drift=0.0, a_drift=0.0, seed=21):
+    t = uneven_times(T_REC, 1 / F_BAND / 40, seed)
+    tank_p, tank_n = tank(t, F_BAND, 1.0)
+    vd = chirp(t, F_BAND, drift, a_drift=a_drift)
+    d = m.read_wrdata(write_wrdata(tmp_path / "point.txt",
+                                   {"time": t, "v(xdut.tp)": 0.6 + vd / 2, "v(xdut.tn)": 0.6 - vd / 2}))
+    return d["time"], d["v(xdut.tp)"] - d["v(xdut.tn)"]
+
+
+def mean_change_pct(x0, x1, drift, t0, t1):
+    """Change in percent between the halves of [t0, t1] of a quantity x0 (1 + drift t / T_REC)."""
+    tm = 0.5 * (t0 + t1)
+    early = 1 + drift * 0.5 * (t0 + tm) / T_REC
+    late = 1 + drift * 0.5 * (tm + t1) / T_REC
+    return (late / early - 1) * 100
+
+
+def test_steady_sine_is_settled(tmp_path):
+    t, v = band_record(tmp_path)
+    change = m.settling(t, v, 160e-9, 200e-9)
+    assert abs(change["freq_change_pct"]) < 0.002
+    assert abs(change["amp_change_pct"]) < 0.02
+    assert m.is_settled(change)
+
+
+@pytest.mark.parametrize("drift", [0.005, -0.005])
+def test_frequency_drift_is_not_settled(tmp_path, drift):
+    # 0.5 % over 200 ns: the halves of 160-200 ns are 20 ns apart, 0.05 % of drift.
+    # Windows of 40 ns each (120-200 ns) see 0.1 %, twice the bound.
+    t, v = band_record(tmp_path, drift=drift)
+    want = mean_change_pct(1, 1, drift, 120e-9, 200e-9)
+    change = m.settling(t, v, 120e-9, 200e-9)
+    assert change["freq_change_pct"] == pytest.approx(want, rel=0.03)
+    assert abs(change["amp_change_pct"]) < 0.05
+    assert not m.is_settled(change)
+    # The sign follows the drift: a swapped subtraction would fail here.
+    assert math.copysign(1, change["freq_change_pct"]) == math.copysign(1, drift)
+
+
+@pytest.mark.parametrize("a_drift", [0.1, -0.1])
+def test_amplitude_drift_is_not_settled(tmp_path, a_drift):
+    t, v = band_record(tmp_path, a_drift=a_drift)
+    want = mean_change_pct(1, 1, a_drift, 120e-9, 200e-9)      # about +-4 %
+    change = m.settling(t, v, 120e-9, 200e-9)
+    assert change["amp_change_pct"] == pytest.approx(want, rel=0.03)
+    assert abs(change["freq_change_pct"]) < 0.002
+    assert not m.is_settled(change)
+    assert math.copysign(1, change["amp_change_pct"]) == math.copysign(1, a_drift)
+
+
+def test_settled_bounds_are_inclusive_and_two_sided():
+    assert m.SETTLED_FREQ_PCT == 0.05 and m.SETTLED_AMP_PCT == 1.0
+    assert m.is_settled({"freq_change_pct": 0.05, "amp_change_pct": -1.0})
+    assert not m.is_settled({"freq_change_pct": -0.0501, "amp_change_pct": 0.0})
+    assert not m.is_settled({"freq_change_pct": 0.0, "amp_change_pct": 1.01})
+    assert not m.is_settled({"freq_change_pct": 0.1, "amp_change_pct": 0.0})
+
+
+def test_settling_needs_a_whole_span(tmp_path):
+    t, v = band_record(tmp_path)
+    with pytest.raises(MeasureError, match="truncated"):
+        m.settling(t, v, 180e-9, 220e-9)
+    with pytest.raises(MeasureError, match="invalid span"):
+        m.settling(t, v, 200e-9, 160e-9)
+    # Two cycles a window are too few to count.
+    with pytest.raises(MeasureError, match="at least 4 needed"):
+        m.settling(t, v, 199.4e-9, 200e-9)
+    with pytest.raises(MeasureError, match="flat"):
+        m.settling(t, np.full_like(t, 0.6), 160e-9, 200e-9)
+
+
+# ------------------------------------------------------------------ read_points
+
+def test_read_points():
+    pts = m.read_points(CASES / "points_ok.txt", 16)
+    assert [p["n"] for p in pts] == list(range(16))
+    assert [p["code"] for p in pts] == [k // 2 for k in range(16)]
+    assert [p["tune"] for p in pts[:5]] == [0.2, 1.0, 1.0, 0.2, 0.2]
+    assert pts[0]["start"] == 0.0 and pts[0]["end"] == pytest.approx(250e-9, rel=1e-12)
+    assert pts[15]["start"] == pytest.approx(1.65e-6, rel=1e-12)
+    assert pts[15]["end"] == pytest.approx(1.75e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, count, message", [
+    ("points_garbled.txt", 16, r"line 6: a number does not parse"),
+    ("points_gap.txt", 16, r"line 10: point 9 starts at 1\.06e-06, not where point 8 ended"),
+    ("points_short.txt", 16, r"11 points, 16 expected"),
+    ("points_ok.txt", 8, r"16 points, 8 expected"),
+    ("wrdata_small.txt", 16, r"line 1: not a point line"),
+    ("empty.txt", 16, r"0 points, 16 expected"),
+])
+def test_read_points_rejects(name, count, message):
+    with pytest.raises(MeasureError, match=message):
+        m.read_points(CASES / name, count)
+
+
+def test_read_points_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        m.read_points(tmp_path / "highband_points.txt", 16)

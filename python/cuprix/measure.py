@@ -45,6 +45,7 @@ __all__ = [
     "MeasureError",
     "read_wrdata",
     "read_values",
+    "read_points",
     "rising_crossings",
     "frequency",
     "amplitude",
@@ -52,6 +53,10 @@ __all__ = [
     "average",
     "supply_power",
     "settling_time",
+    "SETTLED_FREQ_PCT",
+    "SETTLED_AMP_PCT",
+    "settling",
+    "is_settled",
     "polarity",
     "require_same_polarity",
     "band_figures",
@@ -184,6 +189,50 @@ def read_values(path, names=None):
         if name.lower() not in out:
             raise MeasureError(f"{path}: no value for '{name}'")
     return out
+
+
+_POINT_LINE = re.compile(r"point (\d+) code (\d+) tune (\S+) from (\S+) to (\S+)")
+
+
+def read_points(path, n_points):
+    """Read a band bench's point listing, one line a point of its single run:
+
+        point N code C tune T from START to END
+
+    with times in seconds, in the order run. Returns a list of dicts (n, code,
+    tune, start, end). Raises MeasureError on a missing file, a line of another
+    form, a number that does not parse or is not finite, points not numbered
+    0, 1, 2 ... in order, a point that does not start where the one before it
+    ended, an end not after its start, or a count other than n_points.
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (did the simulation run and write it?)")
+    with open(path, "r", encoding="utf-8", errors="replace") as fh:
+        lines = [(n, ln.strip()) for n, ln in enumerate(fh.read().splitlines(), start=1) if ln.strip()]
+    points = []
+    for n, line in lines:
+        match = _POINT_LINE.fullmatch(line)
+        if not match:
+            raise MeasureError(f"{path}: line {n}: not a point line: {line!r}")
+        try:
+            tune, start, end = (float(match[k]) for k in (3, 4, 5))
+        except ValueError:
+            raise MeasureError(f"{path}: line {n}: a number does not parse: {line!r}") from None
+        if not all(math.isfinite(x) for x in (tune, start, end)):
+            raise MeasureError(f"{path}: line {n}: a value is not finite")
+        index = int(match[1])
+        if index != len(points):
+            raise MeasureError(f"{path}: line {n}: point {index} where point {len(points)} was due")
+        if points and start != points[-1]["end"]:
+            raise MeasureError(f"{path}: line {n}: point {index} starts at {start!r}, not where "
+                               f"point {index - 1} ended ({points[-1]['end']!r})")
+        if not end > start:
+            raise MeasureError(f"{path}: line {n}: point {index} ends at {end!r}, not after its start")
+        points.append({"n": index, "code": int(match[2]), "tune": tune, "start": start, "end": end})
+    if len(points) != n_points:
+        raise MeasureError(f"{path}: {len(points)} points, {n_points} expected")
+    return points
 
 
 def _is_number(tok):
@@ -443,6 +492,46 @@ def settling_time(t, x, final, tol_frac, t_start=None):
             f"at the end ({t[-1] * 1e9:.4g} ns) x = {x[-1]:.4g}")
     e0, e1 = err[k], err[k + 1]
     return float(t[k] + (t[k + 1] - t[k]) * (e0 - band) / (e0 - e1))
+
+
+# -------------------------------------------------------------- settled or not
+
+SETTLED_FREQ_PCT = 0.05
+SETTLED_AMP_PCT = 1.0
+
+
+def settling(t, v, t0, t1, level=None, hyst_frac=0.1):
+    """Drift of frequency and amplitude over the span [t0, t1].
+
+    The span is split into two equal windows, [t0, tm] and [tm, t1], and each is
+    measured with :func:`frequency` and :func:`amplitude`. Returns
+
+    * freq_change_pct: (f_late / f_early - 1) * 100
+    * amp_change_pct: (A_late / A_early - 1) * 100
+
+    signed, so a rising frequency or a growing swing is positive. Note that the
+    change between two windows is only a fraction of what is still to come: for one
+    exponential of time constant tau, windows of length w show (1 - exp(-w/tau)) of
+    the remaining error, so w must not be short against the slowest tau.
+    Raises as :func:`frequency` for either window.
+    """
+    t0, t1 = float(t0), float(t1)
+    if not (math.isfinite(t0) and math.isfinite(t1)) or t1 <= t0:
+        raise MeasureError(f"settling: empty or invalid span [{t0!r}, {t1!r}]")
+    tm = 0.5 * (t0 + t1)
+    f_early = frequency(t, v, t0, tm, level, hyst_frac)
+    f_late = frequency(t, v, tm, t1, level, hyst_frac)
+    a_early = amplitude(t, v, t0, tm, level, hyst_frac)
+    a_late = amplitude(t, v, tm, t1, level, hyst_frac)
+    return {
+        "freq_change_pct": (f_late / f_early - 1.0) * 100.0,
+        "amp_change_pct": (a_late / a_early - 1.0) * 100.0,
+    }
+
+
+def is_settled(change, freq_pct=SETTLED_FREQ_PCT, amp_pct=SETTLED_AMP_PCT):
+    """True if both drifts of :func:`settling` are within their bounds (inclusive)."""
+    return abs(change["freq_change_pct"]) <= freq_pct and abs(change["amp_change_pct"]) <= amp_pct
 
 
 # ------------------------------------------------------------------------ polarity
