@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP := build/rtl/cuprix_seq.vvp
 PYTHON ?= python3
 
-.PHONY: all main views netlists rtl typ check test signoff clean
+.PHONY: all main views netlists rtl typ check pydeps test signoff clean
 all: main
 
 views: netlists rtl
@@ -35,7 +35,11 @@ main: views
 typ: views
 	for b in wakeup lowband highband pdown startup; do signoff sim signoff/cuprix.toml $$b --corner typ || exit 1; done
 
-test:
+# Python packages that the tests and post scripts import
+pydeps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy 'pytest>=7'
+
+test: pydeps
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
