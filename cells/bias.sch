@@ -358,21 +358,24 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l163 sig_type=std_logic lab=tonb}
 C {lab_pin.sym} 1420 1000 0 1 {name=l164 sig_type=std_logic lab=avdd}
 T {pair header: 400 um (6.25 um fingers), 11 mV at 2.2 mA tt; off, it stacks with the pair (gates at avdd): 0.37 uA ff 105 C 1.32 V} 1530 975 0 0 0.20 0.20 {}
 T {Divider for the core's references: vmid, the off level of the switch gates (F4: less oxide stress), and vvg, the varactors' gate bias} 3000 -1240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -1000 0 0 {name=MPDV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -1000 0 0 {name=MPDV l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -1030 0 1 {name=l2001 lab=avdd}
 C {lab_pin.sym} 2980 -1000 0 0 {name=l2002 lab=enb}
 C {lab_pin.sym} 3020 -970 0 1 {name=l2003 lab=dtop}
 C {lab_pin.sym} 3020 -1000 0 1 {name=l2004 lab=avdd}
-T {cut by bias_en: the divider draws nothing in power-down, and vmid and vvg fall to vss} 3060 -1040 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 3000 -800 0 0 {name=RD1 w=0.5u l=115.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {cut by bias_en: the divider draws nothing in power-down, and vmid and vvg fall to vss;
+4u so that its drop at 50 uA stays near 2 % of avdd} 3060 -1040 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -800 0 0 {name=RD1 w=0.5u l=23.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -830 0 1 {name=l2005 lab=dtop}
 C {lab_pin.sym} 3000 -770 0 1 {name=l2006 lab=vmid}
-T {60 kohm: 10 uA through the divider at 1.2 V} 3040 -840 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=RD2 w=0.5u l=69.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12 kohm: 50 uA through the divider at 1.2 V. The core loads vmid with the gate drivers' charge and vvg
+with the varactor gates' (3.2 pF through RVP/RVN): a 6 kohm and a 3.8 kohm source settle both in
+under 15 ns after a code or tune change, where 10 uA took 30 and 60 ns} 3040 -840 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=RD2 w=0.5u l=13.74u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -630 0 1 {name=l2007 lab=vmid}
 C {lab_pin.sym} 3000 -570 0 1 {name=l2008 lab=vvg}
-T {36 kohm: vmid = avdd/2} 3040 -640 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=0.5u l=46.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7.2 kohm: vmid = avdd/2} 3040 -640 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=0.5u l=9.11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 1 {name=l2009 lab=vvg}
 C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vss}
-T {24 kohm: vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}
+T {4.8 kohm: vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}

@@ -65,12 +65,13 @@ C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CCP2 model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 800 270 0 1 {name=l133 lab=tp}
 C {lab_pin.sym} 800 330 0 1 {name=l134 lab=gp2}
 T {mirror of CCP1} 840 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=RGP1 w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=RGP1 w=0.5u l=19.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -230 0 1 {name=l135 lab=gp1}
 C {lab_pin.sym} 1000 -170 0 1 {name=l136 lab=vgp}
-T {15 kohm gate bias from vgp: an estimated 5 % of the tank's loss a side; 15k x 1.1 pF = 17 ns,
-and the pair's current settles within 1 % 100-150 ns after core_en (bias cell bench), inside N_CORE} 1040 -240 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm gate bias from vgp: an estimated 7 % of the tank's loss a side; 10k x 1.1 pF = 11 ns.
+Cut from 15 kohm together with RVP/RVN and RSA/RSB: the high band at slow_hot lost 0.9 % of swing
+(0.699 to 0.693 V) and rose 0.05-0.2 % in frequency (highband bench, 100 ns a point)} 1040 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=19.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 1 {name=l137 lab=gp2}
 C {lab_pin.sym} 1000 330 0 1 {name=l138 lab=vgp}
 T {mirror of RGP1} 1040 260 0 0 0.18 0.18 {}
@@ -100,13 +101,13 @@ C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
 T {300u: Ron 2.61 ohm differential at slow_cold, 2.20 typ (highband bench, 1/gds), under 4 % of the 2 w L1 = 69 ohm it is in series with,
 so it costs the high band's Q what 2 ohm would with a 0.8 nH L1; wider adds off junction to la (C_la)
 and compresses the low band; gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=3.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
-T {5 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
-loads la with an estimated 8 % of the low band's loss (slow_hot low-band swing 1.093 to 1.088 V
-against 10 kohm, lowband bench); 12 pF x 5k = 60 ns settling after a band change} 940 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 kohm: holds sa at vss (on) or avdd (off, junctions reverse-biased);
+loads la with an estimated 20 % of the low band's loss (slow_hot low-band swing 1.05 V, lowband bench);
+12 pF x 2k = 24 ns: a band change settles within 10 % in 83 ns at slow_cold (bandtoggle bench)} 940 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=3.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 1 {name=l29 lab=sb}
 C {lab_pin.sym} 900 830 0 1 {name=l30 lab=bl}
 T {mirror of RSA} 940 780 0 0 0.18 0.18 {}
@@ -202,11 +203,11 @@ C {lab_pin.sym} 480 2900 0 0 {name=l76 lab=gvn}
 C {lab_pin.sym} 520 2930 0 1 {name=l77 lab=vtune}
 C {lab_pin.sym} 520 2900 0 1 {name=l78 lab=vtune}
 T {mirror of MVP} 560 2850 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 900 2700 0 0 {name=RVP w=0.5u l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 2700 0 0 {name=RVP w=0.5u l=19.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2670 0 1 {name=l79 lab=gvp}
 C {lab_pin.sym} 900 2730 0 1 {name=l80 lab=vvg}
-T {30 kohm gate bias to vvg: 3 % of the low band's tank loss; 30k x 1.1 pF = 33 ns} 940 2660 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 900 2900 0 0 {name=RVN w=0.5u l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm gate bias to vvg: about 9 % of the low band's tank loss; 10k x 1.1 pF = 11 ns} 940 2660 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 900 2900 0 0 {name=RVN w=0.5u l=19.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2870 0 1 {name=l81 lab=gvn}
 C {lab_pin.sym} 900 2930 0 1 {name=l82 lab=vvg}
 T {mirror of RVP} 940 2860 0 0 0.18 0.18 {}
