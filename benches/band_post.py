@@ -1,47 +1,64 @@
-"""Post script of the lowband and highband benches: the band figures from the 16 points.
+# -----------------------------------------------------------------------------
+# band_post.py: band figures and settling of the 16 points
+# -----------------------------------------------------------------------------
+# Usage: python3 benches/band_post.py lowband|highband
 
-Reads <bench>_points.txt and <bench>_N.txt (ngspice wrdata) in $SIGNOFF_DIR, measures each
-point over 18-30 ns with cuprix.measure, and prints the figures of the locked rows
-(fmin_ghz, fmax_ghz, overlap_mhz, swing_v, buffer_v, power_mw) and, for review, each point
-with its tail current (the tail route's drop over its 0.3 ohm nominal metal resistance) and
-the spread of its periods (one frequency per point, R13).
-Usage: python3 benches/band_post.py lowband|highband
-"""
-import re
 import sys
 
-from post_common import measure, run, waveforms
+from post_common import measure, run
 
-T0, T1 = 18e-9, 30e-9
+POINTS = 16
+
+# Each point is measured over the last two windows of its span. A frequency or
+# amplitude that still moves between them fails the run, because the band rows
+# would then be read off a transient.
+WINDOW = 10e-9
 
 
 def main(bench):
     folder, vdd, dvdd = run()
-    listing = (folder / f"{bench}_points.txt").read_text().split("\n")
-    points = []
-    for line in filter(None, listing):
-        match = re.fullmatch(r"point (\d+) code (\d) tune (\S+)", line.strip())
-        if not match:
-            raise measure.MeasureError(f"{bench}_points.txt: unreadable line {line!r}")
-        n, code, tune = int(match[1]), int(match[2]), float(match[3])
-        w, t, tank, out = waveforms(folder / f"{bench}_{n}.txt", tank="xdut")
+    points = measure.read_points(folder / f"{bench}_points.txt", POINTS)
+    w = measure.read_wrdata(folder / f"{bench}.txt")
+    t, tank, out = w["time"], w["tank"], w["buffer"]
+
+    rows, unsettled = [], []
+    for p in points:
+        t0, t1 = p["end"] - 2 * WINDOW, p["end"]
+        label = f"point{p['n']}_code{p['code']}_tune{int(round(p['tune'] * 10)):02d}"
+        if t0 < p["start"]:
+            raise measure.MeasureError(f"{bench} {label}: {(t1 - p['start']) * 1e9:.4g} ns is "
+                                       f"shorter than the two {WINDOW * 1e9:.4g} ns windows")
+
         # The buffer must keep the tank's polarity (outp with tp): a swapped pair fails here.
-        measure.require_same_polarity(t, tank, out, T0, T1, what=f"{bench} point {n}: buffer output against the tank")
-        # Power from the macro's supply pins: avdd (the supply that carries it) and dvdd.
-        power = measure.supply_power(t, vdd + 0 * t, w["i(vavdd)"], T0, T1) + measure.average(t, -w["i(vdvdd)"] * dvdd, T0, T1)
-        tail_ma = measure.average(t, w["v(xdut.itail_b)"] - w["v(xdut.itail)"], T0, T1) / 0.3 * 1e3
-        point = dict(code=code, tune=tune, f_hz=measure.frequency(t, tank, T0, T1),
-                     swing_v=measure.amplitude(t, tank, T0, T1), buffer_v=measure.amplitude(t, out, T0, T1), power_w=power)
-        # One frequency per point (R13): the periods' spread over the window.
-        crossings, _ = measure.rising_crossings(t[(t >= T0) & (t <= T1)], tank[(t >= T0) & (t <= T1)])
+        measure.require_same_polarity(t, tank, out, t0, t1, what=f"{bench} {label}: buffer output against the tank")
+
+        power = measure.supply_power(t, vdd + 0 * t, w["i(vavdd)"], t0, t1) + measure.average(t, -w["i(vdvdd)"] * dvdd, t0, t1)
+        tail_ma = measure.average(t, w["tail_drop"], t0, t1) / 0.3 * 1e3
+        row = dict(code=p["code"], tune=p["tune"], f_hz=measure.frequency(t, tank, t0, t1),
+                   swing_v=measure.amplitude(t, tank, t0, t1), buffer_v=measure.amplitude(t, out, t0, t1),
+                   power_w=power)
+        change = measure.settling(t, tank, t0, t1)
+
+        # One frequency per point (R13): the periods' spread over the span.
+        inside = (t >= t0) & (t <= t1)
+        crossings, _ = measure.rising_crossings(t[inside], tank[inside])
         periods = [b - a for a, b in zip(crossings, crossings[1:])]
         spread = (max(periods) - min(periods)) / (sum(periods) / len(periods))
-        print(f"point{n}_code{code}_tune{int(round(tune * 10)):02d}: f {point['f_hz'] / 1e9:.4f} GHz, swing {point['swing_v']:.3f} V, "
-              f"buffer {point['buffer_v']:.3f} V, power {power * 1e3:.2f} mW, tail {tail_ma:.3f} mA, period spread {spread * 100:.2f} %")
-        points.append(point)
-    if len(points) != 16:
-        raise measure.MeasureError(f"{bench}: {len(points)} points, not 16")
-    figures = measure.band_figures(points)
+
+        print(f"{label}: f {row['f_hz'] / 1e9:.4f} GHz, swing {row['swing_v']:.3f} V, "
+              f"buffer {row['buffer_v']:.3f} V, power {power * 1e3:.2f} mW, tail {tail_ma:.3f} mA, "
+              f"period spread {spread * 100:.2f} %, settling f {change['freq_change_pct']:+.4f} % "
+              f"swing {change['amp_change_pct']:+.3f} %")
+        if not measure.is_settled(change):
+            unsettled.append(f"{label} (f {change['freq_change_pct']:+.4f} %, swing {change['amp_change_pct']:+.3f} %)")
+        rows.append(row)
+
+    if unsettled:
+        sys.exit(f"{bench}: {len(unsettled)} of {POINTS} points not settled: their frequency or swing still "
+                 f"moves between the last two {WINDOW * 1e9:.4g} ns windows by more than "
+                 f"{measure.SETTLED_FREQ_PCT} % or {measure.SETTLED_AMP_PCT} %: " + ", ".join(unsettled))
+
+    figures = measure.band_figures(rows)
     for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "swing_v", "buffer_v", "power_mw"):
         print(f"{name} = {figures[name]:.6g}")
 

@@ -1,34 +1,74 @@
-Cuprix lowband: the low band at every code, tune 0.2 V and 1.0 V (16 points)
-* Whole circuit but the sequencer: bias_en and core_en are held high by bench drivers, so
-* each point starts from the biased operating point (the tank at rest on its metastable
-* point) and the coils' noise starts it. Each point runs 30 ns; band_post.py measures
-* 18-30 ns of each: frequency and swing of tp-tn, the buffer's output on its load, and the
-* power from avdd and dvdd.
+Cuprix lowband: the low band at every code, tune 0.2 V and 1.0 V (16 points), one run
+* Whole circuit but the sequencer, with bias_en and core_en held high by bench drivers. The
+* tank starts from the biased operating point on the coils' noise; the code and tune pins
+* then step through the 16 points in one transient, each point starting from the state of
+* the one before. band_post.py measures the last 20 ns of each point and fails any point
+* that has not settled.
 .include ../cells/cuprix.spice
 .include common.spice
 .include pins.spice
 .param band=0 code=0 tune=0.2
 Xdut avdd 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog
-* the enables, from dvdd-level bench drivers through 100 ohm
+
+* enables from dvdd-level bench drivers through 100 ohm
 Vben ben_s 0 {dvdd}
 Rben ben_s bias_en 100
 Vcen cen_s 0 {dvdd}
 Rcen cen_s core_en 100
+
 .save v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
 .control
 set wr_singlescale
 set wr_vecnames
-let n = 0
-foreach c 0 1 2 3 4 5 6 7
-  foreach t 0.2 1.0
-    alterparam code = $c
-    alterparam tune = $t
-    reset
-    tran 8p 30n 0 8p
-    set idx = "$&n"
-    wrdata lowband_{$idx}.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
-    echo "point $&n code $c tune $t" >> lowband_points.txt
-    let n = n + 1
+set numdgt=13
+
+* point times
+let tfirst = 150n
+let tpoint = 70n
+let tedge = 100p
+let dv = @vdvdd[dc]
+
+* Codes run in Gray order (4 5 7 6 2 3 1 0) and each code's two tunes in turn (0.2 then
+* 1.0 V, then 1.0 then 0.2 V), so each step moves one bank bit or the tune, never more.
+* Bit 2 is on first and only turns off: turning it on mid-run (code 2 to 6) let the high
+* band's swing collapse to 45 % at slow_hot and regrow over more than 60 ns.
+set pwl_tune = ( 0 0.2 )
+set pwl_code2 = ( 0 0 )
+set pwl_code1 = ( 0 0 )
+set pwl_code0 = ( 0 0 )
+let tend = 0
+let k = 0
+foreach c 4 4 5 5 7 7 6 6 2 2 3 3 1 1 0 0
+  let q = k - 4*floor(k/4)
+  let tune = 0.2 + 0.8*((q gt 0.5) and (q lt 2.5))
+  let code = $c
+  let bit2 = floor(code/4)*dv
+  let bit1 = (floor(code/2) - 2*floor(code/4))*dv
+  let bit0 = (code - 2*floor(code/2))*dv
+  let tstart = tend
+  let tend = tfirst + k*tpoint
+  if k gt 0
+    let tstep = tstart + tedge
+    set pwl_tune = ( $pwl_tune $&tstart $&tune_before $&tstep $&tune )
+    set pwl_code2 = ( $pwl_code2 $&tstart $&bit2_before $&tstep $&bit2 )
+    set pwl_code1 = ( $pwl_code1 $&tstart $&bit1_before $&tstep $&bit1 )
+    set pwl_code0 = ( $pwl_code0 $&tstart $&bit0_before $&tstep $&bit0 )
   end
+  let tune_before = tune
+  let bit2_before = bit2
+  let bit1_before = bit1
+  let bit0_before = bit0
+  echo "point $&k code $&code tune $&tune from $&tstart to $&tend" >> lowband_points.txt
+  let k = k + 1
 end
+alter @vtune[pwl] = [ $pwl_tune ]
+alter @vcode2[pwl] = [ $pwl_code2 ]
+alter @vcode1[pwl] = [ $pwl_code1 ]
+alter @vcode0[pwl] = [ $pwl_code0 ]
+
+tran 8p $&tend 0 8p
+let tank = v(xdut.tp) - v(xdut.tn)
+let buffer = v(outp) - v(outn)
+let tail_drop = v(xdut.itail_b) - v(xdut.itail)
+wrdata lowband.txt tank buffer i(vavdd) i(vdvdd) tail_drop
 .endc
