@@ -1,8 +1,8 @@
-Cuprix bandtoggle: band toggled while the macro runs (R11; second review, case 1), 1.05 us
+Cuprix bandtoggle: band toggled while the macro runs (R11; second review, case 1), 800 ns
 * The whole circuit with the sequencer. en rises at 10 ns in the low band, code 0, tune
 * 0.6 V; at 450 ns, with ready high (it rises at about 430 ns), band goes high. bandtoggle_post.py prints drop_ns (band's
 * edge to ready falling), ready_ns (band's edge to ready rising again), amp_err_pct and
-* freq_err_pct (the buffer output at that moment against its means over 950-1050 ns), and
+* freq_err_pct (the buffer output at that moment against its means over 700-800 ns), and
 * for review the time the tank takes to settle after the band's edge.
 .include ../cells/cuprix.spice
 .include common.spice
@@ -20,6 +20,6 @@ XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 8p 1050n 0 8p
+tran 8p 800n 0 8p
 wrdata bandtoggle.txt v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(band) v(ready) v(xdut.xana.xcore.sa)
 .endc

@@ -3,14 +3,14 @@
 Reads bandtoggle.txt (ngspice wrdata) in $SIGNOFF_DIR. The band's edge is the pin's rising
 crossing of dvdd/2 (at 450 ns); ready must be high then, fall after it and rise again.
 Prints drop_ns, ready_ns, amp_err_pct, freq_err_pct (cuprix.measure.errors_at, against the
-buffer output's means over 950-1050 ns) and, for review, the time from the band's edge
+buffer output's means over 700-800 ns) and, for review, the time from the band's edge
 until the tank's envelope stays within 1 % of its final value and the L2 switch's drain
 (sa) has reached 5 % of avdd.
 """
 
 from post_common import measure, run, waveforms
 
-T0, T1 = 950e-9, 1050e-9
+T0, T1 = 700e-9, 800e-9
 
 
 def main():

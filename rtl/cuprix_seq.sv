@@ -43,11 +43,12 @@ module cuprix_seq #(
   //           0.5 % at 183 ns); 2x is 284 ns: 12 cycles (300 ns).
   parameter int unsigned N_BIAS = 3,   // bias_en -> core_en: bias mirror settling (>= 3)
   parameter int unsigned N_CORE = 12,  // core_en or code change -> ready: oscillation
-  //   N_BAND: after a band change the buffer output is within 10 % in amplitude 168 ns and
-  //           within 0.5 % in frequency 186 ns after the band pin's edge (bandtoggle bench;
-  //           the L2 switch's 12 pF blocking capacitors discharge through 5 kohm); 2x is
-  //           373 ns: 15 cycles (375 ns). A wake-up in the high band takes it too.
-  parameter int unsigned N_BAND = 15   // high-band wake-up or band change -> ready
+  //   N_BAND: after a band change the buffer output is within 10 % in amplitude 83 ns and
+  //           within 0.5 % in frequency 74 ns after the band pin's edge (bandtoggle bench,
+  //           errors_at on a 1 ns grid against the 700-800 ns means; the L2 switch's 12 pF
+  //           blocking capacitors discharge through 2 kohm); 2x the later is 166 ns:
+  //           7 cycles (175 ns). A wake-up in the high band takes it too.
+  parameter int unsigned N_BAND = 7    // high-band wake-up or band change -> ready
 ) (
   input  logic       clk,      // 40 MHz
   input  logic       en,       // asynchronous enable, active high
