@@ -109,8 +109,47 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
 - ngspice's default reltol (1e-3) would halve the long sequencer runs' steps, but with it
   the wakeup and bandtoggle runs stopped at 65.5 ns with "Timestep too small" on a supply
   branch, at an edge that the sequencer's d_cosim outputs (scratch runs of both): those
-  benches keep the project's reltol of 1e-4; the band-toggle run (now 1.05 us) is the
-  last to start and sets how long CI takes: 1882 s on 8 cores in the CI run of ad343d1,
-  over the 30 minutes aimed at (signoff/pending: ci_time).
+  benches keep the project's reltol of 1e-4; the band-toggle run (1.05 us then, 800 ns
+  since note 8) is the last to start and set how long CI took: 1882 s on 8 cores in the
+  CI run of ad343d1, over the 30 minutes aimed at (signoff/pending: ci_time).
+- wrdata writes 10 significant digits by default, and ngspice's steps just after a
+  breakpoint (about 1e-16 s at 1 us) then print as repeated times, which the
+  measurements refuse. The band benches set numdgt to 13.
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.
+
+## 8. The band benches read each point before it settled
+
+- Seen: each of the 16 points ran from rest for 30 ns and was read over 18-30 ns. At
+  slow_hot the high band's code 7 at tune 0.2 V read 6.257 GHz early and 6.316 GHz at
+  250-300 ns, and the swing of code 0 at tune 1.0 V fell from 0.735 V to 0.685 V.
+- Cause: the bias nodes that the oscillation pumps settle slowly. The varactor gates
+  (30 kohm with 1.1 pF, 33 ns), the L2 switch's drain and source (5 kohm with 12 pF, 60 ns)
+  and, once those were cut, the bias cell's divider: vvg (19 kohm behind 3.2 pF of
+  varactor gates, 60 ns) and vmid (30 kohm, loaded by the bank's gate drivers). With the
+  core resistors alone cut, a tune step still drifted 0.25 % over 80 ns at slow_hot.
+- Fix: RVP/RVN 10 kohm, RSA/RSB 2 kohm, RGP1/2 10 kohm and the divider at 50 uA
+  (12, 7.2 and 4.8 kohm). The high band at slow_hot lost 0.9 % of swing for it and rose
+  0.05-0.2 % in frequency. Each band is now one transient through its 16 points: the
+  first runs 150 ns from rest and each further point 80 ns (high band) or 70 ns (low
+  band) after its pin step. band_post.py compares frequency and swing over the last two
+  10 ns windows of each point and fails the run if they differ by more than 0.05 % or
+  1 %. At slow_hot the worst point drifted 0.036 % (low band) between its windows. The
+  band change also settles faster: within 10 % in amplitude 83 ns and within 0.5 % in
+  frequency 74 ns after the band pin's edge at slow_cold, so N_BAND is 7 cycles (175 ns)
+  and the band-toggle bench ends at 800 ns with its means over 700-800 ns.
+
+## 9. A bank bit turning on collapses the high band's swing
+
+- Seen: in the continuous highband run at slow_hot, a code step that turns bit 2 on (code 2
+  to 6, or 3 to 4) dropped the tank swing to 40-45 % of its value; it had not regrown
+  within 0.05 % of frequency 80 ns later. Turning bit 1 on cost 13 %, and every turn-off
+  under 2 %.
+- Cause: the switch's gate rises to avdd at once, while its drain and source still sit at
+  avdd and fall through the 20 kohm bias resistors. Until they do, the switch is half on
+  across a unit capacitor, and the high band at slow_hot has the least loop gain to
+  recover with.
+- Fix: none in the circuit yet. The band benches run the codes in the Gray order
+  4 5 7 6 2 3 1 0, so bit 2 is on from the start and only turns off. A code change while
+  running is covered by the sequencer's N_CORE count (300 ns); the bank's bias resistors
+  should be revisited with the drawn core.
