@@ -151,5 +151,5 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
   recover with.
 - Fix: none in the circuit yet. The band benches run the codes in the Gray order
   4 5 7 6 2 3 1 0, so bit 2 is on from the start and only turns off. A code change while
-  running is covered by the sequencer's N_CORE count (300 ns); the bank's bias resistors
-  should be revisited with the drawn core.
+  running reruns the sequencer's N_CORE count (300 ns), which has not yet been checked
+  against this recovery at slow_hot.
