@@ -39,8 +39,9 @@ module cuprix_seq #(
   // -40 C; wakeup bench, schematic) with 2x margin:
   //   N_BIAS: the tail's mirror diode settles within 1 % 15 ns after bias_en; 2x is 30 ns,
   //           so the floor of 3 cycles (75 ns) set by the band synchroniser governs.
-  //   N_CORE: the output amplitude is within 1 % 142 ns after core_en (frequency within
-  //           0.5 % at 183 ns); 2x is 284 ns: 12 cycles (300 ns).
+  //   N_CORE: the output amplitude is within 1 % 143 ns after core_en (frequency within
+  //           0.5 % at 151 ns; errors_at on a 1 ns grid against the 600-700 ns means);
+  //           2x is 286 ns: 12 cycles (300 ns).
   parameter int unsigned N_BIAS = 3,   // bias_en -> core_en: bias mirror settling (>= 3)
   parameter int unsigned N_CORE = 12,  // core_en or code change -> ready: oscillation
   //   N_BAND: after a band change the buffer output is within 10 % in amplitude 83 ns and
