@@ -109,9 +109,12 @@ are scratch runs of the exploration or `signoff sim signoff/cuprix.toml BENCH --
 - ngspice's default reltol (1e-3) would halve the long sequencer runs' steps, but with it
   the wakeup and bandtoggle runs stopped at 65.5 ns with "Timestep too small" on a supply
   branch, at an edge that the sequencer's d_cosim outputs (scratch runs of both): those
-  benches keep the project's reltol of 1e-4; the band-toggle run (now 1.05 us) is the
-  last to start and sets how long CI takes: 1882 s on 8 cores in the CI run of ad343d1,
-  over the 30 minutes aimed at (signoff/pending: ci_time).
+  benches keep the project's reltol of 1e-4; the band-toggle run (1.05 us then, 800 ns
+  since note 8) is the last to start and set how long CI took: 1882 s on 8 cores in the
+  CI run of ad343d1, over the 30 minutes aimed at (signoff/pending: ci_time).
+- wrdata writes 10 significant digits by default, and ngspice's steps just after a
+  breakpoint (about 1e-16 s at 1 us) then print as repeated times, which the
+  measurements refuse. The band benches set numdgt to 13.
 - The startup window (250-300 ns after core_en's crossing at 10.1 ns) ended 0.1 ns past a
   310 ns run, and the measurement refused it as truncated: the run is 315 ns.
 
@@ -160,3 +163,78 @@ ripple, and the pairs see 1.43 V (NMOS) and 1.53 V (PMOS), so those rows stay op
 the swing is limited. Note that the low band's top already misses 2.4835 GHz at the crossing
 of ff transistors with wcs passives, 1.32 V, -40 C (2.4259 GHz, doc/crossings.md), and
 this fix takes about 0.5 % more from it. The low band must be re-centred for that crossing (F2).
+
+## 9. The band benches read each point before it settled
+
+- Seen: each of the 16 points ran from rest for 30 ns and was read over 18-30 ns. At
+  slow_hot the high band's code 7 at tune 0.2 V read 6.257 GHz early and 6.316 GHz at
+  250-300 ns, and the swing of code 0 at tune 1.0 V fell from 0.735 V to 0.685 V.
+- Cause: the bias nodes that the oscillation pumps settle slowly. The varactor gates
+  (30 kohm with 1.1 pF, 33 ns), the L2 switch's drain and source (5 kohm with 12 pF, 60 ns)
+  and, once those were cut, the bias cell's divider: vvg (19 kohm behind 3.2 pF of
+  varactor gates, 60 ns) and vmid (30 kohm, loaded by the bank's gate drivers). With the
+  core resistors alone cut, a tune step still drifted 0.25 % over 80 ns at slow_hot.
+- Fix: RVP/RVN 10 kohm, RSA/RSB 2 kohm, RGP1/2 10 kohm and the divider at 50 uA
+  (12, 7.2 and 4.8 kohm). The high band at slow_hot lost 0.9 % of swing for it and rose
+  0.05-0.2 % in frequency. Each band is now one transient through its 16 points: the
+  first runs 150 ns from rest and each further point 80 ns (high band) or 70 ns (low
+  band) after its pin step. band_post.py compares frequency and swing over the last two
+  10 ns windows of each point and fails the run if they differ by more than 0.05 % or
+  1 %. At slow_hot the worst point drifted 0.036 % (low band) between its windows. The
+  band change also settles faster: within 10 % in amplitude 83 ns and within 0.5 % in
+  frequency 74 ns after the band pin's edge at slow_cold, so N_BAND is 7 cycles (175 ns)
+  and the band-toggle bench ends at 800 ns with its means over 700-800 ns.
+
+## 10. A bank bit turning on collapses the high band's swing
+
+- Seen: in the continuous highband run at slow_hot, a code step that turns bit 2 on (code 2
+  to 6, or 3 to 4) dropped the tank swing to 40-45 % of its value; it had not regrown
+  within 0.05 % of frequency 80 ns later. Turning bit 1 on cost 13 %, and every turn-off
+  under 2 %.
+- Cause: the switch's gate rises to avdd at once, while its drain and source still sit at
+  avdd and fall through the 20 kohm bias resistors. Until they do, the switch is half on
+  across a unit capacitor, and the high band at slow_hot has the least loop gain to
+  recover with.
+- Fix: none in the circuit yet. The band benches run the codes in the Gray order
+  4 5 7 6 2 3 1 0, so bit 2 is on from the start and only turns off. A code change while
+  running reruns the sequencer's N_CORE count (300 ns), which has not yet been checked
+  against this recovery at slow_hot.
+
+## 11. The first cut's figures were optimistic: bottom plates, the coil feed, a pad too large
+
+- Seen: with the MIMs' bottom plates in the schematic (cparasitic, Metal5 to substrate) and
+  the coil model's feed moved to where the drawn coil taps L2, the low band at typical fell
+  from 1.971-2.610 GHz to 1.947-2.537 GHz (lowband bench), and scratch runs at the
+  crossings left the low band's bottom 0.5 % over the 1 % margin (ss with bcs passives,
+  1.08 V, 105 C) while its top kept 3.7 % (ff with wcs passives, 1.32 V, -40 C).
+- Cause: the 12 pF blocking capacitors put about 86 fF of bottom plate on each switch
+  node, which reaches la through them; the feed from the tap to the switch had hung L2 at
+  the switch end of L1's model, where in the low band it is only a stub. The 85 fF
+  differential pad, kept to hold the tuning range near the least that the bands need,
+  left no room for either.
+- Fix: the pad is cut to two antiparallel 3.5 um units (about 21 fF each, half at each
+  plate, so the bottom plates load tp and tn equally), which widens the low band's
+  frequency ratio from 1.30 to 1.34 at typical, and L1 and L2 were re-centred (1.07 nH and
+  3.80 nH). Scratch runs at 40 ns, schematic: low band 1.993-2.678 GHz at typical; edges
+  at the corners and crossings in the crossing runs (doc/crossings.md).
+
+## 12. The varactor's tuning gain collapsed above 1.0 V
+
+- Seen: at typical, code 3, the tuning gain fell from 172 MHz/V (0.2-0.6 V) to 10 MHz/V
+  just above 1.0 V in the low band (26 MHz/V in the high band): a PLL's loop gain would
+  vary about 20:1 over the tune range.
+- Cause: the PMOS varactor's gate was biased at vss, so with its well at vtune it is
+  fully inverted near 1 V: the C-V step sat low in the tune range.
+- Fix: the gate is biased at vvg, avdd/5 from a divider in the bias cell (cut by
+  bias_en, 10 uA), which moves the step to the middle of 0.2-1.0 V. Scratch runs at
+  typical, code 3, schematic (local gain over 0.2-0.25, 0.25-0.6, 0.6-0.95, 0.95-1.0 V):
+  low band 88, 140, 185, 138 MHz/V (2.1:1), high band 260, 445, 498, 292 MHz/V (1.9:1).
+
+## 13. Power-down after running lasted microseconds
+
+- Seen: after en fell with the clock stopped, the current into avdd fell as 1/t: 4.30 uA
+  400-500 ns later at fast_hot against 1.18 uA settled (clockstop bench).
+- Cause: with the tail off, the tank's common mode (about 27 pF with the blocking and
+  coupling capacitors) drained only through the NMOS pair in subthreshold.
+- Fix: a 4 um NMOS (MCT) from the coil's centre tap ct to vss, on while core_en is low,
+  collapses the common mode in a few ns.
