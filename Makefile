@@ -34,7 +34,7 @@ build/layout/core.gds: layout/core.tcl tools/rppd_block.py
 	@test -s build/layout/core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 	$(PYTHON_EXE) tools/rppd_block.py build/layout/core_magic.gds $@
 
-docs/core_layout.png: build/layout/core.gds tools/plot_layout.py
+doc/core_layout.png: build/layout/core.gds tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@
 
 $(VVP): rtl/cuprix_seq.sv

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py : generates the core layout PNG (docs/core_layout.png)
+# plot_layout.py : generates the core layout PNG (doc/core_layout.png)
 # ----------------------------------------------------------------------------
 import os
 import sys

@@ -1,5 +1,5 @@
 """Plots the tuning map of a sign-off run: frequency at tune 0.2 V and 1.0 V for each code,
-in both bands, against the specification's band edges. Writes docs/tuning_<corner>.png.
+in both bands, against the specification's band edges. Writes doc/tuning_<corner>.png.
 
 Usage: python3 tools/plot_tuning.py [RUN_FOLDER] [CORNER]
   RUN_FOLDER defaults to build/signoff/cuprix (a `signoff run signoff/cuprix.toml`), CORNER to typ.

@@ -83,7 +83,7 @@ Printed for review by the same run, at typical: tail current in the low band
 1.09 mA, header drop 5.5 mV and the PMOS pair's
 Vsd 0.61 V (wakeup); the tail's mirror settles 16 ns after bias_en
 (wakeup); the L2 switch's Ron 2.20 ohm (highband; 2.61 ohm at slow_cold).
-The tuning map at typical, from the same run: docs/tuning_typ.png (made by tools/plot_tuning.py).
+The tuning map at typical, from the same run: doc/tuning_typ.png (made by tools/plot_tuning.py).
 
 ## Ports
 
@@ -128,4 +128,4 @@ doc/crossings.md (benches/crossings.toml holds those corners).
 | benches/ | ngspice decks and their post scripts |
 | python/cuprix/measure.py | the measurements (frequency, amplitude, settling, band and wake-up figures); tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/design-review.md | the review findings and what closes each; docs/design-notes.md: design failures, causes and fixes |
+| doc/design-review.md | the review findings and what closes each; doc/design-notes.md: design failures, causes and fixes |
