@@ -10,10 +10,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP := build/rtl/cuprix_seq.vvp
 PYTHON ?= python3
 
-.PHONY: all main views netlists rtl layout typ check pydeps test signoff crossings clean
+.PHONY: all main views netlists rtl layout extract typ check pydeps test signoff crossings clean
 all: main
 
-views: netlists rtl layout
+views: netlists rtl layout extract
 netlists: $(NETLISTS)
 rtl: $(VVP)
 
@@ -33,6 +33,14 @@ build/layout/core.gds: layout/core.tcl tools/rppd_block.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >magic.log 2>&1 </dev/null
 	@test -s build/layout/core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 	$(PYTHON_EXE) tools/rppd_block.py build/layout/core_magic.gds $@
+
+# Extraction for the benches: signoff's extractor, then the MOS fingers joined into devices.
+EXTRACTED := build/extracted/core_merged.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/core.gds build/netlist/core.spice tools/merge_fingers.py
+	signoff extract signoff/cuprix.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
 
 doc/core_layout.png: build/layout/core.gds tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@
