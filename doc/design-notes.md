@@ -238,3 +238,19 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   coupling capacitors) drained only through the NMOS pair in subthreshold.
 - Fix: a 4 um NMOS (MCT) from the coil's centre tap ct to vss, on while core_en is low,
   collapses the common mode in a few ns.
+
+## 14. Less low-band current does not lower the low band's swing
+
+- Seen: with the low band's mirror leg cut from 7 to 5 units (MNMIRL, the high band kept at
+  25 units by MNMIRH 20), the low band at slow_hot still swung 0.94-1.06 V against
+  1.09 V before, its tail read 1.03-1.30 mA instead of the nominal 0.5 mA, and 6 of its 16
+  points no longer settled in their window (frequency still moving by up to 0.11 % between
+  the last two windows; `signoff sim signoff/cuprix.toml lowband --corner slow_hot`, on a
+  copy of commit bab546e with that change).
+- Cause: the low band is limited by the supply, not by the tail. The PMOS pair is itself
+  the tail and its gates are AC-coupled, so with a swing near the supply its average
+  current is set by the swing and the gate bias, and the mirror only moves the gate's DC
+  level. Less excess gain then slows the amplitude's settling.
+- Fix: none; the mirror stays at 7 units. The pairs' and the off L2 switch's stress in the
+  low band (design note 8) stay on the pending list with their figures, since only a swing
+  limit below the supply would lower them.
