@@ -1,0 +1,242 @@
+Cuprix design review
+====================
+
+The table below lists every finding of the three design reviews of Cuprix, with the fix
+made for it or the reason there is none, and the test or run that shows the fix. R1-R13
+come from the review of the frequency plan, cases 1-4 from the second review and F1-F9
+from the review of the first cut. Figures come from ngspice runs of the schematic or of
+the extracted core, as each row says. A row of signoff/cuprix.toml is judged at the five
+corners unless a corner is named, and signoff/pending lists what is not built or not met
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The L2 switch sat at the tank's common mode. With source and drain near 0.5-0.6 V
+       and the gate at avdd it had 0.1-0.2 V of overdrive at typical and none at
+       slow_cold, so the high band would not form there.
+     - high
+     - The switch is DC-isolated between two 12 pF blocking capacitors (CBA, CBB). Its
+       drain and source are held through 2 kohm (RSA, RSB) at vss when it is on and at
+       vmid when it is off.
+     - The highband rows at slow_cold. The highband bench prints
+       review_l2_switch_ron_ohm, 2.61 ohm at slow_cold on the schematic, which is over
+       the plan's 2 ohm by the choice in design note 2.
+   * - R2
+     - The capacitance at la and lb was missing from the frequency plan. With 0.3 pF at
+       la, L2 looked like 3.9-4.4 nH and the low band shrank to about 1.90-2.41 GHz, 3 %
+       short of 2.4835 GHz at typical.
+     - high
+     - L2 is sized with la's capacitance through the term L2/(1 - w^2 L2 C_la) and is now
+       3.80 nH (design notes 2 and 11).
+     - lowband_fmax on the extracted core. The model's part (model_agreement) is not
+       shown yet, because the model is not built (model in signoff/pending).
+   * - R3
+     - The capacitance floor did not close. Fixed capacitance, bank off and varactor
+       minimum came to 1.10-1.16 pF against the 1.0 pF used, which put the low band's top
+       at 2.46-2.53 GHz.
+     - high
+     - The floor is set from the ratio that both bands need, and the pad is now two
+       3.5 um units (design notes 1 and 11).
+     - lowband_fmax and highband_fmax on the extracted core.
+   * - R4
+     - The wiring from la and lb to the switch is in series with L1 in the high band. Each
+       0.1 nH of unmodelled feed adds 16 % to a 0.63 nH L1 and lowers the high band by
+       about 7 %.
+     - high
+     - The switch sits at the taps, and the coil model carries a 0.1 nH feed from each
+       tap to its blocking capacitor, in series with the 1.07 nH L1 (cells/coil.spice,
+       cells/cuprix.spice).
+     - highband_fmin and highband_fmax on the extracted core.
+   * - R5
+     - The code overlap was budgeted on the small-signal C-V curve. At the real swing the
+       varactor gives 70-85 % of its small-signal change, so a 30 % overlap could become
+       a gap of 10 % of a step.
+     - medium
+     - The varactor (48u/0.5u) is sized from transients at the real swing to about 1.4
+       bank steps (design note 1).
+     - lowband_overlap and highband_overlap.
+   * - R6
+     - One tail current could not serve both bands. The high band needs 2.5-4 mA for a
+       loop gain of 2.5, and at that current the low band is hard voltage-limited.
+     - high
+     - The tail current is switched by band. Diode B of the bias cell carries 87.5 uA in
+       the low band and 312.5 uA in the high band, and the PMOS pair mirrors it 8:1.
+     - swing_lowband and swing_highband, and the power row at typical.
+   * - R7
+     - There was no headroom budget at slow_cold. Vgs of the NMOS pair and Vsg of the PMOS
+       pair left nothing for a tail, and the first whole-circuit run did not oscillate in
+       the high band there.
+     - high
+     - The PMOS pair is AC-coupled and is itself the tail's mirror, under one 400 um
+       header (design note 4).
+     - startup and the band rows at slow_cold. The wakeup bench prints
+       review_header_drop_v and review_pair_vsd_v.
+   * - R8
+     - The reference could not slew the tail's gate in 100 ns. With 6-26 pF of gate and
+       50 uA the gate took 85-340 ns to move 0.6 V, so a fixed count released the core
+       onto a moving bias.
+     - high
+     - A two-stage mirror drives the gate line from a PMOS diode of a quarter of a pair
+       side. N_BIAS and N_CORE come from the settling measured at slow_cold, with 2x
+       margin (rtl/cuprix_seq.sv).
+     - wake_ready, wake_amplitude and wake_frequency at slow_cold. The wakeup bench
+       prints review_bias_settle_ns and review_tail_settle_ns.
+   * - R9
+     - A long tail device does not cut the power-down leakage. About 5,000 squares at
+       fast_hot leak about 1.7 uA, the whole budget of the core.
+     - medium
+     - A 400 um PMOS header is stacked in series with the pair.
+     - powerdown at fast_hot.
+   * - R10
+     - Power-down needed a running clock. With clk stopped, or with en falling before the
+       clock starts, the macro kept about 8 mA and ready stayed high.
+     - high
+     - en low or rst_n low clears bias_en, core_en and ready asynchronously, and only the
+       release is synchronised (rtl/cuprix_seq.sv).
+     - clockstop_powerdown and clockstop_ready at fast_hot. The Icarus case is not shown
+       yet, because seqtest is not built (signoff/pending).
+   * - R11
+     - Ready ignored band and code changes. A band flip while ready was high left it high
+       while the tank restarted, and a code step moves the frequency about 2 %.
+     - high
+     - The sequencer synchronises band and code, and every change drops ready and reruns
+       the count (N_BAND after a band change, N_CORE otherwise).
+     - bandtoggle_drop, bandtoggle_amplitude and bandtoggle_frequency at slow_cold. No
+       bench changes the code while running yet (design note 10), and the seqtest toggle
+       cases wait for seqtest (signoff/pending).
+   * - R12
+     - Split supplies were never tested. With avdd at 1.32 V and dvdd at 1.08 V a logic 1
+       leaves 0.24 V of Vsg on avdd-domain PMOS gates, and the power-down row would fail.
+     - medium
+     - Every logic input is received by a narrow, long avdd-domain inverter in the bias
+       cell and the core, and dvdd is a corner parameter.
+     - powerdown_split_low_dvdd, powerdown_split_high_dvdd and main_split at fast_hot,
+       and wake_ready_split at slow_cold.
+   * - R13
+     - No mode jump was found. The tank's second resonance sits at 9-10 GHz, where its
+       impedance is low.
+     - low
+     - None is needed while C_la stays within its budget.
+     - The lowband and highband benches print each point's period spread, which shows one
+       frequency per point.
+   * - Case 1
+     - After a band change ready could rise while the L2 switch's 12 pF blocking
+       capacitors were still settling through their bias resistors (120 ns with 10 kohm).
+     - high
+     - The sequencer waits N_BAND after a band change and after a wake-up in the high
+       band. With 2 kohm bias resistors the output is within 10 % in amplitude 83 ns and
+       within 0.5 % in frequency 74 ns after the band's edge at slow_cold, and N_BAND is
+       7 cycles (175 ns).
+     - bandtoggle_amplitude and bandtoggle_frequency at slow_cold.
+   * - Case 2
+     - A change of band or code during the settling count did not restart it, so ready
+       could rise less than a full count after the last change.
+     - medium
+     - The RTL restarts the full count on every change once core_en is high, whether or
+       not ready is high, and a change of band takes N_BAND.
+     - Not shown yet, because the case needs seqtest, which is not built
+       (signoff/pending).
+   * - Case 3
+     - band and code had no stated timing from a pin change to ready falling.
+     - low
+     - Both pins are asynchronous and each bit passes two flops. Ready falls at most
+       3 clock cycles (75 ns) plus setup and clock-to-Q after a change, as the README's
+       port table states.
+     - bandtoggle_drop (at most 80 ns) at slow_cold.
+   * - Case 4
+     - The direction of iref in the port table was opposite to the bias block's.
+     - medium
+     - The README's port table states that 50 uA is sourced into iref and flows into the
+       bias cell's NMOS diode.
+     - Every bench, through the PMOS mirror in benches/common.spice.
+   * - F1
+     - The band benches read each point before it had settled. At slow_hot the high
+       band's code 7 at tune 0.2 V read 6.257 GHz at 18-30 ns and 6.316 GHz at
+       250-300 ns (-0.93 %).
+     - high
+     - The bias time constants were cut (RVP/RVN 10 kohm, RSA/RSB 2 kohm, RGP1/2
+       10 kohm, a stiffer divider). Each band bench runs one transient through its 16
+       points and fails a point whose frequency moves more than 0.05 % or whose swing
+       moves more than 1 % between its last two 10 ns windows (design note 9).
+     - The lowband and highband benches print each point's settling. measure.settling
+       and measure.is_settled are tested by test_steady_sine_is_settled,
+       test_frequency_drift_is_not_settled, test_amplitude_drift_is_not_settled,
+       test_settled_bounds_are_inclusive_and_two_sided and
+       test_settling_needs_a_whole_span.
+   * - F2
+     - The low band's top had no margin at a crossing. With ff transistors, wcs
+       passives, 1.32 V and -40 C it reached 2.504 GHz on the schematic, 0.8 % above
+       2.4835 GHz, and with ss, bcs, 1.08 V and 105 C the bottom was 2.059 GHz, 2.4 %
+       under 2.11 GHz.
+     - high
+     - The frequency plan was re-centred with L1 at 1.07 nH, L2 at 3.80 nH and a smaller
+       pad (design note 11).
+     - lowband_fmin and lowband_fmax at the five corners on the extracted core, and
+       ``make crossings`` into doc/crossings.md. The copy of doc/crossings.md now in the
+       project still misses the top at ff_wcs_cold (2.4259 GHz), so F2 stays open until
+       that run meets it.
+   * - F3
+     - The MIMs' bottom plates were in no netlist. About 69 fF on each switch node and
+       19 fF a side at the tank took the low band's top at fast_cold from 2.578 GHz to
+       about 2.48 GHz, and the coil model hung L2 at the switch end of L1's feed.
+     - high
+     - The plates were put in the schematic as cparasitic and are now carried by the
+       core's extraction, because LVS refuses the cparasitic devices. The coil model taps
+       L2 where the drawn coil will (cells/coil.spice, cells/cuprix.spice).
+     - lowband_fmax on the extracted core.
+   * - F4
+     - Thin-oxide devices saw more than the highest supply. At fast_cold the off L2
+       switch had 2.02 V from drain to gate and the off bank switches 1.93 V.
+     - high
+     - The off switches' drain and source are held at vmid (about 0.45 avdd) and their
+       gates at vss (design note 8).
+     - The stress bench's rows stress_* at fast_cold. Seven of the eight are on
+       signoff/pending with their reasons, mostly the tank's own swing across the pairs
+       and the off L2 switch, so F4 is open.
+   * - F5
+     - Power-down after running lasted microseconds. The tank's common mode (about 27 pF)
+       drained only through the NMOS pair in subthreshold, and clockstop read 5.91 uA at
+       ff, wcs passives, 1.32 V and 105 C, over the 5 uA limit.
+     - high
+     - A 4 um NMOS (MCT in cells/core.sch) pulls the coil's centre tap to vss while
+       core_en is low (design note 13).
+     - clockstop_powerdown at fast_hot, and the clockstop crossing run at ff_wcs_hot in
+       doc/crossings.md (0.83 uA on the schematic).
+   * - F6
+     - The review table was not where the specification puts it. It named an issue and
+       a path outside the project and had no severity column.
+     - low
+     - This file replaces it.
+     - Reading this file.
+   * - F7
+     - An RTL reset case left the outputs unknown. In Icarus, with en low from time zero
+       and rising before the first clock edge, en & rst_n never falls, so core_en and
+       ready stay X for the whole run.
+     - medium
+     - None in this change. The reset test belongs to seqtest, the sequencer's
+       self-checking bench.
+     - Not shown yet, because seqtest is not built (seqtest and logic_reset in
+       signoff/pending).
+   * - F8
+     - The high band's wake-up time was not stated. A wake-up in the high band waits
+       N_BAND, and ready came 500-526 ns after en when N_BAND was 15 cycles.
+     - low
+     - It is to be stated in the datasheet.
+     - Not shown yet, because the datasheet is not written (signoff/pending).
+   * - F9
+     - The tuning gain collapsed at the top of the tune range. At typical, code 3, the low
+       band gave 172 MHz/V over 0.2-0.6 V and 10 MHz/V above 1.0 V, so a PLL's loop gain
+       would vary about 20:1.
+     - medium
+     - The varactor's gate is biased at vvg (about 0.2 avdd) from the bias cell's
+       divider, which moves its C-V step into the tune range.
+     - Design note 12 gives the tuning gain at typical, code 3, from 0.2 to 1.0 V
+       (2.1:1 in the low band, 1.9:1 in the high band). No bench row holds it yet.

@@ -128,4 +128,4 @@ doc/crossings.md (benches/crossings.toml holds those corners).
 | benches/ | ngspice decks and their post scripts |
 | python/cuprix/measure.py | the measurements (frequency, amplitude, settling, band and wake-up figures); tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/design-review.md | the review findings and what closes each; doc/design-notes.md: design failures, causes and fixes |
+| doc/design_review.rst | the review findings, their severity and the test or run that shows each fix; doc/design-notes.md: design failures, causes and fixes |
