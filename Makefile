@@ -1,6 +1,6 @@
-# Cuprix: dual-band LC VCO hard macro on IHP SG13G2.
-#   make        builds the views and runs the main job: the whole circuit at typical
-#   make check  runs the tests and the sign-off on every configuration in signoff/
+# ----------------------------------------------------------------------------
+# Makefile: Cuprix views, benches and sign-off
+# ----------------------------------------------------------------------------
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
@@ -60,6 +60,7 @@ signoff: views
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
+# The README's test command: the tests, then every configuration in signoff/
 check: test signoff
 
 # The shortest benches at the corner crossings, outside CI: writes doc/crossings.md.

@@ -1,8 +1,6 @@
 # -----------------------------------------------------------------------------
 # band_post.py: band figures and settling of the 16 points
 # -----------------------------------------------------------------------------
-# Usage: python3 benches/band_post.py lowband|highband
-
 import sys
 
 from post_common import measure, run
@@ -64,4 +62,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1])          # lowband or highband

@@ -1,12 +1,6 @@
-"""Post script of the bandtoggle bench: ready and the output after a band change.
-
-Reads bandtoggle.txt (ngspice wrdata) in $SIGNOFF_DIR. The band's edge is the pin's rising
-crossing of dvdd/2 (at 450 ns); ready must be high then, fall after it and rise again.
-Prints drop_ns, ready_ns, amp_err_pct, freq_err_pct (cuprix.measure.errors_at, against the
-buffer output's means over 700-800 ns) and, for review, the time from the band's edge
-until the tank's envelope stays within 1 % of its final value and the L2 switch's drain
-(sa) has reached 5 % of avdd.
-"""
+# ----------------------------------------------------------------------------
+# bandtoggle_post.py: ready and the output after a band change
+# ----------------------------------------------------------------------------
 
 from post_common import measure, run, waveforms
 
@@ -34,9 +28,11 @@ def main():
         raise measure.MeasureError("bandtoggle: ready never rises again after the band change")
     print(f"drop_ns = {(falls[0] - t_band) * 1e9:.6g}")
     print(f"ready_ns = {(rises[0] - t_band) * 1e9:.6g}")
+    # Errors at ready against the means over 700-800 ns
     errors = measure.errors_at(t, out, rises[0], T0, T1, what="bandtoggle")
     print(f"amp_err_pct = {errors['amp_err_pct']:.6g}")
     print(f"freq_err_pct = {errors['freq_err_pct']:.6g}")
+    # For review: the tank's envelope within 1 % and sa down to 5 % of avdd
     tm, env = measure.envelope(t, tank, level=0.0)
     keep = tm > t_band
     settle = measure.settling_time(tm[keep], env[keep], measure.amplitude(t, tank, T0, T1, level=0.0), 0.01, t_band)

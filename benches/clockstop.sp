@@ -1,18 +1,16 @@
 Cuprix clockstop: en dropped with the clock stopped (R10), 1.0 us
-* The whole circuit with the sequencer wakes in the low band (code 0, tune 0.6 V); ready
-* rises at about 430 ns. The clock's last edge is at 453 ns (19 cycles); en falls at 500 ns
-* with no clock edge after it. clockstop_post.py prints iavdd_ua, the current into avdd over
-* 900-1000 ns, once the L2 switch's blocking capacitors have recharged from avdd through
-* their 5 kohm (the tank's common mode falls by about 0.6 V when the core stops, 60 ns
-* time constant), and ready_fall_ns, from en's falling edge to ready's; it fails unless ready was
-* high before en fell.
+* ----------------------------------------------------------------------------
+* clockstop.sp: en dropped with the clock stopped
+* ----------------------------------------------------------------------------
 .include ../cells/cuprix.spice
 .include common.spice
 .include pins.spice
 .param band=0 code=0 tune=0.6
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
+* 19 cycles only: the last edge is at 453 ns, after ready has risen (about 430 ns)
 Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n 19)
 Rclk clk_s clk 50
+* en rises at 10 ns and falls at 500 ns, with no clock edge after it
 Ven en_s 0 PWL(0 0 10n 0 10.1n {dvdd} 500n {dvdd} 500.1n 0)
 Ren en_s en 100
 Vrst rst_s 0 {dvdd}

@@ -1,11 +1,6 @@
-"""Post script of the clockstop bench: power-down with the clock stopped (R10).
-
-Reads clockstop.txt (ngspice wrdata) in $SIGNOFF_DIR. Prints iavdd_ua, the current into the
-avdd pin averaged over 900-1000 ns (en fell at 500 ns; the L2 switch's blocking
-capacitors recharge from avdd with a 60 ns time constant after the core stops), and ready_fall_ns, from en's falling
-crossing of dvdd/2 to ready's. Fails unless ready was high before en fell and no clock
-edge came after the clock's stop.
-"""
+# ----------------------------------------------------------------------------
+# clockstop_post.py: power-down with the clock stopped
+# ----------------------------------------------------------------------------
 import numpy as np
 
 from post_common import measure, run
@@ -29,6 +24,8 @@ def main():
     if not len(ready_falls):
         raise measure.MeasureError("clockstop: ready never fell after en with the clock stopped")
     print(f"ready_fall_ns = {(ready_falls[0] - t_en) * 1e9:.6g}")
+    # Read 400-500 ns after en fell, once the L2 switch's blocking capacitors have recharged
+    # from avdd: the tank's common mode falls when the core stops.
     print(f"iavdd_ua = {-measure.average(t, w['i(vavdd)'], 900e-9, 1000e-9) * 1e6:.6g}")
 
 

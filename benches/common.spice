@@ -1,7 +1,8 @@
-* Cuprix bench harness, included by every deck: the supplies, the bench reference current
-* and the next stage's load on the outputs. Node names: avdd, dvdd, iref, outp, outn, ready.
-*
-* Supplies from the corner: avdd = {vdd}, dvdd = {dvdd}.
+* ----------------------------------------------------------------------------
+* common.spice: bench supplies, reference current and output load
+* ----------------------------------------------------------------------------
+
+* Supplies from the corner
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 *

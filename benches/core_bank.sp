@@ -1,7 +1,7 @@
 Cuprix core_bank: differential tank capacitance of the core at every bank code, low band
-* The core alone, held at the tank's common mode by the two sources on tp and tn, which also
-* drive 1 V differential at 2.3 GHz. C is the imaginary part of the differential admittance
-* over w (cross-tank capacitance plus half of each node's capacitance to ground).
+* ----------------------------------------------------------------------------
+* core_bank.sp: the core's tank capacitance at every bank code
+* ----------------------------------------------------------------------------
 .param code=0 vcm=0.55 vtune=0.6 ftest=2.3e9
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4)}
 Xcore avdd 0 itail tp tn la lb vtune band code2 code1 code0 vgp ct core_en vmid vvg core
@@ -19,10 +19,12 @@ Vvvg vvg 0 {vdd/5}
 Vct ct 0 {vcm}
 Vla la 0 {vcm}
 Vlb lb 0 {vcm}
+* tp and tn held at the tank's common mode and driven 1 V differential
 Vtp tp 0 dc {vcm} ac 0.5
 Vtn tn 0 dc {vcm} ac 0.5 180
 .control
 let cdiff = vector(8)
+* C = Im(Y)/w: the cross-tank capacitance plus half of each node's capacitance to ground
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset

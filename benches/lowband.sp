@@ -1,9 +1,7 @@
 Cuprix lowband: the low band at every code, tune 0.2 V and 1.0 V (16 points), one run
-* Whole circuit but the sequencer, with bias_en and core_en held high by bench drivers. The
-* tank starts from the biased operating point on the coils' noise; the code and tune pins
-* then step through the 16 points in one transient, each point starting from the state of
-* the one before. band_post.py measures the last 20 ns of each point and fails any point
-* that has not settled.
+* ----------------------------------------------------------------------------
+* lowband.sp: the low band's 16 points in one transient
+* ----------------------------------------------------------------------------
 .include ../cells/cuprix.spice
 .include common.spice
 .include pins.spice
@@ -28,6 +26,8 @@ let tpoint = 70n
 let tedge = 100p
 let dv = @vdvdd[dc]
 
+* The tank starts from the biased operating point on the coils' noise, and each point
+* starts from the state of the one before.
 * Codes run in Gray order (4 5 7 6 2 3 1 0) and each code's two tunes in turn (0.2 then
 * 1.0 V, then 1.0 then 0.2 V), so each step moves one bank bit or the tune, never more.
 * Bit 2 is on first and only turns off: turning it on mid-run (code 2 to 6) let the high

@@ -1,12 +1,7 @@
 Cuprix pdown: power-down current into avdd, from one transient, band pins in every state
-* The whole circuit with the sequencer, en low throughout (the operating point is the
-* power-down state) and the clock running. The band and code pins step through all 16
-* states, band 0 with codes 0-7, then band 1 with codes 0-7, each held 150 ns; the state
-* after the band's change is held 1250 ns, since the L2 switch's 12 pF blocking capacitors
-* recharge through 5 kohm (60 ns) from avdd. pdown_post.py averages the avdd current over
-* the last 100 ns of each state and prints iavdd_ua, the most over the states. The reference
-* current comes from the bench's own supply (common.spice), so the figure excludes it.
-* (One run: the sequencer's Icarus simulation in d_cosim cannot be reset within a deck.)
+* ----------------------------------------------------------------------------
+* pdown.sp: power-down current in every band and code state
+* ----------------------------------------------------------------------------
 .include ../cells/cuprix.spice
 .include common.spice
 .param band=0 code=0 tune=0.6
@@ -15,12 +10,17 @@ Cuprix pdown: power-down current into avdd, from one transient, band pins in eve
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
 Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n)
 Rclk clk_s clk 50
+* en low throughout: the operating point is the power-down state
 Ven en_s 0 0
 Ren en_s en 100
 Vrst rst_s 0 {dvdd}
 Rrst rst_s rst_n 100
 XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 * The 16 states: state s starts at 20 + 150 s ns (s <= 8), 1120 ns later for s > 8.
+* Band 0 with codes 0-7, then band 1 with codes 0-7, each held 150 ns. The first state
+* after the band's change is held 1250 ns while the L2 switch's 12 pF blocking capacitors
+* recharge from avdd. All states are one transient, because the sequencer's Icarus
+* simulation in d_cosim cannot be reset within a deck.
 Vband band_s 0 PWL(0 {0*dvdd} 1220n {0*dvdd} 1220.1n {1*dvdd})
 Rband band_s band 100
 Vcode2 code2_s 0 PWL(0 {0*dvdd} 620n {0*dvdd} 620.1n {1*dvdd} 1220n {1*dvdd} 1220.1n {0*dvdd} 2920n {0*dvdd} 2920.1n {1*dvdd})

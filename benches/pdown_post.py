@@ -1,12 +1,6 @@
-"""Post script of the pdown bench: the power-down current into avdd over the pins' states.
-
-Reads pdown.txt (ngspice wrdata) in $SIGNOFF_DIR. The states are found from the band and
-code pins themselves: a state runs from one pin edge to the next (or the end), and its
-band and code are read from the pins' levels. For each, the current into the avdd pin is
-averaged over its last 100 ns. Prints iavdd_ua (the most over the 16 states) and, for
-review, each state with its dvdd current. Fails unless all 16 states are there and ready
-stays low (en is low throughout).
-"""
+# ----------------------------------------------------------------------------
+# pdown_post.py: power-down current over the pin states
+# ----------------------------------------------------------------------------
 import numpy as np
 
 from post_common import measure, run
@@ -20,6 +14,7 @@ def main():
     t = w["time"]
     if np.max(w["v(ready)"]) > dvdd / 2:
         raise measure.MeasureError("pdown: ready rose with en low")
+    # States run from one pin edge to the next and are read from the pins' own levels.
     edges = sorted({float(x) for pin in PINS for x in np.concatenate(
         [measure.rising_crossings(t, w[pin], level=dvdd / 2)[0], measure.rising_crossings(t, -w[pin], level=-dvdd / 2)[0]])})
     # Pins that move together (code 1 -> 2 moves two bits) make one state change.

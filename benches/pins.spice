@@ -1,5 +1,7 @@
-* Cuprix bench band and code pins, included by the decks that hold them at .params band and
-* code (pdown steps them itself).
+* ----------------------------------------------------------------------------
+* pins.spice: band and code pins held at their .params
+* ----------------------------------------------------------------------------
+
 * Band and code pins: dvdd-level bench drivers through 100 ohm, with 100 ps edges where they move.
 * band toggles at tband (default 1 s: never, within a run).
 .param tband=1

@@ -1,4 +1,6 @@
-"""Shared by the bench post scripts: the run's folder and supplies, and its waveforms."""
+# ----------------------------------------------------------------------------
+# post_common.py: run folder, supplies and waveforms for post scripts
+# ----------------------------------------------------------------------------
 import os
 import sys
 from pathlib import Path

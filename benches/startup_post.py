@@ -1,10 +1,6 @@
-"""Post script of the startup bench: the tank swing 250-300 ns after the core's release.
-
-Reads startup.txt (ngspice wrdata) in $SIGNOFF_DIR. The release is core_en's rising
-crossing of dvdd/2. Prints swing_v (V peak differential, averaged over the window) and, for
-review, the time after release at which the tank's envelope first reaches 90 % of it.
-"""
-
+# ----------------------------------------------------------------------------
+# startup_post.py: tank swing after the core's release
+# ----------------------------------------------------------------------------
 
 from post_common import measure, run, waveforms
 
@@ -15,6 +11,7 @@ def main():
     release = measure.rising_crossings(t, w["v(core_en)"], level=dvdd / 2)[0][0]
     swing = measure.amplitude(t, tank, release + 250e-9, release + 300e-9, level=0.0)
     print(f"swing_v = {swing:.6g}")
+    # For review
     tm, env = measure.envelope(t, tank, level=0.0)
     reached = tm[(tm > release) & (env >= 0.9 * swing)]
     print(f"review_start_90pct_ns = {(reached[0] - release) * 1e9 if len(reached) else float('nan'):.4g}")

@@ -1,18 +1,17 @@
 Cuprix wakeup: the whole circuit with the sequencer, from rest, 700 ns
-* The macro starts powered down (en low: the operating point is the power-down state).
-* en rises at 10 ns with band low, code 0 (the lowest-frequency code) and tune 0.6 V; the
-* sequencer (rtl/cuprix_seq.sv in d_cosim, behind kit standard cells) runs from a 40 MHz
-* bench clock. wakeup_post.py prints ready_ns, amp_err_pct, freq_err_pct and vbuf_v, and for
-* review the bias and tail settling times, the tail current and the stack's headroom.
+* ----------------------------------------------------------------------------
+* wakeup.sp: wake-up of the whole circuit from rest
+* ----------------------------------------------------------------------------
 .include ../cells/cuprix.spice
 .include common.spice
 .include pins.spice
+* Low band, code 0 (the lowest-frequency code), tune 0.6 V
 .param band=0 code=0 tune=0.6
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
 * 40 MHz clock from a bench generator through 50 ohm, 100 ps edges
 Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n)
 Rclk clk_s clk 50
-* en rises at 10 ns; rst_n stays high
+* en rises at 10 ns from the power-down operating point; rst_n stays high
 Ven en_s 0 PWL(0 0 10n 0 10.1n {dvdd})
 Ren en_s en 100
 Vrst rst_s 0 {dvdd}

@@ -1,16 +1,6 @@
-"""Post script of the wakeup bench: the wake-up figures of the whole circuit.
-
-Reads wakeup.txt (ngspice wrdata) in $SIGNOFF_DIR and prints, with cuprix.measure:
-  ready_ns      en's rising edge to ready's (dvdd/2 crossings)
-  amp_err_pct   buffer output amplitude at ready against its mean over 600-700 ns
-  freq_err_pct  buffer output frequency at ready against its mean over 600-700 ns
-  vbuf_v        buffer output, V peak differential, averaged over 600-700 ns
-and for review: the bias mirror's settling after bias_en (the tail's diode, vpb, within 1 % of its value when
-core_en rises), the tail's
-after core_en (the tail current, cycle-averaged, within 1 %), the tail current (the tail
-route's drop over its 0.3 ohm nominal metal resistance) and the stack's headroom: the
-header's drop and the PMOS pair's source-drain voltage.
-"""
+# ----------------------------------------------------------------------------
+# wakeup_post.py: wake-up figures of the whole circuit
+# ----------------------------------------------------------------------------
 
 import numpy as np
 
@@ -47,6 +37,7 @@ def main():
     print(f"review_bias_settle_ns = {settle_after(t, w['v(xdut.xana.xbias.vpb)'], bias_edge, core_edge):.4g}")
     tail_drop = w["v(xdut.xana.itail_b)"] - w["v(xdut.xana.itail)"]
     print(f"review_tail_settle_ns = {settle_after(t, tail_drop, core_edge, T1):.4g}")
+    # Tail current from the drop over the tail route's 0.3 ohm
     drop = measure.average(t, w["v(xdut.xana.itail_b)"] - w["v(xdut.xana.itail)"], T0, T1)
     print(f"review_tail_ma = {drop / 0.3 * 1e3:.4g}")
     # The stack's headroom (R7): the header's drop and what is left across the PMOS pair,

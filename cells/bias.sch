@@ -1,4 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2}
+# ----------------------------------------------------------------------------
+# bias.sch: reference mirrors, tail bias and divider
+# ----------------------------------------------------------------------------
 G {}
 K {}
 V {}
@@ -15,10 +18,6 @@ C {iopin.sym} -1800 -720 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -1800 -680 0 0 {name=p9 lab=vgt}
 C {iopin.sym} -1800 -640 0 0 {name=p10 lab=vmid}
 C {iopin.sym} -1800 -600 0 0 {name=p11 lab=vvg}
-T {bias: Cuprix bias cell. I_REF (50 uA, sourced into iref by the bench) -> NMOS diode -> two NMOS mirror legs (2u/2u units, 12.5 uA each):} -1400 -1800 0 0 0.30 0.30 {}
-T {leg A (6 units) -> PMOS diode A -> vbn for the buffer, band-independent; leg B (7 units, 18 more in the high band) -> PMOS diode B -> vgt.} -1400 -1760 0 0 0.30 0.30 {}
-T {vgt biases the core's AC-coupled PMOS cross pair, which is the tail (8:1 mirror of diode B), under one stacked header that drives itail.} -1400 -1720 0 0 0.30 0.30 {}
-T {bias_en low: iref, vbn pulled to vss, vbp, vpb, vgt pulled to avdd, every header off. core_en low: vgt at avdd and the pair header off, mirrors run.} -1400 -1680 0 0 0.30 0.30 {}
 T {Junction areas (as/ad/ps/pd) are left 0: the kit's sg13_lv models then compute them from w and ng.} -1400 -1640 0 0 0.30 0.30 {}
 T {Bulks: every PMOS to avdd but diode B, whose bulk is its source (as the core pair's is itail); every NMOS to vss.} -1400 -1600 0 0 0.30 0.30 {}
 T {Receivers: dvdd-level inputs into avdd-domain inverters. Worst leakage: avdd 1.32 V, dvdd 1.08 V, ff, 105 C: the PMOS sees Vsg = 0.24 V,} -1400 -1150 0 0 0.25 0.25 {}

@@ -1,11 +1,13 @@
 v {xschem version=3.4.5 file_version=1.2}
+# ----------------------------------------------------------------------------
+# buffer.sch: differential buffer into the mixer quad
+# ----------------------------------------------------------------------------
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Cuprix buffer: differential common-source NMOS stage with kit rppd loads, driving the mixer
-switching quad (60 fF of gate a side). Gates AC-coupled from the tank by cap_cmim and biased from
+T {Gates AC-coupled from the tank by cap_cmim and biased from
 the bias cell's vbn through rppd, so the stage's current follows the mirror, not the tank's
 common mode. outp is driven from tn, so outp is in phase with tp (and outn with tn).
 vbn at vss (bias_en low) turns the stage off. Junction areas: the kit's defaults (as/ad = 0).} -600 -500 0 0 0.3 0.3 {}

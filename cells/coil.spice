@@ -1,22 +1,19 @@
 * ============================================================================
 * coil.spice: lumped models of the coil sections and feeds
 * ============================================================================
-* Differential coil: tp - L1 - ta - L2 - ct - L2 - tb - L1 - tn; feeds ta - la and
-* tb - lb run from the taps to the L2 switch's blocking capacitors.
 
-* Each section is L with a series resistance (conductor loss) and a parallel one
-* (substrate loss): 1/Q(w) = Rs/(w L) + w L/Rp. L1 carries current in both bands, so it
-* has Q = 12 at both band centres (w1 = 2 pi 2.3 GHz, w2 = 2 pi 5.5 GHz); L2 only in the
-* low band, so Q = 12 at w0 = 2 pi 2.3 GHz is its peak.
-
-* Noise in transient: ngspice's devices are silent there, and a balanced oscillator with
-* no noise sits on its metastable point. Each loss therefore carries its thermal noise as
-* a seeded Gaussian current (trrandom, 100 ps steps) across Rp, sigma = sqrt(4kT/Rp/(2 ts)).
+* Thermal noise of each loss
+* ngspice's devices are silent in transient, and a balanced oscillator with no noise sits
+* on its metastable point. Each loss therefore carries its thermal noise as a seeded
+* Gaussian current (trrandom, 100 ps steps) across Rp, sigma = sqrt(4kT/Rp/(2 ts)).
 * Benches that only power the macro down start it after their run (coil_noise_td), since
 * each step is a breakpoint that holds the time step to a few ps.
 .param coil_noise_td=0
 
 * ---- L1: 1.07 nH, sized from the high band's capacitance ----
+* Series resistance for conductor loss, parallel for substrate loss: 1/Q(w) = Rs/(w L) + w L/Rp.
+* L1 carries current in both bands, so it has Q = 12 at both band centres (w1 = 2 pi 2.3 GHz,
+* w2 = 2 pi 5.5 GHz).
 .subckt coil_l1 a b vss
 .param l=1.07n w1=1.4451e10 w2=3.4558e10
 L1 a m {l}
@@ -37,6 +34,7 @@ Cb b vss 2.5f
 .ends coil_feed
 
 * ---- L2: 3.80 nH, sized from the low band's capacitance with la's term L2/(1 - w^2 L2 C_la) ----
+* L2 carries current only in the low band, so Q = 12 at w0 = 2 pi 2.3 GHz is its peak.
 .subckt coil_l2 a b vss
 .param l=3.80n w0=1.4451e10
 L1 a m {l}

@@ -1,13 +1,13 @@
 v {xschem version=3.4.5 file_version=1.2}
+# ----------------------------------------------------------------------------
+# core.sch: oscillator core with the switchable tank
+# ----------------------------------------------------------------------------
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Cuprix core: complementary cross-coupled LC oscillator core (NMOS pair DC-coupled, PMOS pair
-AC-coupled and biased as the tail's mirror) with the switchable passive network
-(series inductor array's L2 switch, 1:2:4 cap_cmim bank, AC-coupled sg13_lv MOS varactors) and
-the avdd-domain receivers and drivers of its logic inputs. Coils are outside (cells/coil.spice).
+T {Coils are outside (cells/coil.spice).
 Junction areas: as/ad/ps/pd are left 0, so the kit's sg13_lv models compute them from w and ng.
 Fingers are 2 um wide throughout (w/ng = 2u).} -600 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -450 0 0 {name=p1 lab=avdd}

@@ -1,8 +1,6 @@
 * ============================================================================
-* cuprix.spice: top level, leaf cells joined with coils and wire loads
+* cuprix.spice: top level with coils and wire loads
 * ============================================================================
-* Wire loads are the kit's cparasitic and Rparasitic, so they follow the corner. They are
-* estimates for the routes outside the drawn core.
 
 .include coil.spice
 .include seq.spice
@@ -20,6 +18,8 @@ XL2N ct tb vss coil_l2
 XL1N tb tn vss coil_l1
 XFA ta la vss coil_feed
 XFB tb lb vss coil_feed
+* Wire loads are the kit's cparasitic and Rparasitic, so they follow the corner. They are
+* estimates for the routes outside the drawn core.
 * Tail route from the bias cell's header to the PMOS pair's common source: 60 um of wide metal.
 XRWTAIL itail_b itail Rparasitic r=0.3
 XCWTAIL itail vss cparasitic c=30f

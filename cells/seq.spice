@@ -1,11 +1,8 @@
 * ============================================================================
 * seq.spice: the sequencer RTL behind kit standard cells
 * ============================================================================
-* rtl/cuprix_seq.sv runs in Icarus through d_cosim; pins pass kit buffers at transistor
-* level, so loads, levels and edges are real. Keep vss at node 0 (the bridges refer to
-* it), keep the project root free of capitals (ngspice lowercases sim_args), and use one
-* instance a deck (ivlng runs one Icarus simulation a process).
 
+* Keep vss at node 0, because the bridges refer to it.
 .subckt cuprix_seq_tx dvdd vss clk en rst_n band code2 code1 code0 bias_en core_en ready
 
 * ---- Input receivers: minimum kit buffers, 2.3 fF of gate per pin (about what a flop's
@@ -48,7 +45,9 @@ xoready ready   ready_i   dvdd vss sg13g2_buf_2
 * and a whole-ps delay puts the dac_bridge's breakpoints on the grid of a bench's fixed
 * maximum step (1, 2, 5, 10 ps), where accumulated rounding leaves a step of ~1e-21 s
 * and ngspice stops with "Timestep too small" (seen with 100 ps).
-* sim_args: the compiled .vvp by absolute path ($ROOT: the project root).
+* sim_args: the compiled .vvp by absolute path ($ROOT: the project root). Keep the project
+* root free of capitals, because ngspice lowercases sim_args. Use one instance a deck,
+* because ivlng runs one Icarus simulation a process.
 .model seq_rtl d_cosim simulation="ivlng" delay=190.37p
 + sim_args=["$ROOT/build/rtl/cuprix_seq.vvp"]
 

@@ -1,7 +1,7 @@
-`timescale 1ns/1ps
 // ============================================================================
 // cuprix_seq.sv: wake-up and settling sequencer
 // ============================================================================
+`timescale 1ns/1ps
 
 module cuprix_seq #(
   // Counts of the 40 MHz clock: settling measured at slow_cold (wakeup and bandtoggle

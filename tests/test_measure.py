@@ -1,9 +1,6 @@
-"""Tests of cuprix.measure on signals with known answers.
-
-Synthetic waveforms are sampled unevenly, as ngspice's transient does, and written
-in wrdata's format so that they go through read_wrdata as a bench's would. The
-small hand-written inputs (good and broken files) are in tests/cases/.
-"""
+# ----------------------------------------------------------------------------
+# test_measure.py: the measurements on signals with known answers
+# ----------------------------------------------------------------------------
 
 import math
 import random
@@ -15,13 +12,17 @@ import pytest
 from cuprix import measure as m
 from cuprix.measure import MeasureError
 
+# Small hand-written inputs, good and broken files
 CASES = Path(__file__).parent / "cases"
 
 
 # --------------------------------------------------------------------- helpers
 
 def uneven_times(tstop, dt_max, seed):
-    """Time points 0..tstop with steps drawn in [0.3, 1] * dt_max (a fixed seed)."""
+    """Time points 0..tstop with steps drawn in [0.3, 1] * dt_max (a fixed seed).
+
+    The steps are uneven, as in ngspice's transient.
+    """
     rng = np.random.default_rng(seed)
     steps = dt_max * rng.uniform(0.3, 1.0, int(tstop / (0.3 * dt_max)) + 10)
     t = np.concatenate(([0.0], np.cumsum(steps)))
@@ -30,7 +31,10 @@ def uneven_times(tstop, dt_max, seed):
 
 
 def write_wrdata(path, cols):
-    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames.
+
+    Synthetic waveforms then go through read_wrdata as a bench's would.
+    """
     names = list(cols)
     data = np.column_stack([cols[n] for n in names])
     with open(path, "w") as fh:

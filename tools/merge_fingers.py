@@ -2,15 +2,7 @@
 # ============================================================================
 # merge_fingers.py: join a Magic extraction's MOS fingers into devices
 # ============================================================================
-"""Magic extracts every gate stripe of a multi-finger MOS as a device of its own, so the
-core's 50 transistors come out as about 400 PSP instances and a transient costs about four
-times the schematic's. Fingers in parallel (same model, length, gate and bulk, and the same
-pair of channel nodes in either order) are joined into one device with the summed width,
-ng set to their count, and the summed junction areas and perimeters on the right nodes.
-Every other line, the wiring capacitors included, is kept as it is.
-
-Usage: merge_fingers.py IN.spice OUT.spice
-"""
+"""Usage: merge_fingers.py IN.spice OUT.spice"""
 import re
 import sys
 
@@ -39,6 +31,12 @@ def params(text):
     return out
 
 
+# Magic extracts every gate stripe of a multi-finger MOS as a device of its own, so the
+# core's 50 transistors come out as about 400 PSP instances and a transient costs about four
+# times the schematic's. Fingers in parallel (same model, length, gate and bulk, and the same
+# pair of channel nodes in either order) are joined into one device with the summed width,
+# ng set to their count, and the summed junction areas and perimeters on the right nodes.
+# Every other line, the wiring capacitors included, is kept as it is.
 def merge(lines):
     """The netlist's lines with parallel MOS fingers joined; the first finger's place is kept."""
     groups, order, out = {}, [], []

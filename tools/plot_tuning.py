@@ -1,10 +1,6 @@
-"""Plots the tuning map of a sign-off run: frequency at tune 0.2 V and 1.0 V for each code,
-in both bands, against the specification's band edges. Writes doc/tuning_<corner>.png.
-
-Usage: python3 tools/plot_tuning.py [RUN_FOLDER] [CORNER]
-  RUN_FOLDER defaults to build/signoff/cuprix (a `signoff run signoff/cuprix.toml`), CORNER to typ.
-The PNG is generated: this script is its source.
-"""
+# ----------------------------------------------------------------------------
+# plot_tuning.py: tuning map of a sign-off run
+# ----------------------------------------------------------------------------
 import re
 import sys
 from pathlib import Path
@@ -33,6 +29,7 @@ def points(folder, bench):
 
 
 def main():
+    # Arguments: the run folder (default: that of `signoff run signoff/cuprix.toml`) and the corner
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/cuprix"
     corner = sys.argv[2] if len(sys.argv) > 2 else "typ"
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.4))
@@ -50,6 +47,7 @@ def main():
     axes[1].legend(fontsize=6, ncol=2)
     fig.suptitle("Cuprix tuning map (dashed: the specification's band edges)", fontsize=9)
     fig.tight_layout()
+    # The PNG is generated: this script is its source.
     out = ROOT / "docs" / f"tuning_{corner}.png"
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")

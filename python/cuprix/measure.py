@@ -1,37 +1,6 @@
-"""Measurements on ngspice waveforms for the Cuprix benches.
-
-The benches write their waveforms with
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata FILE vec1 vec2 ...
-
-and a post script imports this module, measures, and prints ``name = value``
-lines. Every function here either returns an honestly measured number or raises
-:class:`MeasureError` with a message that says what was wrong with its input; none
-returns a zero or a default in place of a measurement.
-
-Conventions
------------
-* Times are in seconds, frequencies in hertz, voltages in volts, unless a
-  figure's name says otherwise (``_ns``, ``_ghz``, ``_mhz``, ``_mw``, ``_pct``).
-* A *window* ``[t0, t1]`` must lie inside the record; a window that reaches past
-  either end means a truncated run and raises.
-* Cycles are delimited by *rising crossings* of a level, located by linear
-  interpolation between the two samples that bracket the level. The level is the
-  time-weighted mean of the signal over the window unless given: for a
-  differential signal (centred on 0) that is close to 0, and it lets the same code
-  measure a single-ended node sitting at its DC level. The frequency of a periodic
-  signal does not depend on the level chosen.
-* Crossings use a hysteresis: after a counted rising crossing the next one counts
-  only once the signal has gone below ``level - hyst``. ``hyst`` is
-  ``hyst_frac`` (default 0.1) of the half peak-to-peak over the window, so that
-  sample noise or a ringing edge near the level cannot add cycles.
-* Peaks are taken per cycle as the extreme sample refined by the vertex of the
-  parabola through it and its two neighbours (uneven spacing allowed), which
-  removes the sampling error of a plain sample maximum (0.4 % at 34 samples a
-  cycle) without assuming a waveform shape.
-"""
+# ----------------------------------------------------------------------------
+# measure.py: measurements on the benches' ngspice waveforms
+# ----------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -41,6 +10,8 @@ import re
 
 import numpy as np
 
+# Units: seconds, hertz and volts, unless a figure's name says otherwise
+# (_ns, _ghz, _mhz, _mw, _pct).
 __all__ = [
     "MeasureError",
     "read_wrdata",
@@ -66,7 +37,10 @@ __all__ = [
 
 
 class MeasureError(ValueError):
-    """A measurement could not be made honestly from its input."""
+    """A measurement could not be made honestly from its input.
+
+    No function here returns a zero or a default in place of a measurement.
+    """
 
 
 # --------------------------------------------------------------------------- input
@@ -317,7 +291,8 @@ def _vertex(t, v, k, sign):
 
     sign = +1 for a maximum, -1 for a minimum. Falls back to v[k] at the ends of
     the record, when the parabola opens the wrong way, or when its vertex lies
-    outside [t[k-1], t[k+1]].
+    outside [t[k-1], t[k+1]]. This removes the sampling error of a plain sample
+    maximum (0.4 % at 34 samples a cycle) without assuming a waveform shape.
     """
     k = np.asarray(k)
     y = v[k].astype(float)
@@ -346,6 +321,8 @@ def _cycles(t, v, level, hyst_frac):
     Returns ``(tc, amp)`` with len(amp) == len(tc) - 1; cycle i runs from tc[i] to
     tc[i+1] and amp[i] = (max - min)/2 over its samples, peaks refined.
     """
+    # The mean as the level also serves a single-ended node at its DC level. The
+    # hysteresis keeps sample noise or a ringing edge near the level from adding cycles.
     if level is None:
         level = _tmean(t, v)
     hyst = hyst_frac * 0.5 * (float(v.max()) - float(v.min()))
