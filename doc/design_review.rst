@@ -199,8 +199,8 @@ yet.
      - The off switches' drain and source are held at vmid (about 0.45 avdd) and their
        gates at vss (design note 8).
      - The stress bench's rows stress_* at fast_cold. Seven of the eight are on
-       signoff/pending with their reasons, mostly the tank's own swing across the pairs
-       and the off L2 switch, so F4 is open.
+       signoff/pending, so F4 is open. The pairs and the off L2 switch carry the tank's
+       own swing, and the other four exceed 1.32 V by 3-30 mV of ripple.
    * - F5
      - Power-down after running lasted microseconds. The tank's common mode (about 27 pF)
        drained only through the NMOS pair in subthreshold, and clockstop read 5.91 uA at
