@@ -27,7 +27,7 @@ T {Leg A: diode A (19.2u/0.3u ng=4) at 75 uA has the old diode's 3.9 uA/um, so t
 T {Leg B: diode B (10u/0.13u ng=5: the pair's 2 um fingers, 1/4 of a pair side) carries 87.5 uA, 312.5 uA in the high band; vpb reaches vgt through a TG.} 1400 -1240 0 0 0.25 0.25 {}
 T {The core pair mirrors it 8:1 (0.7 / 2.5 mA nominal). Headers: L=0.13u at Vsg = avdd, 6.25 um fingers, the same uA/um in both, so xb tracks itail.} 1400 -1210 0 0 0.25 0.25 {}
 T {The pair's Vsd (0.3-0.8 V) is not the diode's (its Vsg), so channel-length effects give 0.55-0.87 mA low band, 1.76-2.60 mA high band over corners.} 1400 -1180 0 0 0.25 0.25 {}
-T {After core_en the pair current settles (1 %) in 100-150 ns: the core's 15 kohm x 1.1 pF on each gate sets that, not this cell.} 1400 -1150 0 0 0.25 0.25 {}
+T {After core_en the pair current settles within N_CORE: the core's 10 kohm x 1.1 pF on each gate sets that, not this cell.} 1400 -1150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -1000 0 0 {name=MPRE l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 -1050 -1380 -1030 {lab=avdd}
 N -1380 -970 -1380 -950 {lab=enb0}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 1420 750 0 1 {name=l157 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1420 850 0 1 {name=l158 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1380 800 0 0 {name=l159 sig_type=std_logic lab=ton}
 C {lab_pin.sym} 1420 800 0 1 {name=l160 sig_type=std_logic lab=avdd}
-T {pulls vgt to avdd when bias_en or core_en is low; the pair gates follow through 15 kohm (about 17 ns)} 1530 775 0 0 0.20 0.20 {}
+T {pulls vgt to avdd when bias_en or core_en is low; the pair gates follow through 10 kohm (about 11 ns)} 1530 775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPHT l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 950 1420 970 {lab=avdd}
 N 1420 1030 1420 1050 {lab=itail}

@@ -81,8 +81,8 @@ C {lab_pin.sym} 1300 130 0 1 {name=l18 lab=tn}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CPADB model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l17b lab=tn}
 C {lab_pin.sym} 1300 330 0 1 {name=l18b lab=tp}
-T {Padding, 85 fF across tp-tn (170 fF a side): sets the capacitance floor so that
-7 bank steps plus the varactor span a ratio of about 1.75, no more (both bands with 5 % margins)} 1340 40 0 0 0.18 0.18 {}
+T {Padding, 38 fF across tp-tn (76 fF a side): the last trim of the capacitance floor that
+sets both bands' tops; the two units face opposite ways, so each side sees one top and one bottom plate} 1340 40 0 0 0.18 0.18 {}
 T {--- L2 switch, DC-isolated (R1): la - CBA - sa - MSW - sb - CBB - lb ---} 0 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CBA model=cap_cmim w=29.8u l=29.8u m=9 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l19 lab=la}

@@ -175,7 +175,8 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   varactor gates, 60 ns) and vmid (30 kohm, loaded by the bank's gate drivers). With the
   core resistors alone cut, a tune step still drifted 0.25 % over 80 ns at slow_hot.
 - Fix: RVP/RVN 10 kohm, RSA/RSB 2 kohm, RGP1/2 10 kohm and the divider at 50 uA
-  (12, 7.2 and 4.8 kohm). The high band at slow_hot lost 0.9 % of swing for it and rose
+  (12, 7.2 and 4.8 kohm; later 6.5, 3.1 and 2.4 kohm at 100 uA for the wake-up's
+  frequency error at slow_cold). The high band at slow_hot lost 0.9 % of swing for it and rose
   0.05-0.2 % in frequency. Each band is now one transient through its 16 points: the
   first runs 150 ns from rest and each further point 80 ns (high band) or 70 ns (low
   band) after its pin step. band_post.py compares frequency and swing over the last two
