@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP := build/rtl/cuprix_seq.vvp
 PYTHON ?= python3
 
-.PHONY: all main views netlists rtl layout extract typ check pydeps test signoff crossings clean
+.PHONY: all main views netlists rtl layout extract plots typ check pydeps test signoff crossings clean
 all: main
 
 views: netlists rtl layout extract
@@ -41,6 +41,11 @@ extract: $(EXTRACTED)
 $(EXTRACTED): build/layout/core.gds build/netlist/core.spice tools/merge_fingers.py
 	signoff extract signoff/cuprix.toml core
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
+
+# Plots for the documents: the layout, and the tuning map of the last `signoff run signoff/cuprix.toml`
+plots: doc/core_layout.png
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_tuning.py build/signoff/cuprix doc/tuning.png
 
 doc/core_layout.png: build/layout/core.gds tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@

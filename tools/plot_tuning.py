@@ -1,5 +1,6 @@
+#!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_tuning.py: tuning map of a sign-off run
+# plot_tuning.py: tuning range per code over the corners
 # ----------------------------------------------------------------------------
 import re
 import sys
@@ -10,47 +11,45 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "python"))
-from cuprix import measure  # noqa: E402
-
 EDGES = {"lowband": (2.11, 2.4835), "highband": (5.15, 5.825)}
-T0, T1 = 18e-9, 30e-9  # as benches/band_post.py
+CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+POINT = re.compile(r"point\d+_code(\d)_tune(\S+): f (\S+) GHz")
 
 
-def points(folder, bench):
-    found = []
-    for line in filter(None, (folder / f"{bench}_points.txt").read_text().split("\n")):
-        n, code, tune = re.fullmatch(r"point (\d+) code (\d) tune (\S+)", line.strip()).groups()
-        w = measure.read_wrdata(folder / f"{bench}_{n}.txt")
-        f = measure.frequency(w["time"], w["v(xdut.tp)"] - w["v(xdut.tn)"], T0, T1)
-        found.append((int(code), float(tune), f / 1e9))
+def points(log):
+    """code -> {tune: GHz} from a band bench's post log"""
+    found = {}
+    for line in log.read_text().splitlines():
+        match = POINT.match(line)
+        if match:
+            code, tune, f = match.groups()
+            found.setdefault(int(code), {})[int(tune) / 10] = float(f)
+    if len(found) != 8 or any(len(v) != 2 for v in found.values()):
+        sys.exit(f"plot_tuning: {log} does not hold 16 points")
     return found
 
 
 def main():
-    # Arguments: the run folder (default: that of `signoff run signoff/cuprix.toml`) and the corner
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/cuprix"
-    corner = sys.argv[2] if len(sys.argv) > 2 else "typ"
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.4))
+    # Arguments: the run folder of `signoff run signoff/cuprix.toml` and the PNG to write
+    run, out = Path(sys.argv[1]), Path(sys.argv[2])
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for ax, bench in zip(axes, ("lowband", "highband")):
-        data = points(run / "spec" / bench / corner, bench)
-        for code in range(8):
-            pts = sorted((tune, f) for c, tune, f in data if c == code)
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, label=f"code {code}")
+        for k, corner in enumerate(CORNERS):
+            data = points(run / "spec" / bench / corner / "post.log")
+            x = [code + (k - 2) * 0.12 for code in range(8)]
+            low = [min(data[c].values()) for c in range(8)]
+            high = [max(data[c].values()) for c in range(8)]
+            ax.vlines(x, low, high, color=f"C{k}", lw=2, label=corner)
         for edge in EDGES[bench]:
             ax.axhline(edge, color="k", lw=0.8, ls="--")
-        ax.set_xlabel("vtune (V)")
-        ax.set_ylabel("frequency (GHz)")
-        ax.set_title(f"{bench}, {corner}, schematic")
+        ax.set_title(bench)
+        ax.set_xlabel("code (each bar: tune 1.0 to 0.2 V)")
+        ax.set_xticks(range(8))
         ax.grid(alpha=0.3)
-    axes[1].legend(fontsize=6, ncol=2)
-    fig.suptitle("Cuprix tuning map (dashed: the specification's band edges)", fontsize=9)
+    axes[0].set_ylabel("frequency (GHz)")
+    axes[1].legend(fontsize=7, loc="upper left")
     fig.tight_layout()
-    # The PNG is generated: this script is its source.
-    out = ROOT / "docs" / f"tuning_{corner}.png"
     fig.savefig(out, dpi=90)
-    print(f"wrote {out}")
 
 
 if __name__ == "__main__":
