@@ -39,7 +39,7 @@ EXTRACTED := build/extracted/core_merged.spice
 extract: $(EXTRACTED)
 
 $(EXTRACTED): build/layout/core.gds build/netlist/core.spice tools/merge_fingers.py
-	signoff extract signoff/cuprix.toml core
+	signoff extract signoff/core.toml core
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
 
 # Plots for the documents: the layout, and the tuning map of the last `signoff run signoff/cuprix.toml`
