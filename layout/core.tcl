@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # core.tcl : Cuprix core layout, drawn with the kit's Magic generators
 # ----------------------------------------------------------------------------
-# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> core.tcl
-# The tank's axis is y = 0 (tp north, tn south); the coils face the east edge.
 
 # ----------------------------------------------------------------------------
 # Device sizes (um), named as in cells/core.sch
@@ -29,27 +27,29 @@ array set mos {
     MRX2P   {0.3    1.0}        MRX2N   {0.3    0.5}
     MDC2P   {1      0.13}       MDC2N   {0.5    0.13}
     MDG2P   {2      0.13}       MDG2N   {1      0.13}
+    MDS0P   {1      0.13}       MDS0N   {0.5    0.13}
+    MDS1P   {1      0.13}       MDS1N   {0.5    0.13}
+    MDS2P   {1      0.13}       MDS2N   {0.5    0.13}
 }
 
-# cap_cmim: side of one square unit (units per device in brackets)
+# cap_cmim: side of one square unit
 array set cap {
     CB      7.3         CBA     29.8        CBB     29.8
     CCP1    25.8        CCP2    25.8
     CVP     25.8        CVN     25.8
     CDM     25.8        CDV     25.8
-    CPADA   5.3         CPADB   5.3
+    CPADA   3.5         CPADB   3.5
 }
 set bankunits {0 1  1 2  2 4}   ;# CBk units a side
-set blockunits 9                ;# CBA, CBB
 
 # rppd: length, all 0.5 um wide
 array set res {
-    RGP1    28.8        RGP2    28.8
-    RSA     9.5         RSB     9.5
+    RGP1    19.14       RGP2    19.14
+    RSA     3.72        RSB     3.72
     RB0P    38.5        RB0N    38.5
     RB1P    38.5        RB1N    38.5
     RB2P    38.5        RB2N    38.5
-    RVP     57.7        RVN     57.7
+    RVP     19.14       RVN     19.14
 }
 set rwidth  0.5
 set finger  2.0
@@ -235,6 +235,9 @@ proc res {name l x y} {
     }
 }
 
+# Centre-to-head distance of a table rppd (the head contact sits 0.28 um past the body)
+proc reach {name} { return [expr {$::res($name) / 2.0 + 0.28}] }
+
 # Substrate and n-well tie strips, Metal1 on top
 proc ptie {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -264,8 +267,8 @@ drc off
 
 set n sg13_lv_nmos
 set p sg13_lv_pmos
-set axis_tie 3.3                ;# substrate ties and vss rails at +-3.3
-set xeast 304.0
+set axis_tie 3.3                ;# ties and vss rails either side of the tank axis (y = 0)
+set xeast 304.0                 ;# east edge, towards the coils
 
 # ----------------------------------------------------------------------------
 # L2 switch: MSW on the axis, CBA north and CBB south
@@ -305,7 +308,7 @@ pinlabel lb metal7 [expr {$xeast - 1}] -25
 
 # switch bias resistors, east of the switch: the near end to sa/sb, the far end to bl
 foreach name {RSA RSB} side {1 -1} bar {d s} {
-    res $name $res($name) 88 [expr {$side * 10}]
+    res $name $res($name) 88 [expr {$side * (4.97 + [reach $name])}]
     set near [expr {$side > 0 ? "bot" : "top"}]
     set far [expr {$side > 0 ? "top" : "bot"}]
     set yn [lindex $pin($name,$near) 1]
@@ -349,7 +352,7 @@ foreach side {1 -1} cv {CVP CVN} mv {MVP MVN} rv {RVP RVN} {
     stack 1 5 133.2 [expr {$side * 13}]
     stack 2 3 [pinx $mv g] [piny $mv g]
     wire metal3 0.4 [pinx $mv g] [piny $mv g] 133.2 [expr {$side * 13}]
-    res $rv $res($rv) 137 [expr {$side * 43.63}]
+    res $rv $res($rv) 137 [expr {$side * (14.5 + [reach $rv])}]
     set near [expr {$side > 0 ? "bot" : "top"}]
     set far [expr {$side > 0 ? "top" : "bot"}]
     set yn [lindex $pin($rv,$near) 1]
@@ -359,7 +362,7 @@ foreach side {1 -1} cv {CVP CVN} mv {MVP MVN} rv {RVP RVN} {
     stack 2 4 137 $yf
     wire metal4 0.4 137 $yf 139.5 $yf
 }
-wire metal4 0.6 139.5 72.76 139.5 -72.76
+wire metal4 0.6 139.5 60 139.5 [lindex $pin(RVN,bot) 1]
 pinlabel vvg metal4 139.5 0
 
 # vvg and vmid decoupling, bottom plates on vss
@@ -395,7 +398,7 @@ foreach {mb xe xc plate xr} $bank {
         rect metal5 [expr {$xc - 0.5}] [expr {$side * 7.5}] [expr {$xc + 0.5}] [expr {$side * 10.75}]
         stack 2 5 $xc [expr {$side * 8.2}]
         wire metal2 0.4 $xc [piny $mb $bar] $xc [expr {$side * 8.2}]
-        # bias resistor: near end on the plate, far end on sd<k>
+        # bias resistor: near end on the plate, far end on bs<k>
         set rb RB$k$suffix
         res $rb $res($rb) $xr [expr {$side * 41.73}]
         set near [expr {$side > 0 ? "bot" : "top"}]
@@ -410,7 +413,7 @@ foreach {mb xe xc plate xr} $bank {
     }
     wire metal4 0.6 [expr {$xr + 2}] 61.26 [expr {$xr + 2}] -61.26
     stack 2 4 [pinx $mb g] [piny $mb g]
-    set sdline($k) [expr {$xr + 2}]
+    set biasline($k) [expr {$xr + 2}]
     set gline($k) [pinx $mb g]
     incr k
 }
@@ -511,7 +514,7 @@ foreach side {1 -1} cc {CCP2 CCP1} rg {RGP2 RGP1} {
     rect metal6 258 [expr {$side * 18.0}] 282 [expr {$side * 22.5}]
     rect metal5 269.5 $y 270.5 [expr {$side * 21.5}]
     stack 4 5 270 $y
-    res $rg $res($rg) 288 [expr {$side * 36.18}]
+    res $rg $res($rg) 288 [expr {$side * (21.5 + [reach $rg])}]
     set near [expr {$side > 0 ? "bot" : "top"}]
     set far [expr {$side > 0 ? "top" : "bot"}]
     set yn [lindex $pin($rg,$near) 1]
@@ -522,17 +525,17 @@ foreach side {1 -1} cc {CCP2 CCP1} rg {RGP2 RGP1} {
     stack 2 4 288 $yf
     wire metal4 0.4 288 $yf 290.5 $yf
 }
-wire metal4 0.6 290.5 50.86 290.5 -50.86
+wire metal4 0.6 290.5 [lindex $pin(RGP2,top) 1] 290.5 [lindex $pin(RGP1,bot) 1]
 pinlabel vgp metal4 290.5 0
 
 # differential pad capacitors, each across the tank
 mim CPADA $cap(CPADA) 297.5 15
-rect metal5 300.75 14.5 303 15.5
+rect metal5 [expr {297.5 + $cap(CPADA) / 2 + 0.6}] 14.5 303 15.5
 stack 4 5 302.5 15
 wire metal4 0.4 302.5 15 302.5 -10
 stack 4 6 302.5 -10
 mim CPADB $cap(CPADB) 297.5 -15
-rect metal5 292.5 -15.5 294.25 -14.5
+rect metal5 292.5 -15.5 [expr {297.5 - $cap(CPADB) / 2 - 0.6}] -14.5
 stack 4 5 293 -15
 wire metal4 0.4 293 -15 293 10
 stack 4 6 293 10
@@ -558,32 +561,38 @@ set yn 114.0
 set yp 120.0
 set track(A) 124.5
 set track(B) 125.5
+set yvmid 126.3
 set ytop 127.0
 
-# P  N  input  output  source  link-track (of the output)  exit-track y
+# P  N  input  output  P source  link track  exit track y
 set inverters {
-    MRXBP MRXBN band    rxb  vss  A -
-    MDB1P MDB1N rxb     gsw  vmid - 108.5
-    MDB3P MDB3N rxb     gb   vss  B -
-    MDB2P MDB2N gb      bl   vss  - 107.7
-    MRXEP MRXEN core_en rxe  vss  - 106.9
-    MRX0P MRX0N code0   rx0  vss  A -
-    MDC0P MDC0N rx0     sd0  vss  B 105.3
-    MDG0P MDG0N sd0     g0   vmid - 106.1
-    MRX1P MRX1N code1   rx1  vss  A -
-    MDC1P MDC1N rx1     sd1  vss  B 103.7
-    MDG1P MDG1N sd1     g1   vmid - 104.5
-    MRX2P MRX2N code2   rx2  vss  A -
-    MDC2P MDC2N rx2     sd2  vss  B 102.1
-    MDG2P MDG2N sd2     g2   vmid - 102.9
+    MRXBP MRXBN band    rxb  avdd  A  -
+    MDB1P MDB1N rxb     gsw  avdd  -  108.5
+    MDB3P MDB3N rxb     gb   avdd  B  -
+    MDB2P MDB2N gb      bl   vmid  -  107.7
+    MRXEP MRXEN core_en rxe  avdd  -  106.9
+    MRX0P MRX0N code0   rx0  avdd  A  -
+    MDC0P MDC0N rx0     sd0  avdd  B  -
+    MDG0P MDG0N sd0     g0   avdd  -  106.1
+    MDS0P MDS0N rx0     bs0  vmid  -  105.3
+    MRX1P MRX1N code1   rx1  avdd  A  -
+    MDC1P MDC1N rx1     sd1  avdd  B  -
+    MDG1P MDG1N sd1     g1   avdd  -  104.5
+    MDS1P MDS1N rx1     bs1  vmid  -  103.7
+    MRX2P MRX2N code2   rx2  avdd  A  -
+    MDC2P MDC2N rx2     sd2  avdd  B  -
+    MDG2P MDG2N sd2     g2   avdd  -  102.9
+    MDS2P MDS2N rx2     bs2  vmid  -  102.1
 }
+set ybias [lindex $pin(RB0P,top) 1]
 array set destination [list \
-    gsw [list 99 1.22] bl [list 97 -15.03] rxe [list [pinx MCT g] [piny MCT g]] \
-    g0 [list $gline(0) 1.22] g1 [list $gline(1) 1.22] g2 [list $gline(2) 1.22] \
-    sd0 [list $sdline(0) 61.26] sd1 [list $sdline(1) 61.26] sd2 [list $sdline(2) 61.26]]
+    gsw [list 99 1.22] bl [list 97 [lindex $pin(RSB,bot) 1]] rxe [list [pinx MCT g] [piny MCT g]] \
+    g0  [list $gline(0) 1.22]        g1  [list $gline(1) 1.22]        g2  [list $gline(2) 1.22] \
+    bs0 [list $biasline(0) $ybias]   bs1 [list $biasline(1) $ybias]   bs2 [list $biasline(2) $ybias]]
 
 set k 0
-foreach {mp mn in out src link exit} $inverters {
+set xvmid 113
+foreach {mp mn in out supply link exit} $inverters {
     set xe [expr {103 + 7 * $k}]
     device $mn $n $xe $yn
     device $mp $p $xe $yp
@@ -633,32 +642,38 @@ foreach {mp mn in out src link exit} $inverters {
 
     # supplies
     set x [barmid $mp d]
-    wire metal2 0.4 $x [piny $mp d] $x [expr {$yp + 3.3}]
-    stack 1 2 $x [expr {$yp + 3.3}]
-    set x [barmid $mn s]
-    if {$src eq "vss"} {
-        wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 3.3}]
-        stack 1 2 $x [expr {$yn - 3.3}]
+    if {$supply eq "avdd"} {
+        wire metal2 0.4 $x [piny $mp d] $x [expr {$yp + 3.3}]
+        stack 1 2 $x [expr {$yp + 3.3}]
     } else {
-        wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 4.3}]
-        stack 2 3 $x [expr {$yn - 4.3}]
+        wire metal2 0.4 $x [piny $mp d] $x $yvmid
+        stack 2 5 $x $yvmid
+        set xvmid $x
     }
+    set x [barmid $mn s]
+    wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 3.3}]
+    stack 1 2 $x [expr {$yn - 3.3}]
     incr k
 }
+set xrow [expr {103 + 7 * ($k - 1)}]
 
 # the L2 switch gate arrives from the north on Metal4
 stack 3 4 99 1.22
 wire metal3 0.4 99 1.22 [pinx MSW g] [piny MSW g]
 stack 2 3 [pinx MSW g] [piny MSW g]
 
-# wells, ties and rails of the row
-rect nwell 99 [expr {$yp - 1.8}] 198 [expr {$yp + 4.2}]
-ntie 100 [expr {$yp + 3.0}] 197 [expr {$yp + 3.6}]
+# wells and ties of the row
+rect nwell 99 [expr {$yp - 1.8}] [expr {$xrow + 4}] [expr {$yp + 4.2}]
+ntie 100 [expr {$yp + 3.0}] [expr {$xrow + 3}] [expr {$yp + 3.6}]
 pinlabel avdd metal1 100.5 [expr {$yp + 3.3}]
-ptie 100 [expr {$yn - 3.6}] 197 [expr {$yn - 3.0}]
-wire metal3 0.6 108 [expr {$yn - 4.3}] 196 [expr {$yn - 4.3}]
-stack 3 6 113 [expr {$yn - 4.3}]
-wire metal6 2.0 113 90 113 [expr {$yn - 4.3}]
+ptie 100 [expr {$yn - 3.6}] [expr {$xrow + 3}] [expr {$yn - 3.0}]
+
+# vmid from CDM's top plate to the P sources
+wire metal5 1.0 113 $yvmid $xvmid $yvmid
+stack 5 6 113 $yvmid
+wire metal6 2.0 113 90 113 $yvmid
+
+# vss from the axis
 wire metal4 0.6 101.5 61 101.5 [expr {$yn - 3.3}]
 stack 1 4 101.5 [expr {$yn - 3.3}]
 
