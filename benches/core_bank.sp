@@ -21,11 +21,18 @@ Vla la 0 {vcm}
 Vlb lb 0 {vcm}
 Vtp tp 0 dc {vcm} ac 0.5
 Vtn tn 0 dc {vcm} ac 0.5 180
+* Start every operating point with gmin stepping. The plain Newton pass from zero can settle on
+* a false root of the rppd model (inner nodes of RGP1/RGP2 near 1e14 V, amperes through vgp),
+* and the AC solve around it reads those codes 22 to 25 fF low.
+.options noopiter
 .control
 let cdiff = vector(8)
+let leak = vector(8)
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
+  op
+  let leak[$c] = abs(i(vvgp)) + abs(i(vvvg)) + abs(i(vvmid))
   ac lin 1 2.3e9 2.3e9
   let idiff = (i(vtn) - i(vtp)) / 2
   let c_now = imag(idiff / (v(tp) - v(tn))) / (2 * pi * 2.3e9)
@@ -45,7 +52,13 @@ let cmax = cdiff[0] * 1e15
 let cmin = cdiff[7] * 1e15
 let lsb = mean * 1e15
 let range = cmax - cmin
-echo "dnl_lsb = $&dnl"
+let leak_max = vecmax(leak)
+* At a true operating point no DC current flows into vgp, vvg or vmid (gates and bias resistors only)
+if leak_max < 1e-6
+  echo "dnl_lsb = $&dnl"
+else
+  echo "false operating point: $&leak_max A into vgp, vvg and vmid, so no dnl_lsb"
+end
 echo "cmax_ff = $&cmax"
 echo "cmin_ff = $&cmin"
 echo "lsb_ff = $&lsb"
