@@ -267,65 +267,9 @@ drc off
 
 set n sg13_lv_nmos
 set p sg13_lv_pmos
-set axis_tie 3.3                ;# ties and vss rails either side of the tank axis (y = 0)
-set xeast 304.0                 ;# east edge, towards the coils
-
-# ----------------------------------------------------------------------------
-# L2 switch: MSW on the axis, CBA north and CBB south
-# ----------------------------------------------------------------------------
-device MSW $n 80.25 0
-set pitch 32.0
-foreach side {1 -1} name {CBA CBB} {
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
-            mim $name$i$j $cap($name) [expr {16 + $pitch * $i}] [expr {$side * (25 + $pitch * $j)}]
-        }
-    }
-    set h [expr {$cap($name) / 2.0 - 0.2}]
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
-            set cx [expr {16 + $pitch * $i}]
-            set cy [expr {$side * (25 + $pitch * $j)}]
-            if {$i < 2} { wire metal6 10 [expr {$cx + $h}] $cy [expr {$cx + $pitch - $h}] $cy }
-            if {$j < 2} { wire metal6 10 $cx [expr {$cy + $side * $h}] $cx [expr {$cy + $side * ($pitch - $h)}] }
-        }
-    }
-    # one bottom plate for the nine units, fed from a bar along the switch
-    rect metal5 0.5 [expr {$side * 9.5}] 95.5 [expr {$side * 104.5}]
-    rect metal5 4 [expr {$side * 6.0}] 80 [expr {$side * 9.5}]
-    set bar [expr {$side > 0 ? "d" : "s"}]
-    for {set x 6} {$x <= 78} {set x [expr {$x + 8}]} {
-        stack 2 5 $x [expr {$side * 7.2}]
-        wire metal2 0.4 $x [piny MSW $bar] $x [expr {$side * 7.2}]
-    }
-    # la and lb leave on TopMetal2 along the block
-    set ylead [expr {$side * 25}]
-    stack 6 7 32 $ylead
-    wire metal7 2.0 32 $ylead $xeast $ylead
-}
-pinlabel la metal7 [expr {$xeast - 1}] 25
-pinlabel lb metal7 [expr {$xeast - 1}] -25
-
-# switch bias resistors, east of the switch: the near end to sa/sb, the far end to bl
-foreach name {RSA RSB} side {1 -1} bar {d s} {
-    res $name $res($name) 88 [expr {$side * (4.97 + [reach $name])}]
-    set near [expr {$side > 0 ? "bot" : "top"}]
-    set far [expr {$side > 0 ? "top" : "bot"}]
-    set yn [lindex $pin($name,$near) 1]
-    set yf [lindex $pin($name,$far) 1]
-    wire metal2 0.4 88 $yn 82 $yn
-    wire metal2 0.4 82 $yn 82 [piny MSW $bar]
-    wire metal2 0.4 82 [piny MSW $bar] [lindex $pin(MSW,$bar) 1] [piny MSW $bar]
-    stack 2 4 88 $yf
-    wire metal4 0.4 88 $yf 97 $yf
-}
-
-# substrate ties along the switch
-foreach side {1 -1} {
-    set y [expr {$side * $axis_tie}]
-    ptie 3 [expr {$y - 0.3}] 80 [expr {$y + 0.3}]
-    for {set x 10} {$x <= 74} {set x [expr {$x + 8}]} { stack 1 3 $x $y }
-}
+set axis_tie 3.3                    ;# ties and vss rails either side of the tank axis (y = 0)
+set xswitch 305.0                   ;# west side of the L2 switch
+set xeast [expr {$xswitch + 102}]   ;# east edge, towards the coils
 
 # ----------------------------------------------------------------------------
 # Varactors: MVP, MVN in one n-well at vtune, CVP/CVN, RVP/RVN, CDV, CDM
@@ -418,13 +362,11 @@ foreach {mb xe xc plate xr} $bank {
     incr k
 }
 
-# tp and tn: TopMetal1 over the unit rows, on to the pairs and the east edge
+# tp and tn: TopMetal1 over the unit rows, on to the pairs and the L2 switch
 foreach side {1 -1} {
-    rect metal6 130 [expr {$side * 11.55}] $xeast [expr {$side * 18.45}]
-    rect metal6 221 [expr {$side * 8.5}] $xeast [expr {$side * 18.45}]
+    rect metal6 130 [expr {$side * 11.55}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
+    rect metal6 221 [expr {$side * 8.5}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
 }
-pinlabel tp metal6 [expr {$xeast - 1}] 15
-pinlabel tn metal6 [expr {$xeast - 1}] -15
 
 # ----------------------------------------------------------------------------
 # Centre-tap pull-down
@@ -541,18 +483,95 @@ wire metal4 0.4 293 -15 293 10
 stack 4 6 293 10
 
 # ----------------------------------------------------------------------------
+# L2 switch at the east edge: MSW on the axis, CBA north and CBB south
+# ----------------------------------------------------------------------------
+device MSW $n [expr {$xswitch + 80.25}] 0
+set pitch 32.0
+foreach side {1 -1} name {CBA CBB} lead {la lb} {
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set cx [expr {$xswitch + 16 + $pitch * $i}]
+            mim $name$i$j $cap($name) $cx [expr {$side * (25 + $pitch * $j)}]
+        }
+    }
+    set h [expr {$cap($name) / 2.0 - 0.2}]
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set cx [expr {$xswitch + 16 + $pitch * $i}]
+            set cy [expr {$side * (25 + $pitch * $j)}]
+            if {$i < 2} { wire metal6 10 [expr {$cx + $h}] $cy [expr {$cx + $pitch - $h}] $cy }
+            if {$j < 2} { wire metal6 10 $cx [expr {$cy + $side * $h}] $cx [expr {$cy + $side * ($pitch - $h)}] }
+        }
+    }
+
+    # one bottom plate for the nine units, fed from a bar along the switch
+    rect metal5 [expr {$xswitch + 0.5}] [expr {$side * 9.5}] [expr {$xswitch + 95.5}] [expr {$side * 104.5}]
+    rect metal5 [expr {$xswitch + 4}] [expr {$side * 7.9}] [expr {$xswitch + 80}] [expr {$side * 9.5}]
+    set bar [expr {$side > 0 ? "d" : "s"}]
+    for {set x 6} {$x <= 78} {incr x 8} {
+        set xv [expr {$xswitch + $x}]
+        stack 2 5 $xv [expr {$side * 8.5}]
+        wire metal2 0.4 $xv [piny MSW $bar] $xv [expr {$side * 8.5}]
+    }
+
+    # la and lb leave the inner east unit on TopMetal2
+    set ylead [expr {$side * 25}]
+    rect metal6 [expr {$xswitch + 94}] [expr {$side * 20}] [expr {$xswitch + 101}] [expr {$side * 30}]
+    stack 6 7 [expr {$xswitch + 99.5}] $ylead
+    wire metal7 2.0 [expr {$xswitch + 99.5}] $ylead $xeast $ylead
+    pinlabel $lead metal7 [expr {$xeast - 1}] $ylead
+
+    # tp and tn cross the switch on TopMetal2, which keeps them off sa and sb
+    rect metal6 [expr {$xswitch - 7}] [expr {$side * 3.0}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
+    stack 6 7 [expr {$xswitch - 4}] [expr {$side * 6.0}]
+    rect metal7 [expr {$xswitch - 7}] [expr {$side * 3.0}] $xeast [expr {$side * 9.0}]
+}
+pinlabel tp metal7 [expr {$xeast - 1}] 6.0
+pinlabel tn metal7 [expr {$xeast - 1}] -6.0
+
+# switch bias resistors: the near end to sa/sb, the far end to bl
+set xr [expr {$xswitch + 88}]
+foreach name {RSA RSB} side {1 -1} bar {d s} {
+    res $name $res($name) $xr [expr {$side * (4.97 + [reach $name])}]
+    set near [expr {$side > 0 ? "bot" : "top"}]
+    set far [expr {$side > 0 ? "top" : "bot"}]
+    set yn [lindex $pin($name,$near) 1]
+    set yf [lindex $pin($name,$far) 1]
+    wire metal2 0.4 $xr $yn [expr {$xr - 6}] $yn
+    wire metal2 0.4 [expr {$xr - 6}] $yn [expr {$xr - 6}] [piny MSW $bar]
+    wire metal2 0.4 [expr {$xr - 6}] [piny MSW $bar] [lindex $pin(MSW,$bar) 1] [piny MSW $bar]
+    stack 2 4 $xr $yf
+    wire metal4 0.4 $xr $yf [expr {$xswitch + 97}] $yf
+}
+
+# substrate ties along the switch, on vss from the west
+foreach side {1 -1} {
+    set y [expr {$side * $axis_tie}]
+    ptie [expr {$xswitch + 3}] [expr {$y - 0.3}] [expr {$xswitch + 80}] [expr {$y + 0.3}]
+    for {set x 10} {$x <= 74} {incr x 8} { stack 1 3 [expr {$xswitch + $x}] $y }
+    rect metal3 [expr {$xswitch + 1}] [expr {$y - 0.3}] [expr {$xswitch + 80}] [expr {$y + 0.3}]
+    stack 3 5 [expr {$xswitch + 1.5}] $y
+}
+wire metal5 1.0 [expr {$xswitch + 1.5}] -$axis_tie [expr {$xswitch + 1.5}] $axis_tie
+
+# ----------------------------------------------------------------------------
 # vss: substrate ties and Metal3 rails along the axis
 # ----------------------------------------------------------------------------
 foreach side {1 -1} {
     set y [expr {$side * $axis_tie}]
-    rect metal3 3 [expr {$y - 0.3}] 249 [expr {$y + 0.3}]
+    rect metal3 100.5 [expr {$y - 0.3}] 250 [expr {$y + 0.3}]
     ptie 142.5 [expr {$y - 0.3}] 249 [expr {$y + 0.3}]
     foreach x {144 155 166 180 200 214 221.5} { stack 1 3 $x $y }
+    stack 3 5 249.6 $y
 }
 wire metal4 0.6 101.5 -$axis_tie 101.5 61
 stack 3 4 101.5 $axis_tie
 stack 3 4 101.5 -$axis_tie
-pinlabel vss metal3 4 $axis_tie
+pinlabel vss metal3 101 $axis_tie
+
+# on to the switch's ties on Metal5, under the PMOS pair
+wire metal5 1.0 249.6 -$axis_tie 249.6 $axis_tie
+wire metal5 1.0 249.6 0 [expr {$xswitch + 1.5}] 0
 
 # ----------------------------------------------------------------------------
 # Receivers and drivers: one row of inverters along the north edge
@@ -586,7 +605,8 @@ set inverters {
 }
 set ybias [lindex $pin(RB0P,top) 1]
 array set destination [list \
-    gsw [list 99 1.22] bl [list 97 [lindex $pin(RSB,bot) 1]] rxe [list [pinx MCT g] [piny MCT g]] \
+    gsw [list [expr {$xswitch + 99}] 1.22] bl [list [expr {$xswitch + 97}] [lindex $pin(RSB,bot) 1]] \
+    rxe [list [pinx MCT g] [piny MCT g]] \
     g0  [list $gline(0) 1.22]        g1  [list $gline(1) 1.22]        g2  [list $gline(2) 1.22] \
     bs0 [list $biasline(0) $ybias]   bs1 [list $biasline(1) $ybias]   bs2 [list $biasline(2) $ybias]]
 
@@ -658,8 +678,8 @@ foreach {mp mn in out supply link exit} $inverters {
 set xrow [expr {103 + 7 * ($k - 1)}]
 
 # the L2 switch gate arrives from the north on Metal4
-stack 3 4 99 1.22
-wire metal3 0.4 99 1.22 [pinx MSW g] [piny MSW g]
+stack 3 4 [expr {$xswitch + 99}] 1.22
+wire metal3 0.4 [expr {$xswitch + 99}] 1.22 [pinx MSW g] [piny MSW g]
 stack 2 3 [pinx MSW g] [piny MSW g]
 
 # wells and ties of the row
