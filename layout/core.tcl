@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # core.tcl : Cuprix core layout, drawn with the kit's Magic generators
 # ----------------------------------------------------------------------------
-# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> core.tcl
-# The tank's axis is y = 0 (tp north, tn south); the coils face the east edge.
 
 # ----------------------------------------------------------------------------
 # Device sizes (um), named as in cells/core.sch
@@ -29,27 +27,29 @@ array set mos {
     MRX2P   {0.3    1.0}        MRX2N   {0.3    0.5}
     MDC2P   {1      0.13}       MDC2N   {0.5    0.13}
     MDG2P   {2      0.13}       MDG2N   {1      0.13}
+    MDS0P   {1      0.13}       MDS0N   {0.5    0.13}
+    MDS1P   {1      0.13}       MDS1N   {0.5    0.13}
+    MDS2P   {1      0.13}       MDS2N   {0.5    0.13}
 }
 
-# cap_cmim: side of one square unit (units per device in brackets)
+# cap_cmim: side of one square unit
 array set cap {
     CB      7.3         CBA     29.8        CBB     29.8
     CCP1    25.8        CCP2    25.8
     CVP     25.8        CVN     25.8
     CDM     25.8        CDV     25.8
-    CPADA   5.3         CPADB   5.3
+    CPADA   3.5         CPADB   3.5
 }
 set bankunits {0 1  1 2  2 4}   ;# CBk units a side
-set blockunits 9                ;# CBA, CBB
 
 # rppd: length, all 0.5 um wide
 array set res {
-    RGP1    28.8        RGP2    28.8
-    RSA     9.5         RSB     9.5
+    RGP1    19.14       RGP2    19.14
+    RSA     3.72        RSB     3.72
     RB0P    38.5        RB0N    38.5
     RB1P    38.5        RB1N    38.5
     RB2P    38.5        RB2N    38.5
-    RVP     57.7        RVN     57.7
+    RVP     19.14       RVN     19.14
 }
 set rwidth  0.5
 set finger  2.0
@@ -235,6 +235,9 @@ proc res {name l x y} {
     }
 }
 
+# Centre-to-head distance of a table rppd (the head contact sits 0.28 um past the body)
+proc reach {name} { return [expr {$::res($name) / 2.0 + 0.28}] }
+
 # Substrate and n-well tie strips, Metal1 on top
 proc ptie {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -264,65 +267,9 @@ drc off
 
 set n sg13_lv_nmos
 set p sg13_lv_pmos
-set axis_tie 3.3                ;# substrate ties and vss rails at +-3.3
-set xeast 304.0
-
-# ----------------------------------------------------------------------------
-# L2 switch: MSW on the axis, CBA north and CBB south
-# ----------------------------------------------------------------------------
-device MSW $n 80.25 0
-set pitch 32.0
-foreach side {1 -1} name {CBA CBB} {
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
-            mim $name$i$j $cap($name) [expr {16 + $pitch * $i}] [expr {$side * (25 + $pitch * $j)}]
-        }
-    }
-    set h [expr {$cap($name) / 2.0 - 0.2}]
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
-            set cx [expr {16 + $pitch * $i}]
-            set cy [expr {$side * (25 + $pitch * $j)}]
-            if {$i < 2} { wire metal6 10 [expr {$cx + $h}] $cy [expr {$cx + $pitch - $h}] $cy }
-            if {$j < 2} { wire metal6 10 $cx [expr {$cy + $side * $h}] $cx [expr {$cy + $side * ($pitch - $h)}] }
-        }
-    }
-    # one bottom plate for the nine units, fed from a bar along the switch
-    rect metal5 0.5 [expr {$side * 9.5}] 95.5 [expr {$side * 104.5}]
-    rect metal5 4 [expr {$side * 6.0}] 80 [expr {$side * 9.5}]
-    set bar [expr {$side > 0 ? "d" : "s"}]
-    for {set x 6} {$x <= 78} {set x [expr {$x + 8}]} {
-        stack 2 5 $x [expr {$side * 7.2}]
-        wire metal2 0.4 $x [piny MSW $bar] $x [expr {$side * 7.2}]
-    }
-    # la and lb leave on TopMetal2 along the block
-    set ylead [expr {$side * 25}]
-    stack 6 7 32 $ylead
-    wire metal7 2.0 32 $ylead $xeast $ylead
-}
-pinlabel la metal7 [expr {$xeast - 1}] 25
-pinlabel lb metal7 [expr {$xeast - 1}] -25
-
-# switch bias resistors, east of the switch: the near end to sa/sb, the far end to bl
-foreach name {RSA RSB} side {1 -1} bar {d s} {
-    res $name $res($name) 88 [expr {$side * 10}]
-    set near [expr {$side > 0 ? "bot" : "top"}]
-    set far [expr {$side > 0 ? "top" : "bot"}]
-    set yn [lindex $pin($name,$near) 1]
-    set yf [lindex $pin($name,$far) 1]
-    wire metal2 0.4 88 $yn 82 $yn
-    wire metal2 0.4 82 $yn 82 [piny MSW $bar]
-    wire metal2 0.4 82 [piny MSW $bar] [lindex $pin(MSW,$bar) 1] [piny MSW $bar]
-    stack 2 4 88 $yf
-    wire metal4 0.4 88 $yf 97 $yf
-}
-
-# substrate ties along the switch
-foreach side {1 -1} {
-    set y [expr {$side * $axis_tie}]
-    ptie 3 [expr {$y - 0.3}] 80 [expr {$y + 0.3}]
-    for {set x 10} {$x <= 74} {set x [expr {$x + 8}]} { stack 1 3 $x $y }
-}
+set axis_tie 3.3                    ;# ties and vss rails either side of the tank axis (y = 0)
+set xswitch 305.0                   ;# west side of the L2 switch
+set xeast [expr {$xswitch + 102}]   ;# east edge, towards the coils
 
 # ----------------------------------------------------------------------------
 # Varactors: MVP, MVN in one n-well at vtune, CVP/CVN, RVP/RVN, CDV, CDM
@@ -349,7 +296,7 @@ foreach side {1 -1} cv {CVP CVN} mv {MVP MVN} rv {RVP RVN} {
     stack 1 5 133.2 [expr {$side * 13}]
     stack 2 3 [pinx $mv g] [piny $mv g]
     wire metal3 0.4 [pinx $mv g] [piny $mv g] 133.2 [expr {$side * 13}]
-    res $rv $res($rv) 137 [expr {$side * 43.63}]
+    res $rv $res($rv) 137 [expr {$side * (14.5 + [reach $rv])}]
     set near [expr {$side > 0 ? "bot" : "top"}]
     set far [expr {$side > 0 ? "top" : "bot"}]
     set yn [lindex $pin($rv,$near) 1]
@@ -359,7 +306,7 @@ foreach side {1 -1} cv {CVP CVN} mv {MVP MVN} rv {RVP RVN} {
     stack 2 4 137 $yf
     wire metal4 0.4 137 $yf 139.5 $yf
 }
-wire metal4 0.6 139.5 72.76 139.5 -72.76
+wire metal4 0.6 139.5 60 139.5 [lindex $pin(RVN,bot) 1]
 pinlabel vvg metal4 139.5 0
 
 # vvg and vmid decoupling, bottom plates on vss
@@ -395,7 +342,7 @@ foreach {mb xe xc plate xr} $bank {
         rect metal5 [expr {$xc - 0.5}] [expr {$side * 7.5}] [expr {$xc + 0.5}] [expr {$side * 10.75}]
         stack 2 5 $xc [expr {$side * 8.2}]
         wire metal2 0.4 $xc [piny $mb $bar] $xc [expr {$side * 8.2}]
-        # bias resistor: near end on the plate, far end on sd<k>
+        # bias resistor: near end on the plate, far end on bs<k>
         set rb RB$k$suffix
         res $rb $res($rb) $xr [expr {$side * 41.73}]
         set near [expr {$side > 0 ? "bot" : "top"}]
@@ -410,18 +357,16 @@ foreach {mb xe xc plate xr} $bank {
     }
     wire metal4 0.6 [expr {$xr + 2}] 61.26 [expr {$xr + 2}] -61.26
     stack 2 4 [pinx $mb g] [piny $mb g]
-    set sdline($k) [expr {$xr + 2}]
+    set biasline($k) [expr {$xr + 2}]
     set gline($k) [pinx $mb g]
     incr k
 }
 
-# tp and tn: TopMetal1 over the unit rows, on to the pairs and the east edge
+# tp and tn: TopMetal1 over the unit rows, on to the pairs and the L2 switch
 foreach side {1 -1} {
-    rect metal6 130 [expr {$side * 11.55}] $xeast [expr {$side * 18.45}]
-    rect metal6 221 [expr {$side * 8.5}] $xeast [expr {$side * 18.45}]
+    rect metal6 130 [expr {$side * 11.55}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
+    rect metal6 221 [expr {$side * 8.5}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
 }
-pinlabel tp metal6 [expr {$xeast - 1}] 15
-pinlabel tn metal6 [expr {$xeast - 1}] -15
 
 # ----------------------------------------------------------------------------
 # Centre-tap pull-down
@@ -511,7 +456,7 @@ foreach side {1 -1} cc {CCP2 CCP1} rg {RGP2 RGP1} {
     rect metal6 258 [expr {$side * 18.0}] 282 [expr {$side * 22.5}]
     rect metal5 269.5 $y 270.5 [expr {$side * 21.5}]
     stack 4 5 270 $y
-    res $rg $res($rg) 288 [expr {$side * 36.18}]
+    res $rg $res($rg) 288 [expr {$side * (21.5 + [reach $rg])}]
     set near [expr {$side > 0 ? "bot" : "top"}]
     set far [expr {$side > 0 ? "top" : "bot"}]
     set yn [lindex $pin($rg,$near) 1]
@@ -522,34 +467,111 @@ foreach side {1 -1} cc {CCP2 CCP1} rg {RGP2 RGP1} {
     stack 2 4 288 $yf
     wire metal4 0.4 288 $yf 290.5 $yf
 }
-wire metal4 0.6 290.5 50.86 290.5 -50.86
+wire metal4 0.6 290.5 [lindex $pin(RGP2,top) 1] 290.5 [lindex $pin(RGP1,bot) 1]
 pinlabel vgp metal4 290.5 0
 
 # differential pad capacitors, each across the tank
 mim CPADA $cap(CPADA) 297.5 15
-rect metal5 300.75 14.5 303 15.5
+rect metal5 [expr {297.5 + $cap(CPADA) / 2 + 0.6}] 14.5 303 15.5
 stack 4 5 302.5 15
 wire metal4 0.4 302.5 15 302.5 -10
 stack 4 6 302.5 -10
 mim CPADB $cap(CPADB) 297.5 -15
-rect metal5 292.5 -15.5 294.25 -14.5
+rect metal5 292.5 -15.5 [expr {297.5 - $cap(CPADB) / 2 - 0.6}] -14.5
 stack 4 5 293 -15
 wire metal4 0.4 293 -15 293 10
 stack 4 6 293 10
+
+# ----------------------------------------------------------------------------
+# L2 switch at the east edge: MSW on the axis, CBA north and CBB south
+# ----------------------------------------------------------------------------
+device MSW $n [expr {$xswitch + 80.25}] 0
+set pitch 32.0
+foreach side {1 -1} name {CBA CBB} lead {la lb} {
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set cx [expr {$xswitch + 16 + $pitch * $i}]
+            mim $name$i$j $cap($name) $cx [expr {$side * (25 + $pitch * $j)}]
+        }
+    }
+    set h [expr {$cap($name) / 2.0 - 0.2}]
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set cx [expr {$xswitch + 16 + $pitch * $i}]
+            set cy [expr {$side * (25 + $pitch * $j)}]
+            if {$i < 2} { wire metal6 10 [expr {$cx + $h}] $cy [expr {$cx + $pitch - $h}] $cy }
+            if {$j < 2} { wire metal6 10 $cx [expr {$cy + $side * $h}] $cx [expr {$cy + $side * ($pitch - $h)}] }
+        }
+    }
+
+    # one bottom plate for the nine units, fed from a bar along the switch
+    rect metal5 [expr {$xswitch + 0.5}] [expr {$side * 9.5}] [expr {$xswitch + 95.5}] [expr {$side * 104.5}]
+    rect metal5 [expr {$xswitch + 4}] [expr {$side * 7.9}] [expr {$xswitch + 80}] [expr {$side * 9.5}]
+    set bar [expr {$side > 0 ? "d" : "s"}]
+    for {set x 6} {$x <= 78} {incr x 8} {
+        set xv [expr {$xswitch + $x}]
+        stack 2 5 $xv [expr {$side * 8.5}]
+        wire metal2 0.4 $xv [piny MSW $bar] $xv [expr {$side * 8.5}]
+    }
+
+    # la and lb leave the inner east unit on TopMetal2
+    set ylead [expr {$side * 25}]
+    rect metal6 [expr {$xswitch + 94}] [expr {$side * 20}] [expr {$xswitch + 101}] [expr {$side * 30}]
+    stack 6 7 [expr {$xswitch + 99.5}] $ylead
+    wire metal7 2.0 [expr {$xswitch + 99.5}] $ylead $xeast $ylead
+    pinlabel $lead metal7 [expr {$xeast - 1}] $ylead
+
+    # tp and tn cross the switch on TopMetal2, which keeps them off sa and sb
+    rect metal6 [expr {$xswitch - 7}] [expr {$side * 3.0}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
+    stack 6 7 [expr {$xswitch - 4}] [expr {$side * 6.0}]
+    rect metal7 [expr {$xswitch - 7}] [expr {$side * 3.0}] $xeast [expr {$side * 9.0}]
+}
+pinlabel tp metal7 [expr {$xeast - 1}] 6.0
+pinlabel tn metal7 [expr {$xeast - 1}] -6.0
+
+# switch bias resistors: the near end to sa/sb, the far end to bl
+set xr [expr {$xswitch + 88}]
+foreach name {RSA RSB} side {1 -1} bar {d s} {
+    res $name $res($name) $xr [expr {$side * (4.97 + [reach $name])}]
+    set near [expr {$side > 0 ? "bot" : "top"}]
+    set far [expr {$side > 0 ? "top" : "bot"}]
+    set yn [lindex $pin($name,$near) 1]
+    set yf [lindex $pin($name,$far) 1]
+    wire metal2 0.4 $xr $yn [expr {$xr - 6}] $yn
+    wire metal2 0.4 [expr {$xr - 6}] $yn [expr {$xr - 6}] [piny MSW $bar]
+    wire metal2 0.4 [expr {$xr - 6}] [piny MSW $bar] [lindex $pin(MSW,$bar) 1] [piny MSW $bar]
+    stack 2 4 $xr $yf
+    wire metal4 0.4 $xr $yf [expr {$xswitch + 97}] $yf
+}
+
+# substrate ties along the switch, on vss from the west
+foreach side {1 -1} {
+    set y [expr {$side * $axis_tie}]
+    ptie [expr {$xswitch + 3}] [expr {$y - 0.3}] [expr {$xswitch + 80}] [expr {$y + 0.3}]
+    for {set x 10} {$x <= 74} {incr x 8} { stack 1 3 [expr {$xswitch + $x}] $y }
+    rect metal3 [expr {$xswitch + 1}] [expr {$y - 0.3}] [expr {$xswitch + 80}] [expr {$y + 0.3}]
+    stack 3 5 [expr {$xswitch + 1.5}] $y
+}
+wire metal5 1.0 [expr {$xswitch + 1.5}] -$axis_tie [expr {$xswitch + 1.5}] $axis_tie
 
 # ----------------------------------------------------------------------------
 # vss: substrate ties and Metal3 rails along the axis
 # ----------------------------------------------------------------------------
 foreach side {1 -1} {
     set y [expr {$side * $axis_tie}]
-    rect metal3 3 [expr {$y - 0.3}] 249 [expr {$y + 0.3}]
+    rect metal3 100.5 [expr {$y - 0.3}] 250 [expr {$y + 0.3}]
     ptie 142.5 [expr {$y - 0.3}] 249 [expr {$y + 0.3}]
     foreach x {144 155 166 180 200 214 221.5} { stack 1 3 $x $y }
+    stack 3 5 249.6 $y
 }
 wire metal4 0.6 101.5 -$axis_tie 101.5 61
 stack 3 4 101.5 $axis_tie
 stack 3 4 101.5 -$axis_tie
-pinlabel vss metal3 4 $axis_tie
+pinlabel vss metal3 101 $axis_tie
+
+# on to the switch's ties on Metal5, under the PMOS pair
+wire metal5 1.0 249.6 -$axis_tie 249.6 $axis_tie
+wire metal5 1.0 249.6 0 [expr {$xswitch + 1.5}] 0
 
 # ----------------------------------------------------------------------------
 # Receivers and drivers: one row of inverters along the north edge
@@ -558,32 +580,39 @@ set yn 114.0
 set yp 120.0
 set track(A) 124.5
 set track(B) 125.5
+set yvmid 126.3
 set ytop 127.0
 
-# P  N  input  output  source  link-track (of the output)  exit-track y
+# P  N  input  output  P source  link track  exit track y
 set inverters {
-    MRXBP MRXBN band    rxb  vss  A -
-    MDB1P MDB1N rxb     gsw  vmid - 108.5
-    MDB3P MDB3N rxb     gb   vss  B -
-    MDB2P MDB2N gb      bl   vss  - 107.7
-    MRXEP MRXEN core_en rxe  vss  - 106.9
-    MRX0P MRX0N code0   rx0  vss  A -
-    MDC0P MDC0N rx0     sd0  vss  B 105.3
-    MDG0P MDG0N sd0     g0   vmid - 106.1
-    MRX1P MRX1N code1   rx1  vss  A -
-    MDC1P MDC1N rx1     sd1  vss  B 103.7
-    MDG1P MDG1N sd1     g1   vmid - 104.5
-    MRX2P MRX2N code2   rx2  vss  A -
-    MDC2P MDC2N rx2     sd2  vss  B 102.1
-    MDG2P MDG2N sd2     g2   vmid - 102.9
+    MRXBP MRXBN band    rxb  avdd  A  -
+    MDB1P MDB1N rxb     gsw  avdd  -  108.5
+    MDB3P MDB3N rxb     gb   avdd  B  -
+    MDB2P MDB2N gb      bl   vmid  -  107.7
+    MRXEP MRXEN core_en rxe  avdd  -  106.9
+    MRX0P MRX0N code0   rx0  avdd  A  -
+    MDC0P MDC0N rx0     sd0  avdd  B  -
+    MDG0P MDG0N sd0     g0   avdd  -  106.1
+    MDS0P MDS0N rx0     bs0  vmid  -  105.3
+    MRX1P MRX1N code1   rx1  avdd  A  -
+    MDC1P MDC1N rx1     sd1  avdd  B  -
+    MDG1P MDG1N sd1     g1   avdd  -  104.5
+    MDS1P MDS1N rx1     bs1  vmid  -  103.7
+    MRX2P MRX2N code2   rx2  avdd  A  -
+    MDC2P MDC2N rx2     sd2  avdd  B  -
+    MDG2P MDG2N sd2     g2   avdd  -  102.9
+    MDS2P MDS2N rx2     bs2  vmid  -  102.1
 }
+set ybias [lindex $pin(RB0P,top) 1]
 array set destination [list \
-    gsw [list 99 1.22] bl [list 97 -15.03] rxe [list [pinx MCT g] [piny MCT g]] \
-    g0 [list $gline(0) 1.22] g1 [list $gline(1) 1.22] g2 [list $gline(2) 1.22] \
-    sd0 [list $sdline(0) 61.26] sd1 [list $sdline(1) 61.26] sd2 [list $sdline(2) 61.26]]
+    gsw [list [expr {$xswitch + 99}] 1.22] bl [list [expr {$xswitch + 97}] [lindex $pin(RSB,bot) 1]] \
+    rxe [list [pinx MCT g] [piny MCT g]] \
+    g0  [list $gline(0) 1.22]        g1  [list $gline(1) 1.22]        g2  [list $gline(2) 1.22] \
+    bs0 [list $biasline(0) $ybias]   bs1 [list $biasline(1) $ybias]   bs2 [list $biasline(2) $ybias]]
 
 set k 0
-foreach {mp mn in out src link exit} $inverters {
+set xvmid 113
+foreach {mp mn in out supply link exit} $inverters {
     set xe [expr {103 + 7 * $k}]
     device $mn $n $xe $yn
     device $mp $p $xe $yp
@@ -633,32 +662,38 @@ foreach {mp mn in out src link exit} $inverters {
 
     # supplies
     set x [barmid $mp d]
-    wire metal2 0.4 $x [piny $mp d] $x [expr {$yp + 3.3}]
-    stack 1 2 $x [expr {$yp + 3.3}]
-    set x [barmid $mn s]
-    if {$src eq "vss"} {
-        wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 3.3}]
-        stack 1 2 $x [expr {$yn - 3.3}]
+    if {$supply eq "avdd"} {
+        wire metal2 0.4 $x [piny $mp d] $x [expr {$yp + 3.3}]
+        stack 1 2 $x [expr {$yp + 3.3}]
     } else {
-        wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 4.3}]
-        stack 2 3 $x [expr {$yn - 4.3}]
+        wire metal2 0.4 $x [piny $mp d] $x $yvmid
+        stack 2 5 $x $yvmid
+        set xvmid $x
     }
+    set x [barmid $mn s]
+    wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 3.3}]
+    stack 1 2 $x [expr {$yn - 3.3}]
     incr k
 }
+set xrow [expr {103 + 7 * ($k - 1)}]
 
 # the L2 switch gate arrives from the north on Metal4
-stack 3 4 99 1.22
-wire metal3 0.4 99 1.22 [pinx MSW g] [piny MSW g]
+stack 3 4 [expr {$xswitch + 99}] 1.22
+wire metal3 0.4 [expr {$xswitch + 99}] 1.22 [pinx MSW g] [piny MSW g]
 stack 2 3 [pinx MSW g] [piny MSW g]
 
-# wells, ties and rails of the row
-rect nwell 99 [expr {$yp - 1.8}] 198 [expr {$yp + 4.2}]
-ntie 100 [expr {$yp + 3.0}] 197 [expr {$yp + 3.6}]
+# wells and ties of the row
+rect nwell 99 [expr {$yp - 1.8}] [expr {$xrow + 4}] [expr {$yp + 4.2}]
+ntie 100 [expr {$yp + 3.0}] [expr {$xrow + 3}] [expr {$yp + 3.6}]
 pinlabel avdd metal1 100.5 [expr {$yp + 3.3}]
-ptie 100 [expr {$yn - 3.6}] 197 [expr {$yn - 3.0}]
-wire metal3 0.6 108 [expr {$yn - 4.3}] 196 [expr {$yn - 4.3}]
-stack 3 6 113 [expr {$yn - 4.3}]
-wire metal6 2.0 113 90 113 [expr {$yn - 4.3}]
+ptie 100 [expr {$yn - 3.6}] [expr {$xrow + 3}] [expr {$yn - 3.0}]
+
+# vmid from CDM's top plate to the P sources
+wire metal5 1.0 113 $yvmid $xvmid $yvmid
+stack 5 6 113 $yvmid
+wire metal6 2.0 113 90 113 $yvmid
+
+# vss from the axis
 wire metal4 0.6 101.5 61 101.5 [expr {$yn - 3.3}]
 stack 1 4 101.5 [expr {$yn - 3.3}]
 
