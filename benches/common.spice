@@ -21,3 +21,7 @@ XCMIXN outn 0 cap_cmim w=6.32u l=6.32u m=1
 * Tune voltage from the loop filter: a bench source through 1 kohm.
 Vtune vtune_s 0 {tune}
 Rtune vtune_s vtune 1k
+*
+* Every operating point starts with gmin stepping: a plain Newton pass from zero can settle
+* on a false root of the rppd model (amperes through the core's gate-bias resistors).
+.options noopiter

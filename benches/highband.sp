@@ -15,13 +15,18 @@ Vcen cen_s 0 {dvdd}
 Rcen cen_s core_en 100
 
 .save v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
++ v(xdut.la) v(xdut.xcore.sa) v(xdut.xcore.sb)
+
+* one blocking-capacitor unit, for the corner's MIM value
+XCREF cref 0 cap_cmim w=29.8u l=29.8u m=1
+VCREF cref 0 0
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=13
 
 * point times
-let tfirst = 150n
+let tfirst = 200n
 let tpoint = 80n
 let tedge = 100p
 let dv = @vdvdd[dc]
@@ -66,14 +71,26 @@ alter @vcode2[pwl] = [ $pwl_code2 ]
 alter @vcode1[pwl] = [ $pwl_code1 ]
 alter @vcode0[pwl] = [ $pwl_code0 ]
 
-* For review: the L2 switch's on-resistance (1/gds at the operating point, differential).
 op
-let review_l2_switch_ron_ohm = 1/@n.xdut.xcore.xmsw.nsg13_lv_nmos[gds]
-print review_l2_switch_ron_ohm
+let c_block = 9 * @c.xcref.c1[capacitance]
+set c_block = $&c_block
 
 tran 4p $&tend 0 4p
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
 let tail_drop = v(xdut.itail_b) - v(xdut.itail)
 wrdata highband.txt tank buffer i(vavdd) i(vdvdd) tail_drop
+
+* For review: the L2 switch's on-resistance over the last 20 ns. Its current is that of the
+* 9-unit blocking capacitor CBA; the part of its voltage in phase with that current is
+* taken, which leaves out the current into sa's own capacitance.
+let v_switch = v(xdut.xcore.sa) - v(xdut.xcore.sb)
+let v_block = v(xdut.la) - v(xdut.xcore.sa)
+linearize v_switch v_block
+let i_switch = $c_block * deriv(v_block)
+let n = length(v_switch)
+let w_switch = v_switch[n-5000,n-1]
+let w_current = i_switch[n-5000,n-1]
+let review_l2_switch_ron_ohm = mean(w_switch * w_current) / mean(w_current * w_current)
+print review_l2_switch_ron_ohm
 .endc

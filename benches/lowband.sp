@@ -21,7 +21,7 @@ set wr_vecnames
 set numdgt=13
 
 * point times
-let tfirst = 150n
+let tfirst = 200n
 let tpoint = 70n
 let tedge = 100p
 let dv = @vdvdd[dc]

@@ -75,14 +75,6 @@ C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP2 w=0.5u l=19.14u model=rppd body=v
 C {lab_pin.sym} 1000 270 0 1 {name=l137 lab=gp2}
 C {lab_pin.sym} 1000 330 0 1 {name=l138 lab=vgp}
 T {mirror of RGP1} 1040 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CPADA model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 1 {name=l17 lab=tp}
-C {lab_pin.sym} 1300 130 0 1 {name=l18 lab=tn}
-C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CPADB model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 1 {name=l17b lab=tn}
-C {lab_pin.sym} 1300 330 0 1 {name=l18b lab=tp}
-T {Padding, 38 fF across tp-tn (76 fF a side): the last trim of the capacitance floor that
-sets both bands' tops; the two units face opposite ways, so each side sees one top and one bottom plate} 1340 40 0 0 0.18 0.18 {}
 T {--- L2 switch, DC-isolated (R1): la - CBA - sa - MSW - sb - CBB - lb ---} 0 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CBA model=cap_cmim w=29.8u l=29.8u m=9 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l19 lab=la}
