@@ -85,14 +85,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CBB model=cap_cmim w=29.8u l=29.8u m=
 C {lab_pin.sym} 0 670 0 1 {name=l21 lab=lb}
 C {lab_pin.sym} 0 730 0 1 {name=l22 lab=sb}
 T {mirror of CBA} 40 650 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MSW l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MSW l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l23 lab=sa}
 C {lab_pin.sym} 480 600 0 0 {name=l24 lab=gsw}
 C {lab_pin.sym} 520 630 0 1 {name=l25 lab=sb}
 C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
-T {300u: Ron 2.61 ohm differential at slow_cold, 2.20 typ (highband bench, 1/gds), under 4 % of the 2 w L1 = 69 ohm it is in series with,
-so it costs the high band's Q what 2 ohm would with a 0.8 nH L1; wider adds off junction to la (C_la)
-and compresses the low band; gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
+T {200u: Ron about 3.3 ohm typ, in series with 2 w L1 = 74 ohm in the high band. Off, its drain-source
+wiring and junctions sit across la-lb and compress the low band (design note 15), so it is no wider;
+gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=3.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
