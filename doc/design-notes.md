@@ -255,3 +255,36 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
 - Fix: none; the mirror stays at 7 units. The pairs' and the off L2 switch's stress in the
   low band (design note 8) stay on the pending list with their figures, since only a swing
   limit below the supply would lower them.
+
+## 15. On the extracted core the low band lost its range
+
+- Seen: with every bench on the extracted core (first drawing, switch in the west, pad
+  still in), the low band read 1.848-2.294 GHz at slow_hot and 1.913-2.318 GHz at
+  fast_hot (lowband bench), against 1.993-2.678 GHz at typical on the schematic. Its
+  frequency ratio fell from 1.34 to 1.21-1.24, less than the 1.225 that both edges need
+  with 2 % margin, so no choice of L1 and L2 could have placed it.
+- Cause: the extraction put 98 fF between the L2 switch's drain and source (the metal of
+  its 150 fingers) and 89 fF from each of sa and sb to vss (mostly the blocking
+  capacitors' bottom plates), all of which sits across la-lb in the low band. With 2 L2 =
+  7.6 nH that makes L2 look 1.2 times larger at the band's bottom and 1.33 times at its
+  top, so the top falls further than the bottom. The pad (38 fF across the tank) only
+  added to the floor.
+- Trials on the extracted netlist (lowband bench, slow_hot and fast_hot; frequencies in
+  GHz):
+
+| Change                                  | slow_hot        | fast_hot        |
+|-----------------------------------------|-----------------|-----------------|
+| none (first drawing)                    | 1.8477-2.2944   | 1.9131-2.3178   |
+| pad removed                             | 1.9000-2.3982   | 1.9616-2.4131   |
+| switch's drain-source wiring removed    | 1.9280-2.4548   | 1.9965-2.4542   |
+| both                                    | 1.9878-2.5833   | 2.0513-2.5625   |
+| switch at the east edge, pad removed    | 1.8963-2.3906   | 1.9568-2.4011   |
+| and the switch 200 um wide              | 1.9444-2.4903   | 2.0048-2.4795   |
+
+- Fix: the pad is removed and the switch is 200 um wide, which takes a third of its
+  finger metal and junctions off la-lb (that metal is the device generator's own and
+  scales with the width). Its Ron rises from 2.2 to 3.3 ohm at typical (4.8 ohm at
+  slow_hot), which cost the high band at slow_hot little (swing 0.697 V, buffer 0.467 V;
+  highband bench on the extracted netlist with the switch narrowed). L2 is re-centred to
+  3.57 nH on the extracted core; L1 stays 1.07 nH, since the high band kept 6.0 % at its
+  top (slow_hot) and 7.5 % at its bottom (fast_hot).
