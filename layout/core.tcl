@@ -9,7 +9,7 @@
 array set mos {
     MN1     {20     0.13}       MN2     {20     0.13}
     MP1     {40     0.13}       MP2     {40     0.13}
-    MSW     {300    0.13}
+    MSW     {200    0.13}
     MB0     {32     0.13}       MB1     {64     0.13}       MB2     {128    0.13}
     MVP     {48     0.5}        MVN     {48     0.5}
     MCT     {4      0.13}
@@ -38,7 +38,6 @@ array set cap {
     CCP1    25.8        CCP2    25.8
     CVP     25.8        CVN     25.8
     CDM     25.8        CDV     25.8
-    CPADA   3.5         CPADB   3.5
 }
 set bankunits {0 1  1 2  2 4}   ;# CBk units a side
 
@@ -138,9 +137,14 @@ proc place {name cell x y} {
 # joined in Metal1 on both contact rows and brought out east on a Metal2 pad.
 # xe is the x of the east-most diffusion strip. Sets pin(name,d|s) to
 # {x1 x2 y} of the bar centre line and pin(name,g) to {x y}.
+# Options: west puts the gate pad at the west end, and halfvia keeps each
+# strip's Via1 on the half towards its own bar, so that drain and source
+# Metal2 do not run side by side.
 # ----------------------------------------------------------------------------
-proc mos {name gen w nf l xe y} {
-    set cell [generate $gen w $w l $l nf $nf guard 0 viagate 0]
+proc mos {name gen w nf l xe y {options {}}} {
+    set vias {}
+    if {"halfvia" in $options} { set vias {viasrc +50 viadrn -50} }
+    set cell [generate $gen w $w l $l nf $nf guard 0 viagate 0 {*}$vias]
     if {$nf == 1} {
         set xs [list [lindex [offset $cell D] 0] [lindex [offset $cell S] 0]]
         set gxs [list [lindex [offset $cell G] 0]]
@@ -160,16 +164,17 @@ proc mos {name gen w nf l xe y} {
 
     set yd [expr {$y + $gy + 0.55}]
     set ys [expr {$y - $gy - 0.55}]
+    set gap [expr {"halfvia" in $options ? 0.2 : 0}]
     set dxs {}
     set sxs {}
     set i 0
     foreach sx $xs {
         set sx [expr {$x + $sx}]
         if {$i % 2 == 0} {
-            rect metal2 [expr {$sx - 0.1}] $y [expr {$sx + 0.1}] [expr {$yd + 0.4}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$y + $gap}] [expr {$sx + 0.1}] [expr {$yd + 0.4}]
             lappend dxs $sx
         } else {
-            rect metal2 [expr {$sx - 0.1}] [expr {$ys - 0.4}] [expr {$sx + 0.1}] $y
+            rect metal2 [expr {$sx - 0.1}] [expr {$ys - 0.4}] [expr {$sx + 0.1}] [expr {$y - $gap}]
             lappend sxs $sx
         }
         incr i
@@ -192,12 +197,21 @@ proc mos {name gen w nf l xe y} {
     }
 
     set g1 [expr {$x + [lindex $gxs 0] - 0.13}]
-    rect metal1 $g1 [expr {$y + $gy - 0.08}] $xg [expr {$y + $gy + 0.08}]
+    set g2 [expr {$x + [lindex $gxs end] + 0.13}]
+    if {"west" in $options} {
+        set xg [expr {$x + [lindex $xs 0] - 0.6}]
+        set top [list $xg $g2]
+        set bottom [list [expr {$xg + 0.3}] $g2]
+    } else {
+        set top [list $g1 $xg]
+        set bottom [list $g1 [expr {$xl + 0.3}]]
+    }
+    rect metal1 [lindex $top 0] [expr {$y + $gy - 0.08}] [lindex $top 1] [expr {$y + $gy + 0.08}]
     if {$narrow} {
         set gx [expr {$x + [lindex $gxs 0]}]
         rect metal1 [expr {$gx - 0.2}] [expr {$y - $gy - 0.33}] [expr {$gx + 0.2}] [expr {$y - $gy + 0.08}]
     } else {
-        rect metal1 $g1 [expr {$y - $gy - 0.08}] [expr {$xl + 0.3}] [expr {$y - $gy + 0.08}]
+        rect metal1 [lindex $bottom 0] [expr {$y - $gy - 0.08}] [lindex $bottom 1] [expr {$y - $gy + 0.08}]
     }
     stack 1 2 $xg [expr {$y + $gy}]
 
@@ -249,12 +263,12 @@ proc ntie {x1 y1 x2 y2} {
 }
 
 # MOS from the size table: fingers of 2 um, or one narrower finger
-proc device {name gen xe y {parts 1} {inst ""}} {
+proc device {name gen xe y {parts 1} {inst ""} {options {}}} {
     lassign $::mos($name) w l
     set nf [expr {max(1, int(round($w / $parts / $::finger)))}]
     set wf [expr {$w / $parts / $nf}]
     if {$inst eq ""} { set inst $name }
-    mos $inst $gen $wf $nf $l $xe $y
+    mos $inst $gen $wf $nf $l $xe $y $options
 }
 
 # ----------------------------------------------------------------------------
@@ -364,8 +378,8 @@ foreach {mb xe xc plate xr} $bank {
 
 # tp and tn: TopMetal1 over the unit rows, on to the pairs and the L2 switch
 foreach side {1 -1} {
-    rect metal6 130 [expr {$side * 11.55}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
-    rect metal6 221 [expr {$side * 8.5}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
+    rect metal6 130 [expr {$side * 11.55}] [expr {$xswitch - 5}] [expr {$side * 18.45}]
+    rect metal6 221 [expr {$side * 8.5}] [expr {$xswitch - 5}] [expr {$side * 18.45}]
 }
 
 # ----------------------------------------------------------------------------
@@ -374,7 +388,15 @@ foreach side {1 -1} {
 device MCT $n 217.0 0
 stack 2 3 [barmid MCT d] [piny MCT d]
 wire metal3 0.4 [barmid MCT d] [piny MCT d] [barmid MCT d] 0
-wire metal3 0.4 [barmid MCT d] 0 $xeast 0
+
+# ct crosses the pairs and the L2 switch on TopMetal1, well above sa and sb.
+# It climbs west of the vss bridge on Metal5 that runs along the axis.
+set xct 247.0
+wire metal3 0.4 [barmid MCT d] 0 $xct 0
+stack 3 6 $xct 0
+wire metal6 2.0 $xct 0 [expr {$xeast - 1.5}] 0
+stack 3 6 [expr {$xeast - 1.5}] 0
+wire metal3 0.4 [expr {$xeast - 1.5}] 0 $xeast 0
 pinlabel ct metal3 [expr {$xeast - 0.5}] 0
 stack 2 4 [pinx MCT g] [piny MCT g]
 wire metal2 0.4 [barmid MCT s] [piny MCT s] [barmid MCT s] -$axis_tie
@@ -470,22 +492,11 @@ foreach side {1 -1} cc {CCP2 CCP1} rg {RGP2 RGP1} {
 wire metal4 0.6 290.5 [lindex $pin(RGP2,top) 1] 290.5 [lindex $pin(RGP1,bot) 1]
 pinlabel vgp metal4 290.5 0
 
-# differential pad capacitors, each across the tank
-mim CPADA $cap(CPADA) 297.5 15
-rect metal5 [expr {297.5 + $cap(CPADA) / 2 + 0.6}] 14.5 303 15.5
-stack 4 5 302.5 15
-wire metal4 0.4 302.5 15 302.5 -10
-stack 4 6 302.5 -10
-mim CPADB $cap(CPADB) 297.5 -15
-rect metal5 292.5 -15.5 [expr {297.5 - $cap(CPADB) / 2 - 0.6}] -14.5
-stack 4 5 293 -15
-wire metal4 0.4 293 -15 293 10
-stack 4 6 293 10
-
 # ----------------------------------------------------------------------------
 # L2 switch at the east edge: MSW on the axis, CBA north and CBB south
 # ----------------------------------------------------------------------------
-device MSW $n [expr {$xswitch + 80.25}] 0
+device MSW $n [expr {$xswitch + 80.25}] 0 1 MSW {west halfvia}
+lassign $pin(MSW,x) xsw1 xsw2
 set pitch 32.0
 foreach side {1 -1} name {CBA CBB} lead {la lb} {
     for {set i 0} {$i < 3} {incr i} {
@@ -504,14 +515,13 @@ foreach side {1 -1} name {CBA CBB} lead {la lb} {
         }
     }
 
-    # one bottom plate for the nine units, fed from a bar along the switch
+    # one bottom plate for the nine units, a Metal5 tab on each riser
     rect metal5 [expr {$xswitch + 0.5}] [expr {$side * 9.5}] [expr {$xswitch + 95.5}] [expr {$side * 104.5}]
-    rect metal5 [expr {$xswitch + 4}] [expr {$side * 7.9}] [expr {$xswitch + 80}] [expr {$side * 9.5}]
     set bar [expr {$side > 0 ? "d" : "s"}]
-    for {set x 6} {$x <= 78} {incr x 8} {
-        set xv [expr {$xswitch + $x}]
-        stack 2 5 $xv [expr {$side * 8.5}]
-        wire metal2 0.4 $xv [piny MSW $bar] $xv [expr {$side * 8.5}]
+    for {set x [expr {$xsw1 + 2}]} {$x < $xsw2} {set x [expr {$x + 8}]} {
+        wire metal2 0.4 $x [piny MSW $bar] $x [expr {$side * 9.0}]
+        stack 2 5 $x [expr {$side * 9.0}]
+        rect metal5 [expr {$x - 0.2}] [expr {$side * 8.8}] [expr {$x + 0.2}] [expr {$side * 9.6}]
     }
 
     # la and lb leave the inner east unit on TopMetal2
@@ -521,38 +531,43 @@ foreach side {1 -1} name {CBA CBB} lead {la lb} {
     wire metal7 2.0 [expr {$xswitch + 99.5}] $ylead $xeast $ylead
     pinlabel $lead metal7 [expr {$xeast - 1}] $ylead
 
-    # tp and tn cross the switch on TopMetal2, which keeps them off sa and sb
-    rect metal6 [expr {$xswitch - 7}] [expr {$side * 3.0}] [expr {$xswitch - 1}] [expr {$side * 18.45}]
-    stack 6 7 [expr {$xswitch - 4}] [expr {$side * 6.0}]
-    rect metal7 [expr {$xswitch - 7}] [expr {$side * 3.0}] $xeast [expr {$side * 9.0}]
+    # tp and tn cross on 4 um of TopMetal2, high above sa and sb and clear of
+    # the la and lb top plates
+    rect metal6 [expr {$xswitch - 11}] [expr {$side * 3.0}] [expr {$xswitch - 5}] [expr {$side * 18.45}]
+    stack 6 7 [expr {$xswitch - 8}] [expr {$side * 5.0}]
+    rect metal7 [expr {$xswitch - 11}] [expr {$side * 3.0}] $xeast [expr {$side * 7.0}]
 }
 pinlabel tp metal7 [expr {$xeast - 1}] 6.0
 pinlabel tn metal7 [expr {$xeast - 1}] -6.0
 
-# switch bias resistors: the near end to sa/sb, the far end to bl
-set xr [expr {$xswitch + 88}]
-foreach name {RSA RSB} side {1 -1} bar {d s} {
+# switch bias resistors west of MSW: the outer end up to the plate, the inner end to bl
+set xr [expr {$xsw1 - 5}]
+foreach name {RSA RSB} side {1 -1} {
     res $name $res($name) $xr [expr {$side * (4.97 + [reach $name])}]
-    set near [expr {$side > 0 ? "bot" : "top"}]
-    set far [expr {$side > 0 ? "top" : "bot"}]
-    set yn [lindex $pin($name,$near) 1]
-    set yf [lindex $pin($name,$far) 1]
-    wire metal2 0.4 $xr $yn [expr {$xr - 6}] $yn
-    wire metal2 0.4 [expr {$xr - 6}] $yn [expr {$xr - 6}] [piny MSW $bar]
-    wire metal2 0.4 [expr {$xr - 6}] [piny MSW $bar] [lindex $pin(MSW,$bar) 1] [piny MSW $bar]
-    stack 2 4 $xr $yf
-    wire metal4 0.4 $xr $yf [expr {$xswitch + 97}] $yf
+    set yo [lindex $pin($name,[expr {$side > 0 ? "top" : "bot"}]) 1]
+    stack 2 5 $xr $yo
+    rect metal5 [expr {$xr - 0.2}] $yo [expr {$xr + 0.2}] [expr {$side * 9.6}]
 }
+wire metal2 0.4 $xr [lindex $pin(RSB,top) 1] $xr [lindex $pin(RSA,bot) 1]
 
 # substrate ties along the switch, on vss from the west
+set xv [expr {$xsw1 - 2}]
 foreach side {1 -1} {
     set y [expr {$side * $axis_tie}]
-    ptie [expr {$xswitch + 3}] [expr {$y - 0.3}] [expr {$xswitch + 80}] [expr {$y + 0.3}]
-    for {set x 10} {$x <= 74} {incr x 8} { stack 1 3 [expr {$xswitch + $x}] $y }
-    rect metal3 [expr {$xswitch + 1}] [expr {$y - 0.3}] [expr {$xswitch + 80}] [expr {$y + 0.3}]
-    stack 3 5 [expr {$xswitch + 1.5}] $y
+    ptie [expr {$xv - 0.5}] [expr {$y - 0.3}] [expr {$xsw2 + 1}] [expr {$y + 0.3}]
+    stack 1 5 $xv $y
 }
-wire metal5 1.0 [expr {$xswitch + 1.5}] -$axis_tie [expr {$xswitch + 1.5}] $axis_tie
+wire metal5 1.0 $xv -$axis_tie $xv $axis_tie
+
+# gsw and bl come down west of the plates, clear of sa and la
+set xgsw [expr {$xswitch - 6}]
+set xbl [expr {$xswitch - 7.5}]
+stack 3 4 $xgsw [piny MSW g]
+wire metal3 0.4 $xgsw [piny MSW g] [pinx MSW g] [piny MSW g]
+stack 2 3 [pinx MSW g] [piny MSW g]
+stack 3 4 $xbl 0
+wire metal3 0.4 $xbl 0 $xr 0
+stack 2 3 $xr 0
 
 # ----------------------------------------------------------------------------
 # vss: substrate ties and Metal3 rails along the axis
@@ -571,7 +586,7 @@ pinlabel vss metal3 101 $axis_tie
 
 # on to the switch's ties on Metal5, under the PMOS pair
 wire metal5 1.0 249.6 -$axis_tie 249.6 $axis_tie
-wire metal5 1.0 249.6 0 [expr {$xswitch + 1.5}] 0
+wire metal5 1.0 249.6 0 $xv 0
 
 # ----------------------------------------------------------------------------
 # Receivers and drivers: one row of inverters along the north edge
@@ -605,7 +620,7 @@ set inverters {
 }
 set ybias [lindex $pin(RB0P,top) 1]
 array set destination [list \
-    gsw [list [expr {$xswitch + 99}] 1.22] bl [list [expr {$xswitch + 97}] [lindex $pin(RSB,bot) 1]] \
+    gsw [list $xgsw [piny MSW g]]    bl  [list $xbl 0] \
     rxe [list [pinx MCT g] [piny MCT g]] \
     g0  [list $gline(0) 1.22]        g1  [list $gline(1) 1.22]        g2  [list $gline(2) 1.22] \
     bs0 [list $biasline(0) $ybias]   bs1 [list $biasline(1) $ybias]   bs2 [list $biasline(2) $ybias]]
@@ -676,11 +691,6 @@ foreach {mp mn in out supply link exit} $inverters {
     incr k
 }
 set xrow [expr {103 + 7 * ($k - 1)}]
-
-# the L2 switch gate arrives from the north on Metal4
-stack 3 4 [expr {$xswitch + 99}] 1.22
-wire metal3 0.4 [expr {$xswitch + 99}] 1.22 [pinx MSW g] [piny MSW g]
-stack 2 3 [pinx MSW g] [piny MSW g]
 
 # wells and ties of the row
 rect nwell 99 [expr {$yp - 1.8}] [expr {$xrow + 4}] [expr {$yp + 4.2}]
