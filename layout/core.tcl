@@ -282,7 +282,7 @@ drc off
 set n sg13_lv_nmos
 set p sg13_lv_pmos
 set axis_tie 3.3                    ;# ties and vss rails either side of the tank axis (y = 0)
-set xswitch 305.0                   ;# west side of the L2 switch
+set xswitch 298.0                   ;# west side of the L2 switch
 set xeast [expr {$xswitch + 102}]   ;# east edge, towards the coils
 
 # ----------------------------------------------------------------------------
@@ -559,9 +559,9 @@ foreach side {1 -1} {
 }
 wire metal5 1.0 $xv -$axis_tie $xv $axis_tie
 
-# gsw and bl come down west of the plates, clear of sa and la
-set xgsw [expr {$xswitch - 6}]
-set xbl [expr {$xswitch - 7.5}]
+# gsw and bl come down just east of vgp, over 5 um clear of the plates
+set xgsw [expr {$xswitch - 5.5}]
+set xbl [expr {$xswitch - 6.7}]
 stack 3 4 $xgsw [piny MSW g]
 wire metal3 0.4 $xgsw [piny MSW g] [pinx MSW g] [piny MSW g]
 stack 2 3 [pinx MSW g] [piny MSW g]
