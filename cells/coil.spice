@@ -33,10 +33,10 @@ Ca a vss 2.5f
 Cb b vss 2.5f
 .ends coil_feed
 
-* ---- L2: 3.57 nH, sized from the low band's capacitance with la's term L2/(1 - w^2 L2 C_la) ----
+* ---- L2: 3.76 nH, sized from the low band's capacitance with la's term L2/(1 - w^2 L2 C_la) ----
 * L2 carries current only in the low band, so Q = 12 at w0 = 2 pi 2.3 GHz is its peak.
 .subckt coil_l2 a b vss
-.param l=3.57n w0=1.4451e10
+.param l=3.76n w0=1.4451e10
 L1 a m {l}
 R1 m b {l*w0/24}
 Rp a b {24*l*w0}

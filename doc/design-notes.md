@@ -285,6 +285,15 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   finger metal and junctions off la-lb (that metal is the device generator's own and
   scales with the width). Its Ron rises from 2.2 to 3.3 ohm at typical (4.8 ohm at
   slow_hot), which cost the high band at slow_hot little (swing 0.697 V, buffer 0.467 V;
-  highband bench on the extracted netlist with the switch narrowed). L2 is re-centred to
-  3.57 nH on the extracted core; L1 stays 1.07 nH, since the high band kept 6.0 % at its
-  top (slow_hot) and 7.5 % at its bottom (fast_hot).
+  highband bench on the extracted netlist with the switch narrowed). L1 stays 1.07 nH,
+  since the high band kept 6.0 % at its top (slow_hot) and 7.5 % at its bottom
+  (fast_hot).
+- The drawn switch came out better than the trial: with the drain and source vias on the
+  halves of the fingers that face their own bars, sa-sb fell to 38 fF. On that drawing,
+  with L2 at 3.57 nH, the low band read 2.101 GHz at its highest bottom (fast_hot) and
+  2.612 GHz at its lowest top (fast_cold) over the five corners, and 2.140 and 2.572 GHz
+  at the crossings (ss with bcs passives, 1.08 V, 105 C; ff with wcs passives, 1.32 V,
+  -40 C). Moving L2 moves the top by 0.50 and the bottom by 0.45 of its relative change,
+  so the two crossing edges can share at most about 0.9 % margin each: L2 = 3.76 nH puts
+  them there and leaves about 2.5-2.8 % at the corners. The crossing runs
+  (doc/crossings.md) give the figures.
