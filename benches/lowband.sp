@@ -21,7 +21,9 @@ set wr_vecnames
 set numdgt=13
 
 * point times
-let tfirst = 200n
+* The first point runs 300 ns: the tank's start from noise, then sa and sb recharging
+* after the swing's rectification (about 2 x 2 kohm with 12 pF), left it 0.05 % short at 200 ns.
+let tfirst = 300n
 let tpoint = 70n
 let tedge = 100p
 let dv = @vdvdd[dc]

@@ -11,9 +11,11 @@ technique is from "Design of reconfigurable RF front-end for multi-standard rece
 switchable passive networks" (Kim, Jang, Yoo; Analog Integrated Circuits and Signal
 Processing, 2007), sections 3.2 and 5.
 
-This is a first cut: every block is transistors (xschem schematics), judged at typical;
-the core is not drawn yet, and the model, the sequencer's own benches and flow, and the
-datasheet are still to come (signoff/pending lists all that is open).
+The core (pairs, bank, varactor, L2 switch and their drivers) is drawn in Magic and every
+bench simulates its extracted netlist; the bias cell and the buffer are schematics with
+estimated wire loads, and the coils are lumped models. The Verilog-A model, the
+sequencer's own benches and flow, and the datasheet are still to come; signoff/pending
+lists all that is open.
 
 ## Block diagram
 
@@ -25,9 +27,11 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
        └─────────┘  band ─►│ PMOS     │ vbn ────────────┼─ 1:2:4 bank ◄── code[2:0]      │──── vbn ──┘
                            └──────────┘                 │  L2 switch ◄── band            │
             iref (bench sources 50 uA) ──► bias         └──┬──────────────────────┬──────┘
-                     tp──L1──la──L2──ct──L2──lb──L1──tn    coil models, Q = 12 (cells/coil.spice)
+                     tp──L1──ta──L2──ct──L2──tb──L1──tn    coil models, Q = 12 (cells/coil.spice)
                              │                  │
-                             └─C─[L2 switch]─C──┘   (12 pF blocking capacitors, DC-isolated switch)
+                            feed               feed
+                             │                  │
+                             la─C─[L2 switch]─C─lb     (12 pF blocking capacitors, DC-isolated switch)
 ```
 
 ## Results
