@@ -75,6 +75,10 @@ op
 let c_block = 9 * @c.xcref.c1[capacitance]
 set c_block = $&c_block
 
+* reltol 1e-3 here: against the project's 1e-4 it reads the band's top 0.3 % low and its
+* bottom within 0.05 % (typ, extracted core), small beside the band's 6-7 % margins, and it
+* takes a third less time.
+option reltol=1e-3
 tran 4p $&tend 0 4p
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
