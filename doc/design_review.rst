@@ -51,10 +51,13 @@ yet.
        0.1 nH of unmodelled feed adds 16 % to a 0.63 nH L1 and lowers the high band by
        about 7 %.
      - high
-     - The switch sits at the taps, and the coil model carries a 0.1 nH feed from each
-       tap to its blocking capacitor, in series with the 1.07 nH L1 (cells/coil.spice,
-       cells/cuprix.spice).
-     - highband_fmin and highband_fmax on the extracted core.
+     - The switch, its blocking capacitors and bias resistors are drawn at the core's
+       edge that faces the coils, so la and lb leave the core on a few micrometres of
+       TopMetal2. The coil model carries a 0.1 nH feed from each tap to la or lb, in
+       series with the 1.07 nH L1 (cells/coil.spice, cells/cuprix.spice).
+     - highband_fmin and highband_fmax at the five corners on the extracted core. The
+       extraction holds capacitance only, so the in-core wiring's own inductance is not
+       simulated; the short la and lb leads keep it small.
    * - R5
      - The code overlap was budgeted on the small-signal C-V curve. At the real swing the
        varactor gives 70-85 % of its small-signal change, so a 30 % overlap could become
@@ -188,19 +191,25 @@ yet.
        19 fF a side at the tank took the low band's top at fast_cold from 2.578 GHz to
        about 2.48 GHz, and the coil model hung L2 at the switch end of L1's feed.
      - high
-     - The plates were put in the schematic as cparasitic and are now carried by the
-       core's extraction, because LVS refuses the cparasitic devices. The coil model taps
-       L2 where the drawn coil will (cells/coil.spice, cells/cuprix.spice).
-     - lowband_fmax on the extracted core.
+     - The plates were first put in the schematic as cparasitic; the core's extraction
+       now carries them, with all in-core wiring, and every bench simulates it. The
+       extraction also showed 98 fF between the switch's drain and source, which
+       compressed the low band: the pad capacitors were removed, the switch narrowed to
+       200 um and drawn with less finger metal (38 fF), and L2 re-centred to 3.76 nH
+       (design note 15). The coil model taps L2 where the drawn coil will.
+     - lowband_fmin and lowband_fmax at the five corners on the extracted core, and
+       ``signoff run signoff/core.toml`` (drc, lvs, pex).
    * - F4
      - Thin-oxide devices saw more than the highest supply. At fast_cold the off L2
        switch had 2.02 V from drain to gate and the off bank switches 1.93 V.
      - high
      - The off switches' drain and source are held at vmid (about 0.45 avdd) and their
        gates at vss (design note 8).
-     - The stress bench's rows stress_* at fast_cold. Seven of the eight are on
-       signoff/pending, so F4 is open. The pairs and the off L2 switch carry the tank's
-       own swing, and the other four exceed 1.32 V by 3-30 mV of ripple.
+     - The stress bench's rows stress_* at fast_cold on the extracted core. The off
+       switches are now under 1.32 V (L2 switch 1.305 V source to drain, bank switches
+       1.090 V). Seven rows stay on signoff/pending, so F4 is open: the pairs carry the
+       tank's swing (1.398 V NMOS, 1.514 V PMOS), which the supply sets (design note 14),
+       and the on switches, buffer, bias and logic exceed 1.32 V by 3-29 mV of ripple.
    * - F5
      - Power-down after running lasted microseconds. The tank's common mode (about 27 pF)
        drained only through the NMOS pair in subthreshold, and clockstop read 5.91 uA at

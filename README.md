@@ -36,58 +36,40 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 
 ## Results
 
-All figures below come from the schematic (xschem netlists with estimated wire loads; no
-layout is drawn yet), from the CI run of commit ad343d1 on a clean clone (`bash .ci/run`,
-whose `signoff run signoff/cuprix.toml` took 31 minutes on 8 cores). Its verdict was
-**SIGNOFF OPEN**: every row was met but those of the parts not built yet, which
-signoff/pending lists. "Worst" is the figure nearest its limit and "Where" the corner (with
-a mismatch sample or a supply split where the row has one) that gave it; Least and
-Greatest span all the runs of the row.
+The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
+@COMMIT@ (`bash .ci/run`), written by tools/results_table.py from its report. Every bench
+simulates the extracted core (Magic's capacitance extraction of layout/core.tcl, with the
+MOS fingers joined by tools/merge_fingers.py) with the schematic bias cell and buffer,
+estimated wire loads outside the core, and the lumped coil models; the sequencer runs as
+its RTL. So each figure is of the extracted core, with schematic bias and buffer. Its
+verdict was **@VERDICT@**. Each result names the worst figure, the corner that gave it and
+the spread over all the row's runs; a row marked pending is listed in signoff/pending
+with its reason.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole circuit at typical: buffer output after wake-up, V peak differential | at least 0.3 | 1.0005 | V | typ | 1.0005 | 1.0005 | met on the schematic |
-| Whole circuit: buffer output after wake-up, V peak differential | at least 0.3 | 0.83283 | V | slow_hot | 0.83283 | 1.1309 | met on the schematic |
-| Low band reaches down to 2.11 GHz | at most 2.11 | 2.0253 | GHz | fast_hot | 1.9239 | 2.0253 | met on the schematic |
-| Low band reaches up to 2.4835 GHz | at least 2.4835 | 2.5783 | GHz | fast_cold | 2.5783 | 2.6193 | met on the schematic |
-| Low band: adjacent code ranges overlap | at least 0 | 24.372 | MHz | slow_hot | 24.372 | 38.842 | met on the schematic |
-| High band reaches down to 5.15 GHz | at most 5.15 | 4.8362 | GHz | fast_hot | 4.5367 | 4.8362 | met on the schematic |
-| High band reaches up to 5.825 GHz | at least 5.825 | 6.262 | GHz | slow_hot | 6.262 | 6.3801 | met on the schematic |
-| High band: adjacent code ranges overlap | at least 0 | 66.93 | MHz | slow_hot | 66.93 | 97.6 | met on the schematic |
-| Tank swing over the low band, edges included, V peak differential | at least 0.4 | 1.0881 | V | slow_hot | 1.0881 | 1.4222 | met on the schematic |
-| Tank swing over the high band, edges included, V peak differential | at least 0.4 | 0.73867 | V | slow_hot | 0.73867 | 1.2963 | met on the schematic |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included | at least 0.3 | 0.8096 | V | slow_hot | 0.8096 | 1.1189 | met on the schematic |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included | at least 0.3 | 0.4597 | V | slow_hot | 0.4597 | 0.96256 | met on the schematic |
-| Power from the supply pins in the high band | at most 15 | 5.5928 | mW | typ | 5.5928 | 5.5928 | met on the schematic |
-| Ready after enable | at most 500 | 418.4 | ns | slow_cold | 418.31 | 418.4 | met on the schematic |
-| Amplitude at ready against its settled mean | at most 10 | 0.014709 | % | slow_hot | 0.00039526 | 0.014709 | met on the schematic |
-| Frequency at ready against its settled mean | at most 0.5 | 0.049443 | % | slow_cold | 0.0044344 | 0.049443 | met on the schematic |
-| Power-down current from the analog supply | at most 5 | 1.1813 | uA | fast_hot | 1.1813 | 1.1813 | met on the schematic |
-| Start-up from rest at the least loop gain | at least 0.4 | 0.67863 | V | slow_hot | 0.67863 | 1.2915 | met on the schematic |
-| Start-up from rest at the least loop gain, 8 mismatch samples | at least 0.4 | 1.0599 | V | typ sample 2 | 1.0599 | 1.0642 | met on the schematic |
-| Model frequency against the transistors | at most 2 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench: failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer routed: DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup and hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst setup and hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz | at most -110 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Supply pushing, magnitude | at most 50 |  | MHz/V |  |  |  | not measured (stretch) |
-| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V | at most 5 | 1.3129 | uA | fast_hot dvdd=1.08 | 1.3129 | 1.3129 | met on the schematic |
-| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V | at most 5 | 0.94336 | uA | fast_hot dvdd=1.32 vdd=1.08 | 0.94336 | 0.94336 | met on the schematic |
-| Ready after enable, avdd 1.08 V with dvdd 1.32 V | at most 500 | 418.34 | ns | slow_cold dvdd=1.32 | 418.34 | 418.34 | met on the schematic |
-| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up | at least 0.3 | 1.0657 | V | fast_hot dvdd=1.08 | 1.0657 | 1.0657 | met on the schematic |
-| Amplitude at ready after a band change, against its settled mean | at most 10 | 0.08946 | % | slow_cold | 0.08946 | 0.08946 | met on the schematic |
-| Frequency at ready after a band change, against its settled mean | at most 0.5 | 0.0072607 | % | slow_cold | 0.0072607 | 0.0072607 | met on the schematic |
-| Band pin change to ready falling | at most 80 | 53.401 | ns | slow_cold | 53.401 | 53.401 | met on the schematic |
-| Current from avdd after en falls with the clock stopped | at most 5 | 4.2966 | uA | fast_hot | 4.2966 | 4.2966 | met on the schematic |
-| en falling to ready falling, clock stopped | at most 5 | 0.31696 | ns | fast_hot | 0.31696 | 0.31696 | met on the schematic |
+@TABLE@
 
-Printed for review by the same run, at typical: tail current in the low band
-1.09 mA, header drop 5.5 mV and the PMOS pair's
-Vsd 0.61 V (wakeup); the tail's mirror settles 16 ns after bias_en
-(wakeup); the L2 switch's Ron 2.20 ohm (highband; 2.61 ohm at slow_cold).
-The tuning map at typical, from the same run: doc/tuning_typ.png (made by tools/plot_tuning.py).
+Printed for review by the same run: @REVIEW@
+
+The tuning range of each code at the five corners (doc/tuning.png, `make plots` from that
+run) is shown below; each bar runs from tune 1.0 V to 0.2 V.
+
+![Tuning range per code](doc/tuning.png)
+
+## Core layout
+
+The core is drawn by layout/core.tcl through Magic's IHP device generators (`make layout`)
+and signed off by `signoff run signoff/core.toml`: zero DRC errors in the kit's KLayout
+deck, an LVS match, extracted capacitance, and the bank's step linearity (row bank_dnl,
+@DNL@). It measures @AREA@. The cross-coupled pairs are interdigitated with dummies, the bank
+units and switches and the varactors are mirrored about the tank's axis, and the L2
+switch sits on the axis at the east edge, next to the ports tp, tn, la and lb that face
+the coils.
+
+![Core layout](doc/core_layout.png)
+
+The corner crossings (slow and cold; fast and hot at 1.08 V; ff transistors with wcs
+passives at 1.32 V and -40 C; ss with bcs passives at 1.08 V and 105 C) are run outside CI
+by `make crossings`; doc/crossings.md holds their figures.
 
 ## Ports
 
@@ -108,7 +90,8 @@ Logic inputs are dvdd-level; the macro receives each in the avdd domain.
 ## Set-up and the two commands
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
-with its OSDI models, xschem, Icarus Verilog, Python 3 with numpy and pytest, and the
+with its OSDI models, xschem, Icarus Verilog, Magic, a Python with KLayout's module (named
+by `$PYTHON_EXE`), Python 3 with numpy and pytest (`make check` installs both), and the
 sign-off command `signoff`, a tool the project needs: it runs the benches over the corners
 and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
@@ -119,6 +102,7 @@ off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 `.ci/run` installs what it uses and calls `make check`. `make typ` runs every bench at typical.
 `make crossings` runs the shortest benches at the corner crossings, outside CI, and writes
 doc/crossings.md (benches/crossings.toml holds those corners).
+`make plots` redraws doc/core_layout.png and doc/tuning.png (it installs matplotlib).
 
 ## Layout of the repository
 
@@ -129,6 +113,8 @@ doc/crossings.md (benches/crossings.toml holds those corners).
 | cells/seq.spice | the sequencer in transistor benches: RTL in d_cosim behind kit standard cells |
 | cells/cuprix.spice | the top: cuprix_analog (all but the sequencer) and cuprix (the macro), with wire loads |
 | rtl/cuprix_seq.sv | the sequencer |
+| layout/core.tcl | the core's layout (Magic Tcl); `make layout`, then `make extract` for the benches' netlist |
+| tools/ | layout post-processing, the finger merge, the crossing runs, the plots and the results table |
 | benches/ | ngspice decks and their post scripts |
 | python/cuprix/measure.py | the measurements (frequency, amplitude, settling, band and wake-up figures); tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

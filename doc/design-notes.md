@@ -297,3 +297,29 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   so the two crossing edges can share at most about 0.9 % margin each: L2 = 3.76 nH puts
   them there and leaves about 2.5-2.8 % at the corners. The crossing runs
   (doc/crossings.md) give the figures.
+
+## 16. CI time on the extracted core
+
+- Seen: the CI run of bcbfeec took 3208 s on 8 cores and 18,320 s of CPU, against the
+  30 minutes aimed at and the 3 hours of CPU that CI may use. By wall time summed over
+  runs, wakeup took 33 %, highband 27 %, lowband 16 %, startup 10 %, bandtoggle 5 %,
+  clockstop 4 %, stress 4 % and pdown 1 %.
+- Cause: at reltol 1e-4 the oscillating tank holds ngspice's step near 2.2 ps in the wakeup
+  run and 5 ps in the low band's, well under the 8 ps and 4 ps caps; before the tank starts
+  the coils' noise (a breakpoint every 100 ps) holds it near 3.6 ps.
+- Trials (typ, extracted core, one run each):
+
+| Change                                            | Result                                   |
+|---------------------------------------------------|------------------------------------------|
+| wakeup: step cap 8 ps to 12 ps                    | no faster (the step is set by the error) |
+| wakeup: reltol 5e-4                               | "Timestep too small" at 90 ns            |
+| wakeup: chgtol 1e-13                              | "Timestep too small" at 103 ns           |
+| highband: step cap 4 ps to 5 ps                   | no faster                                |
+| highband: reltol 1e-3                             | 35 % faster; top 0.3 % lower             |
+| lowband: reltol 1e-3                              | about half the time; 0.12-0.18 % lower   |
+| lowband: noise off, a 100 mV kick instead         | no faster                                |
+| startup: reltol 1e-3                              | 3 % faster (the noise sets its step)     |
+
+- Fix: the band benches run at reltol 1e-3 and say so; their edges keep at least 2.5 %
+  at the corners, against which 0.3 % is small. The sequencer benches stay at 1e-4
+  (note 7). CI still exceeds both budgets; signoff/pending (ci_time) gives the figures.
