@@ -180,12 +180,13 @@ yet.
        2.4835 GHz, and with ss, bcs, 1.08 V and 105 C the bottom was 2.059 GHz, 2.4 %
        under 2.11 GHz.
      - high
-     - The frequency plan was re-centred with L1 at 1.07 nH, L2 at 3.80 nH and a smaller
-       pad (design note 11).
+     - The band was re-centred on the extracted core: pad capacitors removed, the L2
+       switch narrowed to 200 um with less finger metal, L2 at 3.76 nH (design notes 11
+       and 15). At the crossings both edges keep 0.82-0.83 %, short of the 1 % aimed at,
+       which signoff/pending lists (crossing_lowband_margin).
      - lowband_fmin and lowband_fmax at the five corners on the extracted core, and
-       ``make crossings`` into doc/crossings.md. The copy of doc/crossings.md now in the
-       project still misses the top at ff_wcs_cold (2.4259 GHz), so F2 stays open until
-       that run meets it.
+       ``make crossings`` into doc/crossings.md (the low band at ss_bcs_hot 2.0926 GHz
+       bottom, at ff_wcs_cold 2.504 GHz top).
    * - F3
      - The MIMs' bottom plates were in no netlist. About 69 fF on each switch node and
        19 fF a side at the tank took the low band's top at fast_cold from 2.578 GHz to
