@@ -98,8 +98,9 @@ def write(results, commit, dirty, jobs):
 
     text = ["# Cuprix at the corner crossings", "",
             "The shortest bench of each block was run once at the crossings of process, supply,",
-            "temperature and passives that the specification's ranges allow, on the schematic with",
-            "estimated wire loads. These runs are outside CI. The figures and verdicts are those",
+            "temperature and passives that the specification's ranges allow, on the extracted core",
+            "with the schematic bias cell and buffer and estimated wire loads outside the core.",
+            "These runs are outside CI. The figures and verdicts are those",
             "that `signoff sim` printed, against the specification's limits.", "",
             "## 1. Runs", "",
             f"The file was written by `make crossings` (tools/crossings.py, at most {jobs} runs at once) at commit",
