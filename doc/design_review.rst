@@ -27,8 +27,10 @@ yet.
        drain and source are held through 2 kohm (RSA, RSB) at vss when it is on and at
        vmid when it is off.
      - The highband rows at slow_cold. The highband bench prints
-       review_l2_switch_ron_ohm, 2.61 ohm at slow_cold on the schematic, which is over
-       the plan's 2 ohm by the choice in design note 2.
+       review_l2_switch_ron_ohm from the switch's voltage and its blocking capacitor's
+       current: 3.92 ohm at slow_cold and 4.82 ohm at slow_hot on the extracted core,
+       over the plan's 2 ohm because the switch was narrowed to 200 um to spare the low
+       band (design notes 2 and 15).
    * - R2
      - The capacitance at la and lb was missing from the frequency plan. With 0.3 pF at
        la, L2 looked like 3.9-4.4 nH and the low band shrank to about 1.90-2.41 GHz, 3 %
@@ -219,7 +221,7 @@ yet.
      - A 4 um NMOS (MCT in cells/core.sch) pulls the coil's centre tap to vss while
        core_en is low (design note 13).
      - clockstop_powerdown at fast_hot, and the clockstop crossing run at ff_wcs_hot in
-       doc/crossings.md (0.83 uA on the schematic).
+       doc/crossings.md (0.85 uA on the extracted core).
    * - F6
      - The review table was not where the specification puts it. It named an issue and
        a path outside the project and had no severity column.

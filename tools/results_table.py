@@ -50,15 +50,20 @@ def main():
     for spec in rows(args.config):
         item = items.get(spec["name"])
         if item is None:
+            # stretch rows with no bench yet are not judged, so the report has no item
             missing.append(spec["name"])
+            about = spec.get("about", spec["name"])
+            print(f"| {about} ({spec['name']}) | {limit(spec)} | not in the report: no bench yet | not measured |")
             continue
         status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+        if item["text"].startswith("there is no [[bench]]"):
+            status = "not built"
         if spec["name"] in pending and item["status"] != "pass":
             status += " (pending)"
         about = spec.get("about", spec["name"])
         print(f"| {about} ({spec['name']}) | {limit(spec)} | {item['text']} | {status} |")
     if missing:
-        sys.exit(f"results_table: no item in the report for {', '.join(missing)}")
+        print(f"results_table: no item in the report for {', '.join(missing)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -322,4 +322,5 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
 
 - Fix: the band benches run at reltol 1e-3 and say so; their edges keep at least 2.5 %
   at the corners, against which 0.3 % is small. The sequencer benches stay at 1e-4
-  (note 7). CI still exceeds both budgets; signoff/pending (ci_time) gives the figures.
+  (note 7). The CI run of 0b0a8a6 then took 2775 s on 8 cores and 14,565 s of CPU, still
+  over both budgets; signoff/pending (ci_time) lists it.
