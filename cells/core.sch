@@ -90,7 +90,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l23 lab=sa}
 C {lab_pin.sym} 480 600 0 0 {name=l24 lab=gsw}
 C {lab_pin.sym} 520 630 0 1 {name=l25 lab=sb}
 C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
-T {200u: Ron about 3.3 ohm typ, in series with 2 w L1 = 74 ohm in the high band. Off, its drain-source
+T {200u: Ron 3.33 ohm typ, 3.92 slow_cold, 4.82 slow_hot (highband bench, CI of 0b0a8a6), in series with 2 w L1 = 74 ohm in the high band. Off, its drain-source
 wiring and junctions sit across la-lb and compress the low band (design note 15), so it is no wider;
 gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=3.72u model=rppd body=vss spiceprefix=X b=0 m=1}
