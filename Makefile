@@ -83,3 +83,20 @@ crossings: views
 
 clean:
 	rm -rf build
+
+# The sequencer through the kit's OpenROAD flow, routed and timed at slow and fast: build/flow/
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# The sequencer's self-checking bench around the VCO model, and its reset test: build/seqtest/
+.PHONY: seqtest
+seqtest: rtl
+	$(PYTHON) benches/seqtest/seqtest.py
+
+# doc/datasheet.md from its template and the last `signoff run signoff/cuprix.toml`.
+# DATASHEET_COMMIT names the commit that the run built (default HEAD).
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
+.PHONY: datasheet
+datasheet:
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tools/datasheet.py --report build/signoff/cuprix --commit $(DATASHEET_COMMIT)

@@ -8,7 +8,10 @@ Cuprix pdown: power-down current into avdd, from one transient, band pins in eve
 * The coils' noise (cells/coil.spice) is not started: nothing here oscillates.
 .param coil_noise_td=1
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
-Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n)
+* The first edge is at 3.0137 ns, off the 1 ps grid on which Icarus reports its events (as
+* the d_cosim delay is). With trtol 7 a clock edge at 78.000 ns stopped a run with
+* "Timestep too small" at a step of 1e-23 s.
+Vclk clk_s 0 PULSE(0 {dvdd} 3.0137n 100p 100p 12.4n 25n)
 Rclk clk_s clk 50
 * en low throughout: the operating point is the power-down state
 Ven en_s 0 0

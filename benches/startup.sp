@@ -19,6 +19,8 @@ Rcen cen_s core_en 100
 .control
 set wr_singlescale
 set wr_vecnames
+* reltol 1e-3, as in the band benches: the swing reads 0.04 % lower than at 1e-4 (typ).
+option reltol=1e-3
 tran 4p 315n 0 4p
 wrdata startup.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(core_en)
 .endc

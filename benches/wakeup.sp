@@ -9,7 +9,10 @@ Cuprix wakeup: the whole circuit with the sequencer, from rest, 700 ns
 .param band=0 code=0 tune=0.6
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
 * 40 MHz clock from a bench generator through 50 ohm, 100 ps edges
-Vclk clk_s 0 PULSE(0 {dvdd} 3n 100p 100p 12.4n 25n)
+* The first edge is at 3.0137 ns, off the 1 ps grid on which Icarus reports its events (as
+* the d_cosim delay is). With trtol 7 a clock edge at 78.000 ns stopped a run with
+* "Timestep too small" at a step of 1e-23 s.
+Vclk clk_s 0 PULSE(0 {dvdd} 3.0137n 100p 100p 12.4n 25n)
 Rclk clk_s clk 50
 * en rises at 10 ns from the power-down operating point; rst_n stays high
 Ven en_s 0 PWL(0 0 10n 0 10.1n {dvdd})

@@ -47,7 +47,11 @@ module cuprix_seq #(
   logic arst_n;                // both pins high: the sequencer may run
   logic rel_q1, rel_q2;        // rel_q2: synchronised release, cleared asynchronously
 
-  assign arst_n = en & rst_n;
+  // Drive the clear from always_comb, not assign. always_comb runs once at time zero,
+  // after the flops wait on it, so a pin held low from time zero still clears them. With
+  // assign, Icarus gave them no edge: the outputs stayed unknown until a clock edge, and
+  // core_en and ready for ever if en rose before the first one.
+  always_comb arst_n = en & rst_n;
 
   always_ff @(posedge clk or negedge arst_n) begin
     if (!arst_n) begin
