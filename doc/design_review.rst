@@ -37,7 +37,7 @@ yet.
        short of 2.4835 GHz at typical.
      - high
      - L2 is sized with la's capacitance through the term L2/(1 - w^2 L2 C_la) and is now
-       3.80 nH (design notes 2 and 11).
+       3.76 nH (design notes 2, 11 and 15).
      - lowband_fmax on the extracted core. The model's part (model_agreement) is not
        shown yet, because the model is not built (model in signoff/pending).
    * - R3
@@ -106,17 +106,17 @@ yet.
      - high
      - en low or rst_n low clears bias_en, core_en and ready asynchronously, and only the
        release is synchronised (rtl/cuprix_seq.sv).
-     - clockstop_powerdown and clockstop_ready at fast_hot. The Icarus case is not shown
-       yet, because seqtest is not built (signoff/pending).
+     - clockstop_powerdown and clockstop_ready at fast_hot, and seqtest's cases with en
+       and rst_n falling while the clock is stopped (row logic_bench).
    * - R11
      - Ready ignored band and code changes. A band flip while ready was high left it high
        while the tank restarted, and a code step moves the frequency about 2 %.
      - high
      - The sequencer synchronises band and code, and every change drops ready and reruns
        the count (N_BAND after a band change, N_CORE otherwise).
-     - bandtoggle_drop, bandtoggle_amplitude and bandtoggle_frequency at slow_cold. No
-       bench changes the code while running yet (design note 10), and the seqtest toggle
-       cases wait for seqtest (signoff/pending).
+     - bandtoggle_drop, bandtoggle_amplitude and bandtoggle_frequency at slow_cold, and
+       seqtest's cases (row logic_bench): band and code changes while ready, and band
+       toggled twice within 100 ns, around the model.
    * - R12
      - Split supplies were never tested. With avdd at 1.32 V and dvdd at 1.08 V a logic 1
        leaves 0.24 V of Vsg on avdd-domain PMOS gates, and the power-down row would fail.
@@ -147,8 +147,8 @@ yet.
      - medium
      - The RTL restarts the full count on every change once core_en is high, whether or
        not ready is high, and a change of band takes N_BAND.
-     - Not shown yet, because the case needs seqtest, which is not built
-       (signoff/pending).
+     - seqtest's cases with a code change during the count and one on the edge at which
+       ready would rise (row logic_bench).
    * - Case 3
      - band and code had no stated timing from a pin change to ready falling.
      - low
@@ -233,16 +233,21 @@ yet.
        and rising before the first clock edge, en & rst_n never falls, so core_en and
        ready stay X for the whole run.
      - medium
-     - None in this change. The reset test belongs to seqtest, the sequencer's
-       self-checking bench.
-     - Not shown yet, because seqtest is not built (seqtest and logic_reset in
-       signoff/pending).
+     - The clear en & rst_n is driven from always_comb rather than a continuous
+       assignment, so it is evaluated once at time zero after the flops wait on it
+       (design note 17). Synthesis gives the same cells.
+     - seqtest's reset test in Icarus (row logic_reset, seqtest.x_outputs): it counted
+       7,250 unknown output samples before the change and none after, with en low and
+       rst_n low from time zero and en rising before the first clock edge.
    * - F8
      - The high band's wake-up time was not stated. A wake-up in the high band waits
        N_BAND, and ready came 500-526 ns after en when N_BAND was 15 cycles.
      - low
-     - It is to be stated in the datasheet.
-     - Not shown yet, because the datasheet is not written (signoff/pending).
+     - N_BAND is now 7 cycles, so a high-band wake-up is shorter than a low-band one. The
+       datasheet states both (section 6).
+     - doc/datasheet.md section 6: the low band's ready time from the wakeup bench
+       (transistors) and the high band's from seqtest's high-band wake-up (RTL around the
+       model).
    * - F9
      - The tuning gain collapsed at the top of the tune range. At typical, code 3, the low
        band gave 172 MHz/V over 0.2-0.6 V and 10 MHz/V above 1.0 V, so a PLL's loop gain
@@ -251,4 +256,6 @@ yet.
      - The varactor's gate is biased at vvg (about 0.2 avdd) from the bias cell's
        divider, which moves its C-V step into the tune range.
      - Design note 12 gives the tuning gain at typical, code 3, from 0.2 to 1.0 V
-       (2.1:1 in the low band, 1.9:1 in the high band). No bench row holds it yet.
+       (2.1:1 in the low band, 1.9:1 in the high band). The model's tuning map
+       (doc/tuning_map.png, ``make tuning-map``) shows the gain over every code and tune
+       at the five corners. No bench row holds it.

@@ -324,3 +324,46 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   at the corners, against which 0.3 % is small. The sequencer benches stay at 1e-4
   (note 7). The CI run of 0b0a8a6 then took 2775 s on 8 cores and 14,565 s of CPU, still
   over both budgets; signoff/pending (ci_time) lists it.
+
+  A later look at the sequencer benches' logs found the cause of their small step (note
+  18). The trials of that session (typ, extracted core, one run each):
+
+| Change                                            | Result                                   |
+|---------------------------------------------------|------------------------------------------|
+| wakeup, 150 ns: KLU in place of the sparse solver | 5 % faster                               |
+| wakeup, 150 ns: xtrtol 3                          | twice as fast                            |
+| wakeup, 150 ns: xtrtol 4, 5 or 7                  | "Timestep too small" at 78 ns or 90 ns   |
+| wakeup, 150 ns: xtrtol 7, clock off the ps grid   | 3.2 times as fast                        |
+| wakeup, 700 ns, five corners, as above            | every figure within 0.05 % of CI's       |
+| startup: reltol 1e-3, step cap 4 ps               | 16 % faster; swing 0.04 % lower          |
+| startup: reltol 1e-3, step cap 8 ps               | 2.7 times as fast; frequency 1.3 % lower |
+
+- Fix: the sequencer benches run at trtol 7 (note 18) and startup at reltol 1e-3 with its
+  4 ps cap. The 8 ps cap was not taken: at 27 points a period, gear's own error lowered
+  the frequency by 1.3 %.
+
+## 17. Icarus left the sequencer's outputs unknown after a reset from time zero
+
+- Seen: seqtest's reset test counted 7,250 unknown output samples. With en low from time
+  zero, bias_en, core_en and ready stayed X until the first clock edge, and when en rose
+  before that edge, core_en and ready stayed X for the whole run.
+- Cause: the flops clear on `negedge arst_n`, and `arst_n` came from a continuous
+  assignment that Icarus settles before the flops' processes wait on it. A clear that is
+  low from time zero therefore gives no edge, and the flops keep their X.
+- Fix: `arst_n` is driven from `always_comb`, which runs once at time zero after the flops
+  wait, so they see the edge. Yosys maps both versions to the same 21 flops and 15 gates.
+  seqtest then counts no unknown sample.
+
+## 18. XSPICE cut the time step of every bench with the sequencer
+
+- Seen: the wakeup run took about three times the CPU of a band bench of the same length,
+  and its log said "Reducing trtol to 1 for xspice 'A' devices".
+- Cause: ngspice sets trtol to 1 in any deck with an XSPICE device (the sequencer's
+  d_cosim and bridges), which makes its truncation-error control seven times stricter.
+  The control variable xtrtol overrides it. At trtol 7 a run then stopped with "Timestep
+  too small" (a step of 1e-23 s) on the clock edge at 78.000 ns.
+- Fix: `set xtrtol=7` in the [spice] init of signoff/cuprix.toml, and every bench clock
+  starts at 3.0137 ns, off the 1 ps grid on which Icarus reports its events, as the
+  d_cosim delay already is. wakeup, bandtoggle, clockstop and pdown kept their figures
+  (within 0.05 % at five corners for wakeup) at a third to a half of the CPU.
+
