@@ -2,74 +2,84 @@
 // cuprix_vco.va: behavioural model of the Cuprix VCO macro
 // ============================================================================
 // Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
-// The defaults are the model bench's figures at typ on the extracted core; the model
-// bench writes a parameter set for every corner (build/model/<corner>.params).
+// The defaults are one model bench run at typ on the extracted core, for a standalone
+// instance. Benches use the set that the bench writes for each corner (model_<corner>.params
+// in its run folder; model/cuprix_typ.params is generated from the typ one).
 
 `include "constants.vams"
 `include "disciplines.vams"
 
+// The bank code is declared [0:2], so code[0] is its MSB: OpenVAF orders a bus's terminals
+// by rising index whatever the declaration, and the netlists connect code2 code1 code0.
 module cuprix_vco(avdd, vss, vtune, band, code, bias_en, core_en, outp, outn);
   inout avdd, vss, vtune, band, bias_en, core_en, outp, outn;
-  inout [2:0] code;
+  inout [0:2] code;
   electrical avdd, vss, vtune, band, bias_en, core_en, outp, outn;
-  electrical [2:0] code;
-  electrical env, phase, lag;
+  electrical [0:2] code;
+  electrical env, phase;
 
-  // ---- Coils ----
-  parameter real l1        = 1.07e-9  from (0:inf);     // each L1 section, H
-  parameter real l2        = 3.76e-9  from (0:inf);     // each L2 section, H
-  parameter real cla       = 0.5e-12  from [0:inf);     // each tap to ground in the low band, F
-  parameter real lsw       = 0.5e-9   from (0:inf);     // the switch path across both L2, net, H
-  parameter real q_lo      = 8.0      from (0:inf);     // tank's loaded Q, low band
-  parameter real q_hi      = 8.0      from (0:inf);     // tank's loaded Q, high band
+  // ---- Coil sections, series L and R at 2.3 GHz (lo) and 5.5 GHz (hi) ----
+  parameter real l1_lo         = 1.066e-09  from (0:inf);     // each L1 section, H
+  parameter real r1_lo         = 1.285      from [0:inf);     // ohm
+  parameter real l1_hi         = 1.063e-09  from (0:inf);
+  parameter real r1_hi         = 3.063      from [0:inf);
+  parameter real l2            = 3.741e-09  from (0:inf);     // each L2 section, low band
+  parameter real r2            = 4.509      from [0:inf);
 
-  // ---- Tank capacitance, differential ----
-  parameter real cfloor_lo = 0.30e-12 from [0:inf);     // code 0 without the varactor, F
-  parameter real cfloor_hi = 0.30e-12 from [0:inf);
-  parameter real cunit_lo  = 30e-15   from [0:inf);     // one bank unit, F
-  parameter real cunit_hi  = 30e-15   from [0:inf);
-  parameter real cvar_lo   = 0.20e-12 from [0:inf);     // varactor at vvar_mid, real swing
-  parameter real cvar_hi   = 0.20e-12 from [0:inf);
-  parameter real dcvar_lo  = 0.05e-12 from [0:inf);     // half its range over vtune
-  parameter real dcvar_hi  = 0.05e-12 from [0:inf);
-  parameter real vvar_lo   = 0.6      from (-inf:inf);  // vtune at the middle of the range, V
-  parameter real vvar_hi   = 0.6      from (-inf:inf);
-  parameter real wvar_lo   = 0.4      from (0:inf);     // vtune's width of the range, V
-  parameter real wvar_hi   = 0.4      from (0:inf);
+  // ---- Between the taps ----
+  parameter real cla           = 3.094e-13  from (0:inf);     // each tap to ground, low band (la's term), F
+  parameter real lsw           = 2e-10      from [0:inf);     // high band: the feeds, H
+  parameter real csw           = 6.043e-12  from (0:inf);     // the blocking capacitors in series, F
+  parameter real rsw           = 3.618      from [0:inf);     // the switch and the feeds, ohm
 
-  // ---- Amplitude ----
-  parameter real itail_lo  = 2.0e-3   from [0:inf);     // tail current, A
-  parameter real itail_hi  = 3.0e-3   from [0:inf);
-  parameter real amax_lo   = 1.2      from (0:inf);     // swing where the supply limits it, V peak diff
-  parameter real amax_hi   = 1.2      from (0:inf);
-  parameter real gbuf_lo   = 0.8      from [0:inf);     // buffer output over tank swing, on its load
-  parameter real gbuf_hi   = 0.6      from [0:inf);
-  parameter real vcm_out   = 0.6      from (-inf:inf);  // buffer output common mode, V
+  // ---- Tank capacitance, differential: code 7 and the varactor at vvar ----
+  parameter real cfloor_lo     = 3.204e-13  from (0:inf);     // F
+  parameter real cfloor_hi     = 3.195e-13  from (0:inf);
+  parameter real cunit_lo      = 2.81e-14   from [0:inf);     // one bank unit, F
+  parameter real cunit_hi      = 2.729e-14  from [0:inf);
+  parameter real dcvar_lo      = 3.554e-14  from [0:inf);     // half the varactor's swing of capacitance, F
+  parameter real dcvar_hi      = 3.531e-14  from [0:inf);
+  parameter real vvar_lo       = 0.664      from (-inf:inf);  // vtune at the middle of its range, V
+  parameter real vvar_hi       = 0.664      from (-inf:inf);
+  parameter real wvar_lo       = 0.3618     from (0:inf);     // vtune's width of the range, V
+  parameter real wvar_hi       = 0.3618     from (0:inf);
 
-  // ---- Envelope time constants ----
-  parameter real tau_start = 8e-9     from (0:inf);     // growth from rest, e-folding, s
-  parameter real tau_settle = 15e-9   from (0:inf);     // last approach to the settled swing, s
-  parameter real tau_off   = 2e-9     from (0:inf);     // collapse when the core is disabled, s
-  parameter real tau_band  = 20e-9    from (0:inf);     // blocking capacitors after a band change, s
-  parameter real dfband    = 0.0      from (-1:1);      // frequency error just after a band change
-  parameter real aseed     = 1e-4     from (0:inf);     // swing the coils' noise starts it from, V
+  // ---- Swing ----
+  parameter real itail_lo      = 0.001121   from [0:inf);     // tail current, A
+  parameter real itail_hi      = 0.00203    from [0:inf);
+  parameter real amax_lo       = 1.425      from (0:inf);     // swing where the supply limits it, V peak diff
+  parameter real amax_hi       = 1.654      from (0:inf);
+  parameter real gbuf_lo       = 0.7956     from [0:inf);     // buffer output over tank swing, on its load
+  parameter real gbuf_hi       = 0.714      from [0:inf);
+  parameter real vcm_out       = 0.7699     from (-inf:inf);  // buffer output common mode, V
+
+  // ---- Envelope ----
+  parameter real tau_start_lo  = 3.446e-10  from (0:inf);     // growth on the coils' noise, bias up, e-folding, s
+  parameter real tau_start_hi  = 1.469e-10  from (0:inf);
+  parameter real tau_settle_lo = 1.682e-10  from (0:inf);     // last approach to the settled swing, s
+  parameter real tau_settle_hi = 4.403e-11  from (0:inf);
+  parameter real tau_off       = 1.229e-09  from (0:inf);     // collapse once an enable falls, s
+  parameter real aseed         = 1.855e-05  from (0:inf);     // swing that the coils' noise starts it from, V
 
   // ---- Supply current ----
-  parameter real ioff      = 0.5e-6   from [0:inf);     // powered down, A
-  parameter real ibias     = 0.3e-3   from [0:inf);     // bias_en alone, A
-  parameter real irun_lo   = 3.0e-3   from [0:inf);     // running, A
-  parameter real irun_hi   = 4.0e-3   from [0:inf);
+  parameter real ioff          = 1.277e-08  from [0:inf);     // powered down, A
+  parameter real ibias         = 0.001027   from [0:inf);     // bias_en alone, A
+  parameter real irun_lo       = 0.002337   from [0:inf);     // core running, A
+  parameter real irun_hi       = 0.003594   from [0:inf);
 
-  parameter real vlogic    = 0.02     from (0:inf);     // width of the logic thresholds, V
+  parameter real vlogic        = 0.02       from (0:inf);     // width of the logic thresholds, V
 
-  (* desc = "target frequency", units = "Hz" *)        real freq;
-  (* desc = "settled tank swing", units = "V" *)       real aset;
-  (* desc = "tank swing now", units = "V" *)           real atank;
-  (* desc = "buffer output now", units = "V" *)        real aout;
+  (* desc = "target frequency", units = "Hz" *)               real freq;
+  (* desc = "settled tank swing", units = "V" *)              real aset;
+  (* desc = "tank swing now", units = "V" *)                  real atank;
+  (* desc = "buffer output now", units = "V" *)               real aout;
+  (* desc = "tank parallel resistance", units = "Ohm" *)      real rtank;
 
   real half, sband, sbias, score, son, n, vt;
-  real cvar, ctank, lhigh, a, b, c, s, x, flo, fhi, f;
-  real rp, ai, am, lo_amp, hi_amp, aseto, gain, p, rate, ratio, irun;
+  real c, l1, r1, ar, ax, br, bx, mr, mx, nr, nx, dr, dx, den, zr, zx, w;
+  real qa, qb, qc, qs, f_lo, f_hi, rp_lo, rp_hi, ai, a_lo, a_hi;
+  real gain, tau_start, tau_settle, ratio, p, rate, irun;
+  integer hb, k;
 
   analog begin
     // Logic pins, thresholds at avdd/2
@@ -78,42 +88,74 @@ module cuprix_vco(avdd, vss, vtune, band, code, bias_en, core_en, outp, outn);
     sbias = 0.5 * (1 + tanh((V(bias_en, vss) - half) / vlogic));
     score = 0.5 * (1 + tanh((V(core_en, vss) - half) / vlogic));
     son   = sbias * score;
-    n = 4 * 0.5 * (1 + tanh((V(code[2], vss) - half) / vlogic))
+    n = 4 * 0.5 * (1 + tanh((V(code[0], vss) - half) / vlogic))
       + 2 * 0.5 * (1 + tanh((V(code[1], vss) - half) / vlogic))
-      +     0.5 * (1 + tanh((V(code[0], vss) - half) / vlogic));
+      +     0.5 * (1 + tanh((V(code[2], vss) - half) / vlogic));
     vt = V(vtune, vss);
 
-    // Low band: L2 with la's term, 1/w^2 = C (2 L1 + 2 L2 / (1 - w^2 L2 Cla))
-    cvar  = cvar_lo - dcvar_lo * tanh((vt - vvar_lo) / wvar_lo);
-    ctank = cfloor_lo + n * cunit_lo + cvar;
-    a = 2 * l1 * ctank;
-    b = 2 * l2 * ctank;
-    c = l2 * cla;
-    s = a + b + c;
-    if (c > 0)
-      x = (s - sqrt(s * s - 4 * a * c)) / (2 * a * c);
-    else
-      x = 1 / (a + b);
-    flo = sqrt(x) / (2 * `M_PI);
-    rp  = q_lo * 2 * `M_PI * flo * (a + b) / ctank;
-    ai  = 4 / `M_PI * itail_lo * rp;
-    lo_amp = ai * amax_lo / sqrt(ai * ai + amax_lo * amax_lo);
+    // Each band's resonance. The branch from tp to tn is 2 L1 in series with 2 L2, and
+    // across the L2 pair sits la's capacitance (low band) or the switch path (high band).
+    // It oscillates where w C (R^2 + X^2) = X for the branch's R + jX.
+    for (hb = 0; hb < 2; hb = hb + 1) begin
+      if (hb == 0) begin
+        c  = cfloor_lo + (7 - n) * cunit_lo + dcvar_lo * tanh((vt - vvar_lo) / wvar_lo);
+        l1 = l1_lo;
+        r1 = r1_lo;
+        // Lossless start: 1/w^2 = C (2 L1 + 2 L2 / (1 - w^2 L2 Cla))
+        qa = 2 * l1 * c;
+        qb = 2 * l2 * c;
+        qc = l2 * cla;
+        qs = qa + qb + qc;
+        w  = sqrt((qs - sqrt(qs * qs - 4 * qa * qc)) / (2 * qa * qc));
+      end else begin
+        c  = cfloor_hi + (7 - n) * cunit_hi + dcvar_hi * tanh((vt - vvar_hi) / wvar_hi);
+        l1 = l1_hi;
+        r1 = r1_hi;
+        w  = 1 / sqrt(2 * l1 * c);
+      end
+      for (k = 0; k < 10; k = k + 1) begin
+        ar = 2 * r1;
+        ax = 2 * w * l1;
+        br = 2 * r2;
+        bx = 2 * w * l2;
+        if (hb == 0) begin
+          mr = 0;
+          mx = -2 / (w * cla);
+        end else begin
+          mr = rsw;
+          mx = w * lsw - 1 / (w * csw);
+        end
+        // L2 pair parallel to the middle path
+        nr  = br * mr - bx * mx;
+        nx  = br * mx + bx * mr;
+        dr  = br + mr;
+        dx  = bx + mx;
+        den = dr * dr + dx * dx;
+        zr  = ar + (nr * dr + nx * dx) / den;
+        zx  = ax + (nx * dr - nr * dx) / den;
+        w   = sqrt(w * zx / (c * (zr * zr + zx * zx)));
+      end
+      if (hb == 0) begin
+        f_lo  = w / (2 * `M_PI);
+        rp_lo = (zr * zr + zx * zx) / zr;
+      end else begin
+        f_hi  = w / (2 * `M_PI);
+        rp_hi = (zr * zr + zx * zx) / zr;
+      end
+    end
 
-    // High band: the switch path across both L2
-    cvar  = cvar_hi - dcvar_hi * tanh((vt - vvar_hi) / wvar_hi);
-    ctank = cfloor_hi + n * cunit_hi + cvar;
-    lhigh = 2 * l1 + 2 * l2 * lsw / (2 * l2 + lsw);
-    fhi = 1 / (2 * `M_PI * sqrt(lhigh * ctank));
-    rp  = q_hi * 2 * `M_PI * fhi * lhigh;
-    ai  = 4 / `M_PI * itail_hi * rp;
-    hi_amp = ai * amax_hi / sqrt(ai * ai + amax_hi * amax_hi);
+    // Settled swing: the tail's fundamental into the tank, limited by the supply
+    ai   = 4 / `M_PI * itail_lo * rp_lo;
+    a_lo = ai * amax_lo / sqrt(ai * ai + amax_lo * amax_lo);
+    ai   = 4 / `M_PI * itail_hi * rp_hi;
+    a_hi = ai * amax_hi / sqrt(ai * ai + amax_hi * amax_hi);
 
-    // Band blend, and the blocking capacitors' settling after a band change
-    I(lag) <+ ddt(V(lag)) * tau_band * 1e-3 + (V(lag) - sband) * 1e-3;
-    freq = flo + sband * (fhi - flo);
-    f    = freq * (1 + dfband * abs(sband - V(lag)));
-    aset = lo_amp + sband * (hi_amp - lo_amp);
-    gain = gbuf_lo + sband * (gbuf_hi - gbuf_lo);
+    freq  = f_lo + sband * (f_hi - f_lo);
+    rtank = rp_lo + sband * (rp_hi - rp_lo);
+    aset  = a_lo + sband * (a_hi - a_lo);
+    gain  = gbuf_lo + sband * (gbuf_hi - gbuf_lo);
+    tau_start  = tau_start_lo + sband * (tau_start_hi - tau_start_lo);
+    tau_settle = tau_settle_lo + sband * (tau_settle_hi - tau_settle_lo);
 
     // Envelope (swing, V): Richards growth, e-folding tau_start from rest and tau_settle
     // at the end; collapse with tau_off once either enable falls.
@@ -125,7 +167,7 @@ module cuprix_vco(avdd, vss, vtune, band, code, bias_en, core_en, outp, outn);
     I(env) <+ ddt(V(env)) * 1e-12 - rate * 1e-12;
 
     // Phase in cycles
-    V(phase) <+ idt(f, 0);
+    V(phase) <+ idt(freq, 0);
 
     // Buffer output on its load
     aout = gain * atank;
@@ -141,8 +183,8 @@ module cuprix_vco(avdd, vss, vtune, band, code, bias_en, core_en, outp, outn);
     I(band, vss)    <+ 1e-12 * V(band, vss);
     I(bias_en, vss) <+ 1e-12 * V(bias_en, vss);
     I(core_en, vss) <+ 1e-12 * V(core_en, vss);
-    I(code[2], vss) <+ 1e-12 * V(code[2], vss);
-    I(code[1], vss) <+ 1e-12 * V(code[1], vss);
     I(code[0], vss) <+ 1e-12 * V(code[0], vss);
+    I(code[1], vss) <+ 1e-12 * V(code[1], vss);
+    I(code[2], vss) <+ 1e-12 * V(code[2], vss);
   end
 endmodule

@@ -13,8 +13,10 @@ Processing, 2007), sections 3.2 and 5.
 
 The core (pairs, bank, varactor, L2 switch and their drivers) is drawn in Magic and every
 bench simulates its extracted netlist; the bias cell and the buffer are schematics with
-estimated wire loads, and the coils are lumped models. The Verilog-A model, the
-sequencer's own benches and flow, and the datasheet are still to come; signoff/pending
+estimated wire loads, and the coils are lumped models. A Verilog-A model
+(model/cuprix_vco.va) takes its parameters from block runs at each corner and stands in
+for the analog part in the sequencer's testbench and the tuning map. The sequencer goes
+through the kit's OpenROAD flow. doc/datasheet.md is the datasheet, and signoff/pending
 lists all that is open.
 
 ## Block diagram
@@ -154,6 +156,11 @@ off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 `make crossings` runs the shortest benches at the corner crossings, outside CI, and writes
 doc/crossings.md (benches/crossings.toml holds those corners).
 `make plots` redraws doc/core_layout.png and doc/tuning.png (it installs matplotlib).
+`make model` compiles the model with OpenVAF, `make tuning-map` draws doc/tuning_map.png
+from the model bench's parameters of the last sign-off run, and `make model-params`
+writes model/cuprix_typ.params (the typical set that seqtest uses) from it. `make seqtest`
+and `make flow` run the sequencer's testbench and its OpenROAD flow by hand, and
+`make datasheet` writes doc/datasheet.md from its template and the last sign-off run.
 
 ## Layout of the repository
 
@@ -164,9 +171,11 @@ doc/crossings.md (benches/crossings.toml holds those corners).
 | cells/seq.spice | the sequencer in transistor benches: RTL in d_cosim behind kit standard cells |
 | cells/cuprix.spice | the top: cuprix_analog (all but the sequencer) and cuprix (the macro), with wire loads |
 | rtl/cuprix_seq.sv | the sequencer |
+| model/cuprix_vco.va | the Verilog-A model of the analog part (OpenVAF); model/cuprix_typ.params is generated |
+| flow/ | the sequencer's ORFS configuration, constraints and flow script (build/flow/ holds its results) |
 | layout/core.tcl | the core's layout (Magic Tcl); `make layout`, then `make extract` for the benches' netlist |
-| tools/ | layout post-processing, the finger merge, the crossing runs, the plots and the results table |
-| benches/ | ngspice decks and their post scripts |
+| tools/ | layout post-processing, the finger merge, the crossing runs, the plots, the tuning map, the results table and the datasheet generator |
+| benches/ | ngspice decks and their post scripts; benches/model (the model bench) and benches/seqtest (the sequencer's testbench and reset test) are command benches |
 | python/cuprix/measure.py | the measurements (frequency, amplitude, settling, band and wake-up figures); tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/design_review.rst | the review findings, their severity and the test or run that shows each fix; doc/design-notes.md: design failures, causes and fixes |
