@@ -37,10 +37,7 @@ let dv = @vdvdd[dc]
 * 1.0 V, then 1.0 then 0.2 V), so each step moves one bank bit or the tune, never more.
 * Bit 2 is on first and only turns off: turning it on mid-run (code 2 to 6) let the high
 * band's swing collapse to 45 % at slow_hot and regrow over more than 60 ns.
-set pwl_tune = ( 0 0.2 )
-set pwl_code2 = ( 0 0 )
-set pwl_code1 = ( 0 0 )
-set pwl_code0 = ( 0 0 )
+* Each source holds the first point's level from time zero (a PWL ramps between entries).
 let tend = 0
 let k = 0
 foreach c 4 4 5 5 7 7 6 6 2 2 3 3 1 1 0 0
@@ -52,6 +49,12 @@ foreach c 4 4 5 5 7 7 6 6 2 2 3 3 1 1 0 0
   let bit0 = (code - 2*floor(code/2))*dv
   let tstart = tend
   let tend = tfirst + k*tpoint
+  if k eq 0
+    set pwl_tune = ( 0 $&tune )
+    set pwl_code2 = ( 0 $&bit2 )
+    set pwl_code1 = ( 0 $&bit1 )
+    set pwl_code0 = ( 0 $&bit0 )
+  end
   if k gt 0
     let tstep = tstart + tedge
     set pwl_tune = ( $pwl_tune $&tstart $&tune_before $&tstep $&tune )
@@ -75,17 +78,18 @@ op
 let c_block = 9 * @c.xcref.c1[capacitance]
 set c_block = $&c_block
 
-* reltol 1e-3 here: against the project's 1e-4 it reads the band's top 0.3 % low and its
-* bottom within 0.05 % (typ, extracted core), small beside the band's 6-7 % margins, and it
-* takes a third less time.
-option reltol=1e-3
-tran 4p $&tend 0 4p
+* Trapezoidal integration with a 5 ps step cap at reltol 1e-3, for CI's time budget.
+* Against a converged run (trap, reltol 1e-4, 1 ps cap) this reads 0.18-0.26 % low, the
+* project's gear at reltol 1e-4 0.24-0.40 % low and gear at 1e-3 with 4 ps 0.46-0.65 % low
+* (points 0-4 at typ and fast_cold, extracted core), small beside the band's 6-7 % margins.
+option reltol=1e-3 method=trap
+tran 5p $&tend 0 5p
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
 let tail_drop = v(xdut.itail_b) - v(xdut.itail)
 wrdata highband.txt tank buffer i(vavdd) i(vdvdd) tail_drop
 
-* For review: the L2 switch's on-resistance over the last 20 ns. Its current is that of the
+* For review: the L2 switch's on-resistance over the last 25 ns. Its current is that of the
 * 9-unit blocking capacitor CBA; the part of its voltage in phase with that current is
 * taken, which leaves out the current into sa's own capacitance.
 let v_switch = v(xdut.xcore.sa) - v(xdut.xcore.sb)

@@ -34,10 +34,7 @@ let dv = @vdvdd[dc]
 * 1.0 V, then 1.0 then 0.2 V), so each step moves one bank bit or the tune, never more.
 * Bit 2 is on first and only turns off: turning it on mid-run (code 2 to 6) let the high
 * band's swing collapse to 45 % at slow_hot and regrow over more than 60 ns.
-set pwl_tune = ( 0 0.2 )
-set pwl_code2 = ( 0 0 )
-set pwl_code1 = ( 0 0 )
-set pwl_code0 = ( 0 0 )
+* Each source holds the first point's level from time zero (a PWL ramps between entries).
 let tend = 0
 let k = 0
 foreach c 4 4 5 5 7 7 6 6 2 2 3 3 1 1 0 0
@@ -49,6 +46,12 @@ foreach c 4 4 5 5 7 7 6 6 2 2 3 3 1 1 0 0
   let bit0 = (code - 2*floor(code/2))*dv
   let tstart = tend
   let tend = tfirst + k*tpoint
+  if k eq 0
+    set pwl_tune = ( 0 $&tune )
+    set pwl_code2 = ( 0 $&bit2 )
+    set pwl_code1 = ( 0 $&bit1 )
+    set pwl_code0 = ( 0 $&bit0 )
+  end
   if k gt 0
     let tstep = tstart + tedge
     set pwl_tune = ( $pwl_tune $&tstart $&tune_before $&tstep $&tune )
@@ -68,10 +71,13 @@ alter @vcode2[pwl] = [ $pwl_code2 ]
 alter @vcode1[pwl] = [ $pwl_code1 ]
 alter @vcode0[pwl] = [ $pwl_code0 ]
 
-* reltol 1e-3 here: against the project's 1e-4 it reads every point 0.12-0.18 % lower
-* (typ, extracted core) and takes half the time, which CI's time budget needs.
-option reltol=1e-3
-tran 8p $&tend 0 8p
+* Trapezoidal integration with a 12 ps step cap at reltol 1e-3, for CI's time budget.
+* Gear's phase error reads the tank low, and trap's is a quarter of it at the same step.
+* Against a converged run (trap, reltol 1e-4, 2 ps cap) this reads 0.08-0.17 % low, the
+* project's gear at reltol 1e-4 0.03-0.17 % low and gear at 1e-3 with 8 ps 0.15-0.33 % low
+* (points 0-3 at typ and fast_cold, extracted core).
+option reltol=1e-3 method=trap
+tran 12p $&tend 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
 let tail_drop = v(xdut.itail_b) - v(xdut.itail)

@@ -367,3 +367,22 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   d_cosim delay already is. wakeup, bandtoggle, clockstop and pdown kept their figures
   (within 0.05 % at five corners for wakeup) at a third to a half of the CPU.
 
+## 19. The band benches: gear's phase error, and the coils' noise stops refreshing
+
+- Seen: against converged runs (trap, reltol 1e-4, a 1-2 ps cap, first points at typ and
+  fast_cold), the band benches at gear and reltol 1e-3 read 0.15-0.33 % low in the low
+  band and 0.46-0.65 % low in the high band; gear at 1e-4 still read up to 0.40 % low.
+  The first point's code pins also ramped from 0 V to their level over the first 200-300
+  ns, because each PWL began at (0 0).
+- Cause: gear's numerical damping lowers an LC tank's frequency at a few ps a step; trap's
+  phase error is about a quarter of it at the same step.
+- Fix: both decks run trap at reltol 1e-3 (12 ps cap low, 5 ps high). They read 0.08-0.17 %
+  and 0.18-0.26 % low against the converged runs, settle at all five corners, and take
+  15-25 % less CPU. Each PWL now starts at the first point's level.
+- Open: the coils' trrandom noise refreshes only while its chain of breakpoints survives.
+  With a delay it holds zero until a breakpoint lands on its 100 ps grid, and with an
+  8 ps cap the chain dies when steps land exactly on the grid, so the noise then holds
+  its last value. The oscillator still starts from it and the figures do not depend on
+  it, but the noise is not the white noise that cells/coil.spice describes
+  (signoff/pending, coil_noise).
+
