@@ -38,8 +38,9 @@ yet.
      - high
      - L2 is sized with la's capacitance through the term L2/(1 - w^2 L2 C_la) and is now
        3.76 nH (design notes 2, 11 and 15).
-     - lowband_fmax on the extracted core. The model's part (model_agreement) is not
-       shown yet, because the model is not built (model in signoff/pending).
+     - lowband_fmax on the extracted core, and model_agreement at the five corners: the
+       model carries la's capacitance across L2 and is compared with the transistors at
+       codes 0, 3, 4 and 7 of both bands.
    * - R3
      - The capacitance floor did not close. Fixed capacitance, bank off and varactor
        minimum came to 1.10-1.16 pF against the 1.0 pF used, which put the low band's top

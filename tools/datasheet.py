@@ -118,7 +118,7 @@ def check_agreement(values, report, rows):
     for name in values:
         if name not in rows:
             raise DatasheetError(f"values.csv holds row {name}, which the configuration does not have")
-        if name not in items:
+        if name not in items and not rows[name].get("stretch"):
             raise DatasheetError(f"values.csv holds row {name}, which report.json does not judge")
     for name, item in items.items():
         if item["status"] == "pass" and name not in values:

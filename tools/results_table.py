@@ -39,6 +39,7 @@ def main():
 
     report = json.loads(Path(args.report).read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    notes = report["checks"]["spec"].get("notes", [])
     pending = set()
     for line in Path(args.pending).read_text().splitlines():
         if line.strip() and not line.startswith("#"):
@@ -50,10 +51,17 @@ def main():
     for spec in rows(args.config):
         item = items.get(spec["name"])
         if item is None:
-            # stretch rows with no bench yet are not judged, so the report has no item
-            missing.append(spec["name"])
+            # Stretch rows are not judged: the report prints them as notes.
             about = spec.get("about", spec["name"])
-            print(f"| {about} ({spec['name']}) | {limit(spec)} | not in the report: no bench yet | not measured |")
+            prefix = f"stretch row {spec['name']}, "
+            note = next((n[len(prefix):] for n in notes if n.startswith(prefix)), None)
+            if note is None:
+                missing.append(spec["name"])
+                print(f"| {about} ({spec['name']}) | {limit(spec)} | not in the report | not measured |")
+                continue
+            verdict, _, text = note.partition(": ")
+            status = "met (stretch)" if verdict.startswith("met") else "missed (stretch, printed only)"
+            print(f"| {about} ({spec['name']}) | {limit(spec)} | {text} | {status} |")
             continue
         status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
         if item["text"].startswith("there is no [[bench]]"):

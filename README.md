@@ -39,53 +39,56 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-0b0a8a6 (`bash .ci/run`), written by tools/results_table.py from its report. Every bench
-simulates the extracted core (Magic's capacitance extraction of layout/core.tcl, with the
-MOS fingers joined by tools/merge_fingers.py) with the schematic bias cell and buffer,
-estimated wire loads outside the core, and the lumped coil models; the sequencer runs as
-its RTL. So each figure is of the extracted core, with schematic bias and buffer. Its
-verdict was **SIGNOFF OPEN: every row that failed is on signoff/pending (signoff/core.toml: SIGNOFF PASS)**. Each result names the worst figure, the corner that gave it and
-the spread over all the row's runs; a row marked pending is listed in signoff/pending
-with its reason.
+bf6f63f (`bash .ci/run`), written by tools/results_table.py from its report. Every
+transistor bench simulates the extracted core (Magic's capacitance extraction of
+layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
+bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
+the sequencer runs as its RTL. signoff's own table calls these runs "schematic", because
+the bias cell and the buffer are. model_agreement compares the Verilog-A model with those
+transistors, logic_bench and logic_reset come from the RTL in Icarus, and the flow rows
+from the routed sequencer. The verdict was **SIGNOFF OPEN: every row that failed is on
+signoff/pending (signoff/core.toml: SIGNOFF PASS)**. Each result names the worst figure,
+the corner that gave it and the spread over all the row's runs; a row marked pending is
+listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.993461 V (at least 0.3) at typ | met |
-| Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.823571 V (at least 0.3) at slow_hot; 5 values from 0.82357 to 1.1266 | met |
-| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.05177 GHz (at most 2.11) at fast_hot; 5 values from 1.9869 to 2.0518 | met |
-| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.54476 GHz (at least 2.4835) at fast_cold; 5 values from 2.5448 to 2.5866 | met |
-| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 44.6564 MHz (at least 0) at slow_hot; 5 values from 44.656 to 54.096 | met |
-| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.78853 GHz (at most 5.15) at fast_hot; 5 values from 4.53 to 4.7885 | met |
-| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.21803 GHz (at least 5.825) at slow_hot; 5 values from 6.218 to 6.249 | met |
-| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 139.814 MHz (at least 0) at fast_hot; 5 values from 139.81 to 158.27 | met |
-| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 1.04622 V (at least 0.4) at slow_hot; 5 values from 1.0462 to 1.3984 | met |
-| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.699927 V (at least 0.4) at slow_hot; 5 values from 0.69993 to 1.3094 | met |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.802684 V (at least 0.3) at slow_hot; 5 values from 0.80268 to 1.117 | met |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.466919 V (at least 0.3) at slow_hot; 5 values from 0.46692 to 0.97153 | met |
-| Power from the supply pins in the high band (power) | at most 15 mW | 5.63181 mW (at most 15) at typ | met |
-| Ready after enable (wake_ready) | at most 500 ns | 418.394 ns (at most 500) at slow_cold; 5 values from 418.31 to 418.39 | met |
-| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.00108659 % (at most 10) at typ; 5 values from 7.0657e-05 to 0.0010866 | met |
-| Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0576051 % (at most 0.5) at slow_hot; 5 values from 0.0018548 to 0.057605 | met |
-| Power-down current from the analog supply (powerdown) | at most 5 uA | 0.859032 uA (at most 5) at fast_hot | met |
-| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.700678 V (at least 0.4) at slow_hot; 5 values from 0.70068 to 1.3096 | met |
-| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 1.07257 V (at least 0.4) at typ sample 6; 8 values from 1.0726 to 1.083 | met |
-| Model frequency against the transistors (model_agreement) | at most 2 % | there is no [[bench]] named model yet | not built (pending) |
-| Sequencer self-checking bench: failures (logic_bench) | at most 0 | there is no [[bench]] named seqtest yet | not built (pending) |
-| Sequencer outputs unknown after reset (logic_reset) | at most 0 | there is no [[bench]] named seqtest yet | not built (pending) |
-| Sequencer routed: DRC and antenna violations (flow_violations) | at most 0 | there is no [[bench]] named flow yet | not built (pending) |
-| Sequencer worst setup and hold slack, slow corner, 5 % derate (flow_slack_slow) | at least 0 ns | there is no [[bench]] named flow yet | not built (pending) |
-| Sequencer worst setup and hold slack, fast corner, 5 % derate (flow_slack_fast) | at least 0 ns | there is no [[bench]] named flow yet | not built (pending) |
-| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | not in the report: no bench yet | not measured |
-| Supply pushing, magnitude (pushing) | at most 50 MHz/V | not in the report: no bench yet | not measured |
-| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.00148 uA (at most 5) at fast_hot dvdd=1.08 | met |
-| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.678749 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
-| Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.341 ns (at most 500) at slow_cold dvdd=1.32 | met |
-| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 1.05759 V (at least 0.3) at fast_hot dvdd=1.08 | met |
-| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.0129323 % (at most 10) at slow_cold | met |
-| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.000492542 % (at most 0.5) at slow_cold | met |
-| Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.4011 ns (at most 80) at slow_cold | met |
-| Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 0.84559 uA (at most 5) at fast_hot | met |
-| en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.316893 ns (at most 5) at fast_hot | met |
+| Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.993188 V (at least 0.3) at typ | met |
+| Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.823503 V (at least 0.3) at slow_hot; 5 values from 0.8235 to 1.1262 | met |
+| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.05459 GHz (at most 2.11) at fast_hot; 5 values from 1.9902 to 2.0546 | met |
+| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.54575 GHz (at least 2.4835) at fast_cold; 5 values from 2.5457 to 2.5998 | met |
+| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 44.7901 MHz (at least 0) at slow_hot; 5 values from 44.79 to 53.843 | met |
+| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.80061 GHz (at most 5.15) at fast_hot; 5 values from 4.5409 to 4.8006 | met |
+| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.2421 GHz (at least 5.825) at fast_hot; 5 values from 6.2421 to 6.2912 | met |
+| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 140.396 MHz (at least 0) at fast_hot; 5 values from 140.4 to 159.35 | met |
+| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 1.05808 V (at least 0.4) at slow_hot; 5 values from 1.0581 to 1.3958 | met |
+| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.70283 V (at least 0.4) at slow_hot; 5 values from 0.70283 to 1.3111 | met |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.802374 V (at least 0.3) at slow_hot; 5 values from 0.80237 to 1.1164 | met |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.468824 V (at least 0.3) at slow_hot; 5 values from 0.46882 to 0.9691 | met |
+| Power from the supply pins in the high band (power) | at most 15 mW | 5.62644 mW (at most 15) at typ | met |
+| Ready after enable (wake_ready) | at most 500 ns | 418.409 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.41 | met |
+| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.024729 % (at most 10) at slow_hot; 5 values from 0.00095687 to 0.024729 | met |
+| Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.057215 % (at most 0.5) at slow_hot; 5 values from 0.0023425 to 0.057215 | met |
+| Power-down current from the analog supply (powerdown) | at most 5 uA | 0.858915 uA (at most 5) at fast_hot | met |
+| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.700431 V (at least 0.4) at slow_hot; 5 values from 0.70043 to 1.3094 | met |
+| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 1.07212 V (at least 0.4) at typ sample 6; 8 values from 1.0721 to 1.0825 | met |
+| Model frequency against the transistors (model_agreement) | at most 2 % | 0.7121 % (at most 2) at slow_hot; 5 values from 0.4241 to 0.7121 | met |
+| Sequencer self-checking bench: failures (logic_bench) | at most 0 | 0 (at most 0) at typ | met |
+| Sequencer outputs unknown after reset (logic_reset) | at most 0 | 0 (at most 0) at typ | met |
+| Sequencer routed: DRC and antenna violations (flow_violations) | at most 0 | 0 (at most 0) at typ | met |
+| Sequencer worst setup and hold slack, slow corner, 5 % derate (flow_slack_slow) | at least 0 ns | 0.284 ns (at least 0) at typ | met |
+| Sequencer worst setup and hold slack, fast corner, 5 % derate (flow_slack_fast) | at least 0 ns | 0.12 ns (at least 0) at typ | met |
+| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -115.94 dBc/Hz (at most -110) at slow_hot; 5 values from -118.95 to -115.94 | met (stretch) |
+| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 113.865 MHz/V (at most 50) at fast_cold; 5 values from 2.1221 to 113.86, 3 outside | missed (stretch, printed only) |
+| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.00042 uA (at most 5) at fast_hot dvdd=1.08 | met |
+| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.678118 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
+| Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.358 ns (at most 500) at slow_cold dvdd=1.32 | met |
+| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 1.05709 V (at least 0.3) at fast_hot dvdd=1.08 | met |
+| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.0153491 % (at most 10) at slow_cold | met |
+| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.00353603 % (at most 0.5) at slow_cold | met |
+| Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.414 ns (at most 80) at slow_cold | met |
+| Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 0.845599 uA (at most 5) at fast_hot | met |
+| en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.317626 ns (at most 5) at fast_hot | met |
 | NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.39828 V (at most 1.32) at fast_cold | missed (pending) |
 | PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.51428 V (at most 1.32) at fast_cold | missed (pending) |
 | L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.34874 V (at most 1.32) at fast_cold | missed (pending) |
@@ -95,18 +98,25 @@ with its reason.
 | Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32344 V (at most 1.32) at fast_cold | missed (pending) |
 | Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.34271 V (at most 1.32) at fast_cold | missed (pending) |
 
-Printed for review by the same run: at typical, the low band's tail current 1.146 mA, the
-header's drop 5.8 mV, the PMOS pair's Vsd 0.614 V and the tail mirror's settling 15.7 ns
-after bias_en (wakeup); the L2 switch's on-resistance, from its voltage and its blocking
-capacitor's current, 3.33 ohm at typical, 3.92 ohm at slow_cold and 4.82 ohm at slow_hot
-(highband). Both planted faults were caught: the bias divider left on in power-down
-(117.4 uA against 5 uA at fast_hot, row powerdown) and a missing via at a bank plate
-(lvs, signoff/core.toml).
+The same run printed for review: at typical the low band's tail current, the header's
+drop and the stack's headroom (wakeup), and the L2 switch's on-resistance from its voltage
+and its blocking capacitor's current (highband, 3.33 ohm at typical). The phase-noise
+figure is an estimate from .noise at the operating point and the tank's Q (about 7.5 with
+the core off), not a periodic noise analysis. Supply pushing, a stretch row that gates
+nothing, misses 50 MHz/V at three corners (114 MHz/V at fast_cold, where the frequency
+falls as the swing grows with avdd). All three planted faults of this configuration were
+caught: the bias divider left on in power-down (powerdown), bank bit 2 built with bit 1's
+unit count (model_agreement), and a band change that leaves ready high (logic_bench); the
+missing via at a bank plate is caught by lvs in signoff/core.toml.
 
 The tuning range of each code at the five corners (doc/tuning.png, `make plots` from that
-run) is shown below; each bar runs from tune 1.0 V to 0.2 V.
+run, transistors) is shown below; each bar runs from tune 1.0 V to 0.2 V. The model's
+tuning map over every code and tune (doc/tuning_map.png, `make tuning-map` from the same
+run's model parameters) follows it.
 
 ![Tuning range per code](doc/tuning.png)
+
+![Tuning map of the model](doc/tuning_map.png)
 
 ## Core layout
 

@@ -386,3 +386,14 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   it, but the noise is not the white noise that cells/coil.spice describes
   (signoff/pending, coil_noise).
 
+## 20. Supply pushing misses 50 MHz/V at three corners
+
+- Seen: the pushing bench (low band, code 7, tune 1.0 V, avdd stepped from 1.08 V to
+  1.32 V) in the CI run of bf6f63f read 2.1 MHz/V at slow_hot, 16.6 at slow_cold, 50.3 at
+  typ, 67.6 at fast_hot and 113.9 at fast_cold, the frequency falling as avdd rises.
+- Cause: in the low band the swing follows the supply (note 14), and the varactor's and
+  the pairs' capacitance averaged over a larger swing grows; the effect is largest where
+  the fast corner gives the most swing.
+- Fix: none yet. The row is a stretch row that gates nothing; a swing limit, which F4's
+  pair stress also asks for, is the likely remedy.
+
