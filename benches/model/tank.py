@@ -52,6 +52,20 @@ def differential_admittance(t, v_pos, v_neg, i_pos, i_neg, f, t_end, cycles):
 
 # ---- Varactor against tune ----
 
+def _tunes_and_caps(tunes, caps, what, least):
+    """Tunes and capacitances as arrays, checked: equal 1-D lists, at least `least`
+    distinct tunes, every value finite and every capacitance positive."""
+    v = np.asarray(tunes, dtype=float)
+    c = np.asarray(caps, dtype=float)
+    if v.shape != c.shape or v.ndim != 1:
+        raise MeasureError(f"{what}: tunes and capacitances must be equal 1-D lists")
+    if np.unique(v).size < least:
+        raise MeasureError(f"{what}: {np.unique(v).size} distinct tunes, at least {least} needed")
+    if not (np.isfinite(v).all() and np.isfinite(c).all() and (c > 0).all()):
+        raise MeasureError(f"{what}: a tune or capacitance is not finite, or a capacitance is not positive")
+    return v, c
+
+
 def fit_varactor(tunes, caps):
     """(c_mid, dc, v_mid, width) of c = c_mid + dc tanh((v - v_mid)/width).
 
@@ -62,14 +76,7 @@ def fit_varactor(tunes, caps):
     capacitance that falls with the tune (the varactor adds capacitance as vtune
     rises).
     """
-    v = np.asarray(tunes, dtype=float)
-    c = np.asarray(caps, dtype=float)
-    if v.shape != c.shape or v.ndim != 1:
-        raise MeasureError("fit_varactor: tunes and capacitances must be equal 1-D lists")
-    if np.unique(v).size < 5:
-        raise MeasureError(f"fit_varactor: {np.unique(v).size} distinct tunes, at least 5 needed")
-    if not (np.isfinite(v).all() and np.isfinite(c).all() and (c > 0).all()):
-        raise MeasureError("fit_varactor: a tune or capacitance is not finite, or a capacitance is not positive")
+    v, c = _tunes_and_caps(tunes, caps, "fit_varactor", 5)
     order = np.argsort(v)
     if c[order][-1] <= c[order][0]:
         raise MeasureError("fit_varactor: the capacitance does not rise from the lowest tune to the highest")
@@ -102,14 +109,7 @@ def scale_varactor(tunes, caps, v_mid, width):
     capacitance that is not finite and positive, or a swing of capacitance that
     is not positive.
     """
-    v = np.asarray(tunes, dtype=float)
-    c = np.asarray(caps, dtype=float)
-    if v.shape != c.shape or v.ndim != 1:
-        raise MeasureError("scale_varactor: tunes and capacitances must be equal 1-D lists")
-    if np.unique(v).size < 2:
-        raise MeasureError(f"scale_varactor: {np.unique(v).size} distinct tunes, at least 2 needed")
-    if not (np.isfinite(v).all() and np.isfinite(c).all() and (c > 0).all()):
-        raise MeasureError("scale_varactor: a tune or capacitance is not finite, or a capacitance is not positive")
+    v, c = _tunes_and_caps(tunes, caps, "scale_varactor", 2)
     if not (math.isfinite(width) and width > 0):
         raise MeasureError(f"scale_varactor: width {width!r} is not positive")
     basis = np.c_[np.ones_like(v), np.tanh((v - v_mid) / width)]
