@@ -24,6 +24,7 @@ XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+option reltol=1e-3 method=trap
 tran 8p 800n 0 8p
 wrdata bandtoggle.txt v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(band) v(ready) v(xdut.xana.xcore.sa)
 .endc

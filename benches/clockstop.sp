@@ -23,6 +23,7 @@ XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+option reltol=1e-3 method=trap
 tran 20p 1000n 0 20p
 wrdata clockstop.txt i(vavdd) v(ready) v(en) v(clk)
 .endc

@@ -23,8 +23,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=13
 
-option reltol=1e-3
-tran 8p 360n 0 8p
+option reltol=1e-3 method=trap
+tran 12p 360n 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 wrdata pushing.txt tank v(avdd_push)
 .endc

@@ -19,8 +19,9 @@ Rcen cen_s core_en 100
 .control
 set wr_singlescale
 set wr_vecnames
-* reltol 1e-3, as in the band benches: the swing reads 0.04 % lower than at 1e-4 (typ).
-option reltol=1e-3
-tran 4p 315n 0 4p
+* Trapezoidal integration at reltol 1e-3 with a 5 ps cap, as in the high-band bench: gear
+* damps the tank, and at slow_hot it read the swing 0.4 % lower (0.70043 against 0.70333 V).
+option reltol=1e-3 method=trap
+tran 5p 315n 0 5p
 wrdata startup.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(core_en)
 .endc

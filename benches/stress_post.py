@@ -128,8 +128,8 @@ def main(vectors_only=False):
 
     folder, _, _ = run()
     states = points(folder)
-    if len(states) != 8:
-        raise measure.MeasureError(f"stress: {len(states)} points, not 8")
+    if len(states) != 1:
+        raise measure.MeasureError(f"stress: {len(states)} points in one run, not 1")
     worst = {}
     by_state = {}
     drift = {}

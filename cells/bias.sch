@@ -148,15 +148,15 @@ C {lab_pin.sym} -1380 1850 0 1 {name=l58 sig_type=std_logic lab=tonb}
 C {lab_pin.sym} -1420 1800 0 0 {name=l59 sig_type=std_logic lab=ton}
 C {lab_pin.sym} -1380 1800 0 1 {name=l60 sig_type=std_logic lab=avdd}
 T {tonb driver: pair header gate (400 um) and TG} -1270 1775 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 2000 0 0 {name=MNT3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 2000 0 0 {name=MNT3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 1950 -1380 1970 {lab=tonb}
 N -1380 2030 -1380 2050 {lab=vss}
 C {lab_pin.sym} -1380 1950 0 1 {name=l61 sig_type=std_logic lab=tonb}
 C {lab_pin.sym} -1380 2050 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1420 2000 0 0 {name=l63 sig_type=std_logic lab=ton}
 C {lab_pin.sym} -1380 2000 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {tonb driver} -1270 1975 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 2200 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tonb pull-down: 12u holds the header gate at vss (4u let it dip 3.5 mV on the tail's ripple, F4)} -1270 1975 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 2200 0 0 {name=MPH1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 2150 -1380 2170 {lab=avdd}
 N -1380 2230 -1380 2250 {lab=hn1}
 C {lab_pin.sym} -1380 2150 0 1 {name=l65 sig_type=std_logic lab=avdd}
@@ -164,14 +164,14 @@ C {lab_pin.sym} -1380 2250 0 1 {name=l66 sig_type=std_logic lab=hn1}
 C {lab_pin.sym} -1420 2200 0 0 {name=l67 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1380 2200 0 1 {name=l68 sig_type=std_logic lab=avdd}
 T {hi = NOR(enb, bandb0) = bias_en AND band: gates the high-band mirror switch} -1270 2175 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 2400 0 0 {name=MPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 2400 0 0 {name=MPH2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 2350 -1380 2370 {lab=hn1}
 N -1380 2430 -1380 2450 {lab=hi}
 C {lab_pin.sym} -1380 2350 0 1 {name=l69 sig_type=std_logic lab=hn1}
 C {lab_pin.sym} -1380 2450 0 1 {name=l70 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -1420 2400 0 0 {name=l71 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} -1380 2400 0 1 {name=l72 sig_type=std_logic lab=avdd}
-T {NOR series PMOS (its only load is the 7 um switch gate)} -1270 2375 0 0 0.20 0.20 {}
+T {NOR series PMOS: 3u holds hi at avdd against the 7 um switch's coupling (1u let it rise 2 mV, F4)} -1270 2375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 2600 0 0 {name=MNH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 2550 -1380 2570 {lab=hi}
 N -1380 2630 -1380 2650 {lab=vss}
@@ -310,9 +310,9 @@ C {lab_pin.sym} 1420 -200 0 1 {name=l140 sig_type=std_logic lab=avdd}
 T {power-down: vpb to avdd, so diode B stacks under its header} 1530 -225 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPHDB l=0.13u w=50u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -50 1420 -30 {lab=avdd}
-N 1420 30 1420 50 {lab=xb}
+N 1420 30 1420 50 {lab=xr}
 C {lab_pin.sym} 1420 -50 0 1 {name=l141 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 50 0 1 {name=l142 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1420 50 0 1 {name=l142 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1380 0 0 0 {name=l143 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1420 0 0 1 {name=l144 sig_type=std_logic lab=avdd}
 T {leg B header: 1/8 of the pair header (same fingers, same drop); cut by bias_en} 1530 -25 0 0 0.20 0.20 {}
@@ -350,9 +350,9 @@ C {lab_pin.sym} 1420 800 0 1 {name=l160 sig_type=std_logic lab=avdd}
 T {pulls vgt to avdd when bias_en or core_en is low; the pair gates follow through 10 kohm (about 11 ns)} 1530 775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPHT l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 950 1420 970 {lab=avdd}
-N 1420 1030 1420 1050 {lab=itail}
+N 1420 1030 1420 1050 {lab=xt}
 C {lab_pin.sym} 1420 950 0 1 {name=l161 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 1050 0 1 {name=l162 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1420 1050 0 1 {name=l162 sig_type=std_logic lab=xt}
 C {lab_pin.sym} 1380 1000 0 0 {name=l163 sig_type=std_logic lab=tonb}
 C {lab_pin.sym} 1420 1000 0 1 {name=l164 sig_type=std_logic lab=avdd}
 T {pair header: 400 um (6.25 um fingers), 11 mV at 2.2 mA tt; off, it stacks with the pair (gates at avdd): 0.37 uA ff 105 C 1.32 V} 1530 975 0 0 0.20 0.20 {}
@@ -375,3 +375,129 @@ C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=1u l=9.23u model=rppd body=vss 
 C {lab_pin.sym} 3000 -430 0 1 {name=l2009 lab=vvg}
 C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vss}
 T {2.4 kohm: vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}
+T {Replica regulator: at 1.32 V the core's supply xt is held near 1.1 V, which limits the swing (thin-oxide stress).} 4600 -1240 0 0 0.25 0.25 {}
+T {At 1.08 V vref sits above fb and hg falls to vss, so the pass devices add only their 11 mV.} 4600 -1210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -1000 0 0 {name=MPRG l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -1050 4620 -1030 {lab=xt}
+N 4620 -970 4620 -950 {lab=itail}
+C {lab_pin.sym} 4620 -1050 0 1 {name=l9001 sig_type=std_logic lab=xt}
+C {lab_pin.sym} 4620 -950 0 1 {name=l9002 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 4580 -1000 0 0 {name=l9003 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4620 -1000 0 1 {name=l9004 sig_type=std_logic lab=avdd}
+T {pass device under the pair header: 400 um as MPHT, about 11 mV at 2.2 mA with hg at vss; below MPHT, so the header's gate sees avdd, not the tail's ripple} 4730 -1025 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -800 0 0 {name=MPRGB l=0.13u w=75u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -850 4620 -830 {lab=xr}
+N 4620 -770 4620 -750 {lab=xb}
+C {lab_pin.sym} 4620 -850 0 1 {name=l9005 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 4620 -750 0 1 {name=l9006 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 4580 -800 0 0 {name=l9007 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4620 -800 0 1 {name=l9008 sig_type=std_logic lab=avdd}
+T {replica pass, MPRG's fingers: where the loop regulates, MPRG carries at most about 5x the replica's current, which caps the high band's tail near 1.4 mA at fast_cold; at 1.08 V both are fully on} 4730 -825 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 4600 -600 0 0 {name=RFB1 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -630 0 1 {name=l9009 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 4600 -570 0 1 {name=l9010 sig_type=std_logic lab=fb}
+T {40 kohm} 4640 -640 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 4600 -500 0 0 {name=RFB2 w=0.5u l=115.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -530 0 1 {name=l9011 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 4600 -470 0 1 {name=l9012 sig_type=std_logic lab=vss}
+T {60 kohm: fb = 0.6 xb, 11 uA from the replica; MPREF keeps 0.4 V of Vsd at 1.08 V} 4640 -540 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -350 0 0 {name=MPREF l=0.3u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -400 4620 -380 {lab=xd}
+N 4620 -320 4620 -300 {lab=vref}
+C {lab_pin.sym} 4620 -400 0 1 {name=l9013 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 4620 -300 0 1 {name=l9014 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4580 -350 0 0 {name=l9015 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4620 -350 0 1 {name=l9016 sig_type=std_logic lab=avdd}
+T {25 uA from diode A's mirror (1/3 of its 19.2 um)} 4730 -375 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 4600 -200 0 0 {name=RREF w=0.5u l=44u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -230 0 1 {name=l9017 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4600 -170 0 1 {name=l9018 sig_type=std_logic lab=vrh}
+T {22 kohm of rppd: vref about 0.66 V, so xb is held near 1.1 V at 1.32 V and the loop is open (hg low) at 1.08 V} 4640 -240 0 0 0.20 0.20 {}
+C {sg13g2_pr/rhigh.sym} 4600 -100 0 0 {name=RREFH w=1u l=2.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -130 0 1 {name=l9019 sig_type=std_logic lab=vrh}
+C {lab_pin.sym} 4600 -70 0 1 {name=l9020 sig_type=std_logic lab=vss}
+T {4 kohm of rhigh (-2300 ppm/K) against rppd's +170: vref falls about 2 % from -40 to 105 C, where the PMOS pair's stress grows} 4640 -140 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MEA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 -50 4620 -30 {lab=o1}
+N 4620 30 4620 50 {lab=eat}
+C {lab_pin.sym} 4620 -50 0 1 {name=l9021 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 4620 50 0 1 {name=l9022 sig_type=std_logic lab=eat}
+C {lab_pin.sym} 4580 0 0 0 {name=l9023 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 4620 0 0 1 {name=l9024 sig_type=std_logic lab=vss}
+T {error amplifier pair: long L for offset, moderate inversion at 6 uA} 4730 -25 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 200 0 0 {name=MEA2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 150 4620 170 {lab=o2}
+N 4620 230 4620 250 {lab=eat}
+C {lab_pin.sym} 4620 150 0 1 {name=l9025 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 4620 250 0 1 {name=l9026 sig_type=std_logic lab=eat}
+C {lab_pin.sym} 4580 200 0 0 {name=l9027 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4620 200 0 1 {name=l9028 sig_type=std_logic lab=vss}
+T {as MEA1} 4730 175 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 2000 0 0 {name=MEA4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 1950 4620 1970 {lab=avdd}
+N 4620 2030 4620 2050 {lab=o2}
+C {lab_pin.sym} 4620 1950 0 1 {name=l9029 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4620 2050 0 1 {name=l9030 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 4580 2000 0 0 {name=l9031 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 4620 2000 0 1 {name=l9032 sig_type=std_logic lab=avdd}
+T {as MEA3: equal drain voltages in the pair, which left 30-40 mV of offset at fb without it} 4730 1975 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 400 0 0 {name=MEA3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 350 4620 370 {lab=avdd}
+N 4620 430 4620 450 {lab=o1}
+C {lab_pin.sym} 4620 350 0 1 {name=l9033 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4620 450 0 1 {name=l9034 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 4580 400 0 0 {name=l9035 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 4620 400 0 1 {name=l9036 sig_type=std_logic lab=avdd}
+T {diode load: low gain in the first stage, so hg is the loop's one slow node} 4730 375 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 600 0 0 {name=MEAT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 550 4620 570 {lab=eatn}
+N 4620 630 4620 650 {lab=vss}
+C {lab_pin.sym} 4620 550 0 1 {name=l9037 sig_type=std_logic lab=eatn}
+C {lab_pin.sym} 4620 650 0 1 {name=l9038 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 600 0 0 {name=l9039 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4620 600 0 1 {name=l9040 sig_type=std_logic lab=vss}
+T {one I_REF unit: 12.5 uA tail} 4730 575 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 800 0 0 {name=MEATS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 750 4620 770 {lab=eat}
+N 4620 830 4620 850 {lab=eatn}
+C {lab_pin.sym} 4620 750 0 1 {name=l9041 sig_type=std_logic lab=eat}
+C {lab_pin.sym} 4620 850 0 1 {name=l9042 sig_type=std_logic lab=eatn}
+C {lab_pin.sym} 4580 800 0 0 {name=l9043 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4620 800 0 1 {name=l9044 sig_type=std_logic lab=vss}
+T {tail switch (en)} 4730 775 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1000 0 0 {name=MEO l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 950 4620 970 {lab=avdd}
+N 4620 1030 4620 1050 {lab=hg}
+C {lab_pin.sym} 4620 950 0 1 {name=l9045 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4620 1050 0 1 {name=l9046 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4580 1000 0 0 {name=l9047 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 4620 1000 0 1 {name=l9048 sig_type=std_logic lab=avdd}
+T {4x MEA3: sources 25 uA into hg when fb equals vref} 4730 975 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1200 0 0 {name=MEOT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 4620 1150 4620 1170 {lab=eon}
+N 4620 1230 4620 1250 {lab=vss}
+C {lab_pin.sym} 4620 1150 0 1 {name=l9049 sig_type=std_logic lab=eon}
+C {lab_pin.sym} 4620 1250 0 1 {name=l9050 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 1200 0 0 {name=l9051 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4620 1200 0 1 {name=l9052 sig_type=std_logic lab=vss}
+T {two I_REF units: 25 uA pull-down on hg} 4730 1175 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1400 0 0 {name=MEOTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 1350 4620 1370 {lab=hg}
+N 4620 1430 4620 1450 {lab=eon}
+C {lab_pin.sym} 4620 1350 0 1 {name=l9053 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4620 1450 0 1 {name=l9054 sig_type=std_logic lab=eon}
+C {lab_pin.sym} 4580 1400 0 0 {name=l9055 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4620 1400 0 1 {name=l9056 sig_type=std_logic lab=vss}
+T {pull-down switch (en)} 4730 1375 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1600 0 0 {name=MEPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 1550 4620 1570 {lab=hg}
+N 4620 1630 4620 1650 {lab=vss}
+C {lab_pin.sym} 4620 1550 0 1 {name=l9057 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4620 1650 0 1 {name=l9058 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 1600 0 0 {name=l9059 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4620 1600 0 1 {name=l9060 sig_type=std_logic lab=vss}
+T {power-down: hg to vss, so MPHT and MPHDB alone block as before} 4730 1575 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 4600 1800 0 0 {name=CHG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 1770 0 1 {name=l9061 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4600 1830 0 1 {name=l9062 sig_type=std_logic lab=avdd}
+T {1.35 pF from hg to avdd: the loop's dominant pole, and it holds hg against MPRG's drain ripple} 4640 1760 0 0 0.20 0.20 {}

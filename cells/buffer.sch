@@ -50,11 +50,16 @@ C {lab_pin.sym} 920 230 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l16 lab=vss}
 T {mirror of MBP} 960 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RLN w=2u l=3.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -30 0 1 {name=l17 lab=avdd}
+C {lab_pin.sym} 1400 -30 0 1 {name=l17 lab=vl}
 C {lab_pin.sym} 1400 30 0 1 {name=l18 lab=outn}
 T {400 ohm load: pole with 60 fF + 10 fF near 5.7 GHz; drops 0.4 V at 1 mA,
 output common mode about 0.8 V} 1440 -60 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RLP w=2u l=3.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 170 0 1 {name=l19 lab=avdd}
+C {lab_pin.sym} 1400 170 0 1 {name=l19 lab=vl}
 C {lab_pin.sym} 1400 230 0 1 {name=l20 lab=outp}
 T {mirror of RLN} 1440 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RCM w=10u l=0.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -330 0 1 {name=l21 lab=avdd}
+C {lab_pin.sym} 1400 -270 0 1 {name=l22 lab=vl}
+T {common-mode drop, about 40 ohm: the loads' top sits 40-70 mV under avdd, so a drain
+that overshoots when its device cuts off stays under avdd (F4); the differential gain is unchanged} 1440 -340 0 0 0.18 0.18 {}
