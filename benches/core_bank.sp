@@ -4,7 +4,7 @@ Cuprix core_bank: differential tank capacitance of the core at every bank code, 
 * ----------------------------------------------------------------------------
 .param code=0 vcm=0.55 vtune=0.6 ftest=2.3e9
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4)}
-Xcore avdd 0 itail tp tn la lb vtune band code2 code1 code0 vgp ct core_en vmid vvg core
+Xcore avdd 0 itail tp tn la lb vtune band code2 code1 code0 vgp ct core_en vmid vvg vlo core
 Vavdd avdd 0 {vdd}
 Itail avdd itail 0.7m
 Vvgp vgp 0 0
@@ -16,6 +16,7 @@ Vcode2 code2 0 {dvdd*bit2}
 Vcoreen core_en 0 {dvdd}
 Vvmid vmid 0 {vdd/2}
 Vvvg vvg 0 {vdd/5}
+Vvlo vlo 0 {vdd/20}
 Vct ct 0 {vcm}
 Vla la 0 {vcm}
 Vlb lb 0 {vcm}
@@ -34,7 +35,7 @@ foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
   op
-  let leak[$c] = abs(i(vvgp)) + abs(i(vvvg)) + abs(i(vvmid))
+  let leak[$c] = abs(i(vvgp)) + abs(i(vvvg)) + abs(i(vvmid)) + abs(i(vvlo))
   ac lin 1 2.3e9 2.3e9
   let idiff = (i(vtn) - i(vtp)) / 2
   let c_now = imag(idiff / (v(tp) - v(tn))) / (2 * pi * 2.3e9)
@@ -55,11 +56,11 @@ let cmin = cdiff[7] * 1e15
 let lsb = mean * 1e15
 let range = cmax - cmin
 let leak_max = vecmax(leak)
-* At a true operating point no DC current flows into vgp, vvg or vmid (gates and bias resistors only)
+* At a true operating point no DC current flows into vgp, vvg, vmid or vlo (gates and bias resistors only)
 if leak_max < 1e-6
   echo "dnl_lsb = $&dnl"
 else
-  echo "false operating point: $&leak_max A into vgp, vvg and vmid, so no dnl_lsb"
+  echo "false operating point: $&leak_max A into vgp, vvg, vmid and vlo, so no dnl_lsb"
 end
 echo "cmax_ff = $&cmax"
 echo "cmin_ff = $&cmin"

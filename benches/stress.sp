@@ -18,7 +18,7 @@ Rcen cen_s core_en 100
 * Exactly the terminals of the thin-oxide devices (stress_post.py --vectors lists them).
 .save v(avdd) v(band) v(bias_en) v(code0) v(code1) v(code2) v(core_en) v(iref) v(outn) v(outp)
 + v(vtune) v(xdut.ct) v(xdut.itail) v(xdut.itail_b) v(xdut.tn) v(xdut.tp) v(xdut.vbn)
-+ v(xdut.vgt) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0) v(xdut.xbias.dtop)
++ v(xdut.vgt) v(xdut.vlo) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0) v(xdut.xbias.dtop)
 + v(xdut.xbias.en) v(xdut.xbias.enb) v(xdut.xbias.enb0) v(xdut.xbias.hi) v(xdut.xbias.hn1)
 + v(xdut.xbias.nma) v(xdut.xbias.nmh) v(xdut.xbias.nml) v(xdut.xbias.tn1) v(xdut.xbias.ton)
 + v(xdut.xbias.tonb) v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.xb) v(xdut.xbias.xd)
@@ -51,7 +51,7 @@ foreach c 7 0
     set idx = "$&n"
     wrdata stress_{$idx}.txt v(avdd) v(band) v(bias_en) v(code0) v(code1) v(code2) v(core_en) v(iref) v(outn)
 + v(outp) v(vtune) v(xdut.ct) v(xdut.itail) v(xdut.itail_b) v(xdut.tn) v(xdut.tp)
-+ v(xdut.vbn) v(xdut.vgt) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0)
++ v(xdut.vbn) v(xdut.vgt) v(xdut.vlo) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0)
 + v(xdut.xbias.dtop) v(xdut.xbias.en) v(xdut.xbias.enb) v(xdut.xbias.enb0)
 + v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh)
 + v(xdut.xbias.nml) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb)
@@ -79,7 +79,7 @@ foreach c 7 0
     set idx = "$&n"
     wrdata stress_{$idx}.txt v(avdd) v(band) v(bias_en) v(code0) v(code1) v(code2) v(core_en) v(iref) v(outn)
 + v(outp) v(vtune) v(xdut.ct) v(xdut.itail) v(xdut.itail_b) v(xdut.tn) v(xdut.tp)
-+ v(xdut.vbn) v(xdut.vgt) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0)
++ v(xdut.vbn) v(xdut.vgt) v(xdut.vlo) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0)
 + v(xdut.xbias.dtop) v(xdut.xbias.en) v(xdut.xbias.enb) v(xdut.xbias.enb0)
 + v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh)
 + v(xdut.xbias.nml) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb)

@@ -18,6 +18,7 @@ C {iopin.sym} -1800 -720 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -1800 -680 0 0 {name=p9 lab=vgt}
 C {iopin.sym} -1800 -640 0 0 {name=p10 lab=vmid}
 C {iopin.sym} -1800 -600 0 0 {name=p11 lab=vvg}
+C {iopin.sym} -1800 -560 0 0 {name=p12 lab=vlo}
 T {Junction areas (as/ad/ps/pd) are left 0: the kit's sg13_lv models then compute them from w and ng.} -1400 -1640 0 0 0.30 0.30 {}
 T {Bulks: every PMOS to avdd but diode B, whose bulk is its source (as the core pair's is itail); every NMOS to vss.} -1400 -1600 0 0 0.30 0.30 {}
 T {Receivers: dvdd-level inputs into avdd-domain inverters. Worst leakage: avdd 1.32 V, dvdd 1.08 V, ff, 105 C: the PMOS sees Vsg = 0.24 V,} -1400 -1150 0 0 0.25 0.25 {}
@@ -371,7 +372,12 @@ C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=RD2 w=1u l=12.0u model=rppd body=vss 
 C {lab_pin.sym} 3000 -630 0 1 {name=l2007 lab=vmid}
 C {lab_pin.sym} 3000 -570 0 1 {name=l2008 lab=vvg}
 T {3.1 kohm: vmid about 0.45 avdd (0.6 V at 1.32 V), the centre of the off L2 switch's 0.7 V swing at sa} 3040 -640 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=1u l=9.23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=1u l=6.77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 1 {name=l2009 lab=vvg}
-C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vss}
-T {2.4 kohm: vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}
+C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vlo}
+T {1.8 kohm: with RD4, vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -200 0 0 {name=RD4 w=1u l=2.19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -230 0 1 {name=l2011 lab=vlo}
+C {lab_pin.sym} 3000 -170 0 1 {name=l2012 lab=vss}
+T {0.63 kohm: vlo = avdd/20 (54-67 mV), the on switches' drain/source level, which keeps them above vss
+on the tank's ripple (about 30 mV). RD3 and RD4 are 0.27 um shorter in all than one resistor, since the second pair of heads adds 70 ohm} 3040 -240 0 0 0.20 0.20 {}

@@ -27,6 +27,7 @@ C {iopin.sym} -600 -60 0 0 {name=p14 lab=ct}
 C {iopin.sym} -600 -30 0 0 {name=p15 lab=core_en}
 C {iopin.sym} -600 0 0 0 {name=p16 lab=vmid}
 C {iopin.sym} -600 30 0 0 {name=p17 lab=vvg}
+C {iopin.sym} -600 60 0 0 {name=p18 lab=vlo}
 T {--- Cross-coupled pairs ---} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tp}
@@ -90,13 +91,13 @@ C {lab_pin.sym} 520 570 0 1 {name=l23 lab=sa}
 C {lab_pin.sym} 480 600 0 0 {name=l24 lab=gsw}
 C {lab_pin.sym} 520 630 0 1 {name=l25 lab=sb}
 C {lab_pin.sym} 520 600 0 1 {name=l26 lab=vss}
-T {200u: Ron 3.33 ohm typ, 3.92 slow_cold, 4.82 slow_hot (highband bench, CI of 0b0a8a6), in series with 2 w L1 = 74 ohm in the high band. Off, its drain-source
+T {200u: Ron 3.33 ohm typ, 3.92 slow_cold, 4.82 slow_hot with drain and source at vss (highband bench, CI of 0b0a8a6), 5.32 slow_hot at vlo, in series with 2 w L1 = 74 ohm in the high band. Off, its drain-source
 wiring and junctions sit across la-lb and compress the low band (design note 15), so it is no wider;
-gate at avdd, drain and source at vss when on} 560 540 0 0 0.18 0.18 {}
+gate at avdd, drain and source at vlo when on} 560 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSA w=0.5u l=3.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 900 630 0 1 {name=l28 lab=bl}
-T {2 kohm: holds sa at vss (on) or vmid (off: at avdd the swing took sa to 2.03 V above the bulk, F4);
+T {2 kohm: holds sa at vlo (on) or vmid (off: at avdd the swing took sa to 2.03 V above the bulk, F4);
 loads la with an estimated 20 % of the low band's loss (slow_hot low-band swing 1.05 V, lowband bench);
 12 pF x 2k = 24 ns: a band change settles within 10 % in 83 ns at slow_cold (bandtoggle bench)} 940 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RSB w=0.5u l=3.72u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -123,7 +124,7 @@ off, its junctions (about 30 fF) leave the unit an off/on ratio of about 0.27} 5
 C {sg13g2_pr/rppd.sym} 900 1150 0 0 {name=RB0P w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1120 0 1 {name=l39 lab=x0p}
 C {lab_pin.sym} 900 1180 0 1 {name=l40 lab=bs0}
-T {20 kohm: bias at vss (on) or vmid (off, about avdd x 0.45, so drain plus swing stays under avdd); light on the tank} 940 1110 0 0 0.18 0.18 {}
+T {20 kohm: bias at vlo (on) or vmid (off, about avdd x 0.45, so drain plus swing stays under avdd); light on the tank} 940 1110 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 1350 0 0 {name=RB0N w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1320 0 1 {name=l41 lab=x0n}
 C {lab_pin.sym} 900 1380 0 1 {name=l42 lab=bs0}
@@ -218,13 +219,14 @@ C {lab_pin.sym} 1580 100 0 0 {name=l88 lab=band}
 C {lab_pin.sym} 1620 130 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1620 100 0 1 {name=l90 lab=vss}
 T {receiver NMOS 0.3u/0.5u: twice the PMOS's W/L, so it trips well below a 1.08 V '1'} 1660 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MDB1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MDB1P l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l91 lab=avdd}
 C {lab_pin.sym} 2280 0 0 0 {name=l92 lab=rxb}
 C {lab_pin.sym} 2320 30 0 1 {name=l93 lab=gsw}
 C {lab_pin.sym} 2320 0 0 1 {name=l94 lab=avdd}
-T {L2 switch gate driver (gsw = band): 4u/2u, 0.8 pF gate in about 1 ns} 2360 -40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MDB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L2 switch gate driver (gsw = band): 16u/8u, for a gate 2.3 times the bank's largest, as MDG0P. At fast_cold the off switch's
+ripple takes gsw 10 mV below vss in the low band (18 mV at 4u/2u); the 7 mV above avdd in the high band does not depend on the width} 2360 -40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MDB1N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l95 lab=gsw}
 C {lab_pin.sym} 2280 100 0 0 {name=l96 lab=rxb}
 C {lab_pin.sym} 2320 130 0 1 {name=l97 lab=vss}
@@ -234,12 +236,12 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=vmid}
 C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gb}
 C {lab_pin.sym} 3020 30 0 1 {name=l101 lab=bl}
 C {lab_pin.sym} 3020 0 0 1 {name=l102 lab=avdd}
-T {L2 switch drain/source bias driver (bl = not band, high level vmid): 8u/4u. Into the high band the
+T {L2 switch drain/source bias driver (bl = not band, vmid or vlo): 8u/4u. Into the high band the
 capacitors settle with their own 60 ns; into the low band they charge from vmid (about 6 kohm), about 200 ns} 3060 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 70 0 1 {name=l103 lab=bl}
 C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gb}
-C {lab_pin.sym} 3020 130 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 3020 130 0 1 {name=l105 lab=vlo}
 C {lab_pin.sym} 3020 100 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MRX0P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l107 lab=avdd}
@@ -263,13 +265,15 @@ C {lab_pin.sym} 2320 370 0 1 {name=l119 lab=sd0}
 C {lab_pin.sym} 2280 400 0 0 {name=l120 lab=rx0}
 C {lab_pin.sym} 2320 430 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 2320 400 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 300 0 0 {name=MDG0P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 300 0 0 {name=MDG0P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 1 {name=l123 lab=avdd}
 C {lab_pin.sym} 2980 300 0 0 {name=l124 lab=sd0}
 C {lab_pin.sym} 3020 330 0 1 {name=l125 lab=g0}
 C {lab_pin.sym} 3020 300 0 1 {name=l126 lab=avdd}
-T {bit 0 gate driver (g0 = not code0, on at code bit 0): 2u/1u for gates up to 0.35 pF (bit 2)} 3060 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MDG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0 gate driver (g0 = not code0, on at code bit 0): 8u/4u, NMOS half as wide for balanced edges. An on switch's channel
+couples the tank's ripple into its gate, and at twice the oscillation frequency the gate's reactance is near the driver's
+resistance, so width helps slowly: at fast_cold g2 still rides 17 mV above avdd (23 mV at 2u/1u)} 3060 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MDG0N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 1 {name=l127 lab=g0}
 C {lab_pin.sym} 2980 400 0 0 {name=l128 lab=sd0}
 C {lab_pin.sym} 3020 430 0 1 {name=l129 lab=vss}
@@ -296,13 +300,13 @@ C {lab_pin.sym} 2320 670 0 1 {name=l143 lab=sd1}
 C {lab_pin.sym} 2280 700 0 0 {name=l144 lab=rx1}
 C {lab_pin.sym} 2320 730 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 2320 700 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MDG1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MDG1P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l147 lab=avdd}
 C {lab_pin.sym} 2980 600 0 0 {name=l148 lab=sd1}
 C {lab_pin.sym} 3020 630 0 1 {name=l149 lab=g1}
 C {lab_pin.sym} 3020 600 0 1 {name=l150 lab=avdd}
 T {bit 1 gate driver, as MDG0P} 3060 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MDG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MDG1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 670 0 1 {name=l151 lab=g1}
 C {lab_pin.sym} 2980 700 0 0 {name=l152 lab=sd1}
 C {lab_pin.sym} 3020 730 0 1 {name=l153 lab=vss}
@@ -329,13 +333,13 @@ C {lab_pin.sym} 2320 970 0 1 {name=l167 lab=sd2}
 C {lab_pin.sym} 2280 1000 0 0 {name=l168 lab=rx2}
 C {lab_pin.sym} 2320 1030 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 2320 1000 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 900 0 0 {name=MDG2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 900 0 0 {name=MDG2P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l171 lab=avdd}
 C {lab_pin.sym} 2980 900 0 0 {name=l172 lab=sd2}
 C {lab_pin.sym} 3020 930 0 1 {name=l173 lab=g2}
 C {lab_pin.sym} 3020 900 0 1 {name=l174 lab=avdd}
 T {bit 2 gate driver, as MDG0P} 3060 860 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MDG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MDG2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l175 lab=g2}
 C {lab_pin.sym} 2980 1000 0 0 {name=l176 lab=sd2}
 C {lab_pin.sym} 3020 1030 0 1 {name=l177 lab=vss}
@@ -370,7 +374,7 @@ C {lab_pin.sym} 3980 300 0 0 {name=l1018 lab=rxe}
 C {lab_pin.sym} 4020 330 0 1 {name=l1019 lab=vss}
 C {lab_pin.sym} 4020 300 0 1 {name=l1020 lab=vss}
 T {4u: about 0.3 kohm, drains the common mode's 27 pF in under 10 ns; off, its junction sits on ct, an AC ground} 4060 260 0 0 0.18 0.18 {}
-T {--- Decoupling of the off-level and varactor-gate references (divider in the bias cell) ---} 4000 500 0 0 0.3 0.3 {}
+T {--- Decoupling of the switches' off and on levels and the varactor-gate reference (divider in the bias cell) ---} 4000 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 650 0 0 {name=CDM model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 620 0 1 {name=l1021 lab=vmid}
 C {lab_pin.sym} 4000 680 0 1 {name=l1022 lab=vss}
@@ -379,8 +383,12 @@ C {sg13g2_pr/cap_cmim.sym} 4000 850 0 0 {name=CDV model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 4000 820 0 1 {name=l1023 lab=vvg}
 C {lab_pin.sym} 4000 880 0 1 {name=l1024 lab=vss}
 T {1 pF: AC ground for the varactor gates' bias resistors} 4040 790 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 1050 0 0 {name=CDL model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 1020 0 1 {name=l1025 lab=vlo}
+C {lab_pin.sym} 4000 1080 0 1 {name=l1026 lab=vss}
+T {1 pF: holds vlo, the on switches' drain/source level, against the bias drivers' edges} 4040 990 0 0 0.18 0.18 {}
 C {lab_pin.sym} 5200 1330 0 1 {name=l1052 lab=vss}
-T {bit 0 drain/source bias driver (bs0 = code0, high level vmid): loads only 20 kohm resistors} 3760 260 0 0 0.18 0.18 {}
+T {bit 0 drain/source bias driver (bs0 = code0, vmid or vlo): 1u/0.5u, loads only 20 kohm resistors. NMOS source on vlo, bulk on vss} 3760 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 300 0 0 {name=MDS0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 270 0 1 {name=l3000 lab=vmid}
 C {lab_pin.sym} 3680 300 0 0 {name=l3001 lab=rx0}
@@ -389,7 +397,7 @@ C {lab_pin.sym} 3720 300 0 1 {name=l3003 lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 400 0 0 {name=MDS0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 370 0 1 {name=l3004 lab=bs0}
 C {lab_pin.sym} 3680 400 0 0 {name=l3005 lab=rx0}
-C {lab_pin.sym} 3720 430 0 1 {name=l3006 lab=vss}
+C {lab_pin.sym} 3720 430 0 1 {name=l3006 lab=vlo}
 C {lab_pin.sym} 3720 400 0 1 {name=l3007 lab=vss}
 T {bit 1 drain/source bias driver, as MDS0P} 3760 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 600 0 0 {name=MDS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -400,7 +408,7 @@ C {lab_pin.sym} 3720 600 0 1 {name=l3013 lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 700 0 0 {name=MDS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 670 0 1 {name=l3014 lab=bs1}
 C {lab_pin.sym} 3680 700 0 0 {name=l3015 lab=rx1}
-C {lab_pin.sym} 3720 730 0 1 {name=l3016 lab=vss}
+C {lab_pin.sym} 3720 730 0 1 {name=l3016 lab=vlo}
 C {lab_pin.sym} 3720 700 0 1 {name=l3017 lab=vss}
 T {bit 2 drain/source bias driver, as MDS0P} 3760 860 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 900 0 0 {name=MDS2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -411,5 +419,5 @@ C {lab_pin.sym} 3720 900 0 1 {name=l3023 lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1000 0 0 {name=MDS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 970 0 1 {name=l3024 lab=bs2}
 C {lab_pin.sym} 3680 1000 0 0 {name=l3025 lab=rx2}
-C {lab_pin.sym} 3720 1030 0 1 {name=l3026 lab=vss}
+C {lab_pin.sym} 3720 1030 0 1 {name=l3026 lab=vlo}
 C {lab_pin.sym} 3720 1000 0 1 {name=l3027 lab=vss}

@@ -7,8 +7,8 @@
 
 * ---- cuprix_analog: all but the sequencer ----
 .subckt cuprix_analog avdd vss iref vtune band code2 code1 code0 bias_en core_en outp outn
-Xbias avdd vss iref bias_en core_en band itail_b vbn vgt vmid vvg bias
-Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 vgt ct core_en vmid vvg core
+Xbias avdd vss iref bias_en core_en band itail_b vbn vgt vmid vvg vlo bias
+Xcore avdd vss itail tp tn la lb vtune band code2 code1 code0 vgt ct core_en vmid vvg vlo core
 Xbuf avdd vss tp tn vbn outp outn buffer
 * The series inductor array: tp - L1 - ta - L2 - ct - L2 - tb - L1 - tn, and the feeds
 * from the taps ta, tb to the L2 switch's blocking capacitors at la, lb.
@@ -25,6 +25,8 @@ XRWTAIL itail_b itail Rparasitic r=0.3
 XCWTAIL itail vss cparasitic c=30f
 * The tail's gate line from the bias cell's PMOS diode to the pair's bias resistors: 80 um.
 XCWVGT vgt vss cparasitic c=15f
+* vlo from the bias cell's divider to the core's west edge: 100 um.
+XCWVLO vlo vss cparasitic c=15f
 * Tank routes from the core to the coils and the buffer.
 XCWTP tp vss cparasitic c=20f
 XCWTN tn vss cparasitic c=20f

@@ -14,19 +14,19 @@ array set mos {
     MVP     {48     0.5}        MVN     {48     0.5}
     MCT     {4      0.13}
     MRXBP   {0.3    1.0}        MRXBN   {0.3    0.5}
-    MDB1P   {4      0.13}       MDB1N   {2      0.13}
+    MDB1P   {16     0.13}       MDB1N   {8      0.13}
     MDB3P   {2      0.13}       MDB3N   {1      0.13}
     MDB2P   {8      0.13}       MDB2N   {4      0.13}
     MRXEP   {0.3    1.0}        MRXEN   {0.3    0.5}
     MRX0P   {0.3    1.0}        MRX0N   {0.3    0.5}
     MDC0P   {1      0.13}       MDC0N   {0.5    0.13}
-    MDG0P   {2      0.13}       MDG0N   {1      0.13}
+    MDG0P   {8      0.13}       MDG0N   {4      0.13}
     MRX1P   {0.3    1.0}        MRX1N   {0.3    0.5}
     MDC1P   {1      0.13}       MDC1N   {0.5    0.13}
-    MDG1P   {2      0.13}       MDG1N   {1      0.13}
+    MDG1P   {8      0.13}       MDG1N   {4      0.13}
     MRX2P   {0.3    1.0}        MRX2N   {0.3    0.5}
     MDC2P   {1      0.13}       MDC2N   {0.5    0.13}
-    MDG2P   {2      0.13}       MDG2N   {1      0.13}
+    MDG2P   {8      0.13}       MDG2N   {4      0.13}
     MDS0P   {1      0.13}       MDS0N   {0.5    0.13}
     MDS1P   {1      0.13}       MDS1N   {0.5    0.13}
     MDS2P   {1      0.13}       MDS2N   {0.5    0.13}
@@ -37,7 +37,7 @@ array set cap {
     CB      7.3         CBA     29.8        CBB     29.8
     CCP1    25.8        CCP2    25.8
     CVP     25.8        CVN     25.8
-    CDM     25.8        CDV     25.8
+    CDM     25.8        CDV     25.8        CDL     25.8
 }
 set bankunits {0 1  1 2  2 4}   ;# CBk units a side
 
@@ -333,6 +333,15 @@ wire metal6 2.0 130 60 139.5 60
 stack 4 6 139.5 60
 pinlabel vmid metal6 117.5 82
 
+# vlo decoupling south of CVN, bottom plate on vss
+set xlo 101.8
+mim CDL $cap(CDL) 117.5 -53
+rect metal5 104 -66.5 131 -39.5
+rect metal5 100.5 -54 104 -52
+stack 4 5 101.5 -53
+wire metal6 2.0 $xlo -53 105 -53
+pinlabel vlo metal6 117.5 -53
+
 # ----------------------------------------------------------------------------
 # Bank: MB0..MB2 on the axis, CB units north (tp) and south (tn)
 # ----------------------------------------------------------------------------
@@ -579,7 +588,7 @@ foreach side {1 -1} {
     foreach x {144 155 166 180 200 214 221.5} { stack 1 3 $x $y }
     stack 3 5 249.6 $y
 }
-wire metal4 0.6 101.5 -$axis_tie 101.5 61
+wire metal4 0.6 101.5 -53 101.5 61
 stack 3 4 101.5 $axis_tie
 stack 3 4 101.5 -$axis_tie
 pinlabel vss metal3 101 $axis_tie
@@ -597,26 +606,27 @@ set track(A) 124.5
 set track(B) 125.5
 set yvmid 126.3
 set ytop 127.0
+set yvlo 109.6
 
-# P  N  input  output  P source  link track  exit track y
+# P  N  input  output  P source  N source  link track  exit track y
 set inverters {
-    MRXBP MRXBN band    rxb  avdd  A  -
-    MDB1P MDB1N rxb     gsw  avdd  -  108.5
-    MDB3P MDB3N rxb     gb   avdd  B  -
-    MDB2P MDB2N gb      bl   vmid  -  107.7
-    MRXEP MRXEN core_en rxe  avdd  -  106.9
-    MRX0P MRX0N code0   rx0  avdd  A  -
-    MDC0P MDC0N rx0     sd0  avdd  B  -
-    MDG0P MDG0N sd0     g0   avdd  -  106.1
-    MDS0P MDS0N rx0     bs0  vmid  -  105.3
-    MRX1P MRX1N code1   rx1  avdd  A  -
-    MDC1P MDC1N rx1     sd1  avdd  B  -
-    MDG1P MDG1N sd1     g1   avdd  -  104.5
-    MDS1P MDS1N rx1     bs1  vmid  -  103.7
-    MRX2P MRX2N code2   rx2  avdd  A  -
-    MDC2P MDC2N rx2     sd2  avdd  B  -
-    MDG2P MDG2N sd2     g2   avdd  -  102.9
-    MDS2P MDS2N rx2     bs2  vmid  -  102.1
+    MRXBP MRXBN band    rxb  avdd  vss  A  -
+    MDB1P MDB1N rxb     gsw  avdd  vss  -  108.5
+    MDB3P MDB3N rxb     gb   avdd  vss  B  -
+    MDB2P MDB2N gb      bl   vmid  vlo  -  107.7
+    MRXEP MRXEN core_en rxe  avdd  vss  -  106.9
+    MRX0P MRX0N code0   rx0  avdd  vss  A  -
+    MDC0P MDC0N rx0     sd0  avdd  vss  B  -
+    MDG0P MDG0N sd0     g0   avdd  vss  -  106.1
+    MDS0P MDS0N rx0     bs0  vmid  vlo  -  105.3
+    MRX1P MRX1N code1   rx1  avdd  vss  A  -
+    MDC1P MDC1N rx1     sd1  avdd  vss  B  -
+    MDG1P MDG1N sd1     g1   avdd  vss  -  104.5
+    MDS1P MDS1N rx1     bs1  vmid  vlo  -  103.7
+    MRX2P MRX2N code2   rx2  avdd  vss  A  -
+    MDC2P MDC2N rx2     sd2  avdd  vss  B  -
+    MDG2P MDG2N sd2     g2   avdd  vss  -  102.9
+    MDS2P MDS2N rx2     bs2  vmid  vlo  -  102.1
 }
 set ybias [lindex $pin(RB0P,top) 1]
 array set destination [list \
@@ -627,7 +637,7 @@ array set destination [list \
 
 set k 0
 set xvmid 113
-foreach {mp mn in out supply link exit} $inverters {
+foreach {mp mn in out supply nsupply link exit} $inverters {
     set xe [expr {103 + 7 * $k}]
     device $mn $n $xe $yn
     device $mp $p $xe $yp
@@ -686,8 +696,13 @@ foreach {mp mn in out supply link exit} $inverters {
         set xvmid $x
     }
     set x [barmid $mn s]
-    wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 3.3}]
-    stack 1 2 $x [expr {$yn - 3.3}]
+    if {$nsupply eq "vss"} {
+        wire metal2 0.4 $x [piny $mn s] $x [expr {$yn - 3.3}]
+        stack 1 2 $x [expr {$yn - 3.3}]
+    } else {
+        wire metal2 0.4 $x [piny $mn s] $x $yvlo
+        set xvlo $x
+    }
     incr k
 }
 set xrow [expr {103 + 7 * ($k - 1)}]
@@ -702,6 +717,13 @@ ptie 100 [expr {$yn - 3.6}] [expr {$xrow + 3}] [expr {$yn - 3.0}]
 wire metal5 1.0 113 $yvmid $xvmid $yvmid
 stack 5 6 113 $yvmid
 wire metal6 2.0 113 90 113 $yvmid
+
+# vlo up the west edge from CDL, then a Metal2 rail under the tie strip
+wire metal2 0.4 106 $yvlo $xvlo $yvlo
+stack 2 5 106 $yvlo
+wire metal5 1.0 $xlo $yvlo 106 $yvlo
+stack 5 6 $xlo $yvlo
+wire metal6 2.0 $xlo -53 $xlo $yvlo
 
 # vss from the axis
 wire metal4 0.6 101.5 61 101.5 [expr {$yn - 3.3}]
