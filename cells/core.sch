@@ -236,8 +236,9 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l99 lab=vmid}
 C {lab_pin.sym} 2980 0 0 0 {name=l100 lab=gb}
 C {lab_pin.sym} 3020 30 0 1 {name=l101 lab=bl}
 C {lab_pin.sym} 3020 0 0 1 {name=l102 lab=avdd}
-T {L2 switch drain/source bias driver (bl = not band, vmid or vlo): 8u/4u. Into the high band the
-capacitors settle with their own 60 ns; into the low band they charge from vmid (about 6 kohm), about 200 ns} 3060 -40 0 0 0.18 0.18 {}
+T {L2 switch drain/source bias driver (bl = not band, vmid or vlo): 8u/4u. Into the high band the capacitors discharge
+into vlo (0.63 kohm and CDL), and the tank's amplitude settles to 1 % in 172 ns at slow_cold (bandtoggle bench);
+into the low band they charge from vmid (about 6 kohm), about 200 ns} 3060 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MDB2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 70 0 1 {name=l103 lab=bl}
 C {lab_pin.sym} 2980 100 0 0 {name=l104 lab=gb}
