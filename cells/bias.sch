@@ -18,6 +18,7 @@ C {iopin.sym} -1800 -720 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -1800 -680 0 0 {name=p9 lab=vgt}
 C {iopin.sym} -1800 -640 0 0 {name=p10 lab=vmid}
 C {iopin.sym} -1800 -600 0 0 {name=p11 lab=vvg}
+C {iopin.sym} -1800 -560 0 0 {name=p12 lab=vlo}
 T {Junction areas (as/ad/ps/pd) are left 0: the kit's sg13_lv models then compute them from w and ng.} -1400 -1640 0 0 0.30 0.30 {}
 T {Bulks: every PMOS to avdd but diode B, whose bulk is its source (as the core pair's is itail); every NMOS to vss.} -1400 -1600 0 0 0.30 0.30 {}
 T {Receivers: dvdd-level inputs into avdd-domain inverters. Worst leakage: avdd 1.32 V, dvdd 1.08 V, ff, 105 C: the PMOS sees Vsg = 0.24 V,} -1400 -1150 0 0 0.25 0.25 {}
@@ -108,7 +109,7 @@ C {lab_pin.sym} -1380 850 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1420 800 0 0 {name=l39 sig_type=std_logic lab=en}
 C {lab_pin.sym} -1380 800 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {enb driver} -1270 775 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1000 0 0 {name=MPT1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1000 0 0 {name=MPT1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 950 -1380 970 {lab=avdd}
 N -1380 1030 -1380 1050 {lab=tn1}
 C {lab_pin.sym} -1380 950 0 1 {name=l41 sig_type=std_logic lab=avdd}
@@ -116,14 +117,14 @@ C {lab_pin.sym} -1380 1050 0 1 {name=l42 sig_type=std_logic lab=tn1}
 C {lab_pin.sym} -1420 1000 0 0 {name=l43 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1380 1000 0 1 {name=l44 sig_type=std_logic lab=avdd}
 T {ton = NOR(enb, cenb0) = bias_en AND core_en} -1270 975 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1200 0 0 {name=MPT2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 1200 0 0 {name=MPT2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1380 1150 -1380 1170 {lab=tn1}
 N -1380 1230 -1380 1250 {lab=ton}
 C {lab_pin.sym} -1380 1150 0 1 {name=l45 sig_type=std_logic lab=tn1}
 C {lab_pin.sym} -1380 1250 0 1 {name=l46 sig_type=std_logic lab=ton}
 C {lab_pin.sym} -1420 1200 0 0 {name=l47 sig_type=std_logic lab=cenb0}
 C {lab_pin.sym} -1380 1200 0 1 {name=l48 sig_type=std_logic lab=avdd}
-T {NOR series PMOS} -1270 1175 0 0 0.20 0.20 {}
+T {NOR series PMOS: 8u, as MPT1, holds ton at avdd against the wider tonb driver's gates (4u let it rise 1 mV, F4)} -1270 1175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 1400 0 0 {name=MNT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 1350 -1380 1370 {lab=ton}
 N -1380 1430 -1380 1450 {lab=vss}
@@ -371,10 +372,15 @@ C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=RD2 w=1u l=12.0u model=rppd body=vss 
 C {lab_pin.sym} 3000 -630 0 1 {name=l2007 lab=vmid}
 C {lab_pin.sym} 3000 -570 0 1 {name=l2008 lab=vvg}
 T {3.1 kohm: vmid about 0.45 avdd (0.6 V at 1.32 V), the centre of the off L2 switch's 0.7 V swing at sa} 3040 -640 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=1u l=9.23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=RD3 w=1u l=6.77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 1 {name=l2009 lab=vvg}
-C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vss}
-T {2.4 kohm: vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}
+C {lab_pin.sym} 3000 -370 0 1 {name=l2010 lab=vlo}
+T {1.8 kohm: with RD4, vvg = avdd/5, which centres the varactors' C-V step in the tune range} 3040 -440 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 3000 -200 0 0 {name=RD4 w=1u l=2.19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -230 0 1 {name=l2011 lab=vlo}
+C {lab_pin.sym} 3000 -170 0 1 {name=l2012 lab=vss}
+T {0.63 kohm: vlo = avdd/20 (54-67 mV), the on switches' drain/source level, which keeps them above vss
+on the tank's ripple (about 30 mV). RD3 and RD4 are 0.27 um shorter in all than one resistor, since the second pair of heads adds 70 ohm} 3040 -240 0 0 0.20 0.20 {}
 T {Replica regulator: at 1.32 V the core's supply xt is held near 1.1 V, which limits the swing (thin-oxide stress).} 4600 -1240 0 0 0.25 0.25 {}
 T {At 1.08 V vref sits above fb and hg falls to vss, so the pass devices add only their 11 mV.} 4600 -1210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -1000 0 0 {name=MPRG l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
