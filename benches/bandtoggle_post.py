@@ -32,12 +32,14 @@ def main():
     errors = measure.errors_at(t, out, rises[0], T0, T1, what="bandtoggle")
     print(f"amp_err_pct = {errors['amp_err_pct']:.6g}")
     print(f"freq_err_pct = {errors['freq_err_pct']:.6g}")
-    # For review: the tank's envelope within 1 % and sa down to 5 % of avdd
+    # For review: the tank's envelope within 1 %, and sa within 5 % of avdd of its settled level (vlo)
     tm, env = measure.envelope(t, tank, level=0.0)
     keep = tm > t_band
     settle = measure.settling_time(tm[keep], env[keep], measure.amplitude(t, tank, T0, T1, level=0.0), 0.01, t_band)
     print(f"review_tank_settle_ns = {(settle - t_band) * 1e9:.4g}")
-    below = measure.rising_crossings(t, -w["v(xdut.xana.xcore.sa)"], level=-0.05 * vdd)[0]
+    sa = w["v(xdut.xana.xcore.sa)"]
+    settled = sa[(t >= T0) & (t <= T1)].mean()
+    below = measure.rising_crossings(t, -sa, level=-(settled + 0.05 * vdd))[0]
     below = below[below > t_band]
     print(f"review_switch_drain_settle_ns = {(below[0] - t_band) * 1e9 if len(below) else float('nan'):.4g}")
     print(f"review_frequency_ghz = {measure.frequency(t, out, T0, T1, level=0.0) / 1e9:.6g}")
