@@ -8,7 +8,8 @@ Cuprix pushing: frequency against avdd at the low band's 2.4 GHz point
 * Code 7, tune 1.0 V: 2.41 GHz at typ (lowband bench)
 .param band=0 code=7 tune=1.0
 * The macro's own supply steps from 1.08 V to 1.32 V at 250 ns; the blocking capacitors of
-* the L2 switch take about 200 ns to settle to 0.05 % from the start, and 100 ns after the step.
+* the L2 switch take about 200 ns to settle to 0.05 % from the start. After the step the
+* regulator, open at 1.08 V, takes over and settles in about 250 ns at slow_cold.
 Vpush avdd_push 0 PWL(0 1.08 250n 1.08 251n 1.32)
 Xdut avdd_push 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog
 
@@ -24,7 +25,7 @@ set wr_vecnames
 set numdgt=13
 
 option reltol=1e-3 method=trap
-tran 12p 360n 0 12p
+tran 12p 560n 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 wrdata pushing.txt tank v(avdd_push)
 .endc

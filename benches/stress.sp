@@ -23,17 +23,17 @@ Rcen cen_s core_en 100
 + v(vtune) v(xdut.ct) v(xdut.itail) v(xdut.itail_b) v(xdut.tn) v(xdut.tp) v(xdut.vbn)
 + v(xdut.vgt) v(xdut.vlo) v(xdut.vmid) v(xdut.xbias.bandb0) v(xdut.xbias.cenb0)
 + v(xdut.xbias.dtop) v(xdut.xbias.eat) v(xdut.xbias.eatn) v(xdut.xbias.en) v(xdut.xbias.enb)
-+ v(xdut.xbias.enb0) v(xdut.xbias.eon) v(xdut.xbias.fb) v(xdut.xbias.hg) v(xdut.xbias.hi)
-+ v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh) v(xdut.xbias.nml) v(xdut.xbias.o1)
-+ v(xdut.xbias.o2) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb) v(xdut.xbias.vbp)
-+ v(xdut.xbias.vpb) v(xdut.xbias.vref) v(xdut.xbias.xb) v(xdut.xbias.xd) v(xdut.xbias.xr)
-+ v(xdut.xbias.xt) v(xdut.xbuf.gn) v(xdut.xbuf.gp) v(xdut.xcore.bl) v(xdut.xcore.bs0)
-+ v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2)
-+ v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw) v(xdut.xcore.gvn)
-+ v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2) v(xdut.xcore.rxb)
-+ v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0) v(xdut.xcore.sd1)
-+ v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n) v(xdut.xcore.x1p)
-+ v(xdut.xcore.x2n) v(xdut.xcore.x2p)
++ v(xdut.xbias.enb0) v(xdut.xbias.eon) v(xdut.xbias.fb) v(xdut.xbias.fbs) v(xdut.xbias.hg)
++ v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh) v(xdut.xbias.nml)
++ v(xdut.xbias.o1) v(xdut.xbias.o2) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb)
++ v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.vref) v(xdut.xbias.xb) v(xdut.xbias.xd)
++ v(xdut.xbias.xr) v(xdut.xbias.xt) v(xdut.xbuf.gn) v(xdut.xbuf.gp) v(xdut.xcore.bl)
++ v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.g0) v(xdut.xcore.g1)
++ v(xdut.xcore.g2) v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw)
++ v(xdut.xcore.gvn) v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2)
++ v(xdut.xcore.rxb) v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0)
++ v(xdut.xcore.sd1) v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n)
++ v(xdut.xcore.x1p) v(xdut.xcore.x2n) v(xdut.xcore.x2p)
 
 * Points
 * One point a run, chosen by stress_point (signoff's 'at'): 0-3 the low band, 4-7 the high
@@ -56,16 +56,16 @@ wrdata stress_{$idx}.txt v(avdd) v(band) v(bias_en) v(code0) v(code1) v(code2) v
 + v(iref) v(outn) v(outp) v(vtune) v(xdut.ct) v(xdut.itail) v(xdut.itail_b) v(xdut.tn)
 + v(xdut.tp) v(xdut.vbn) v(xdut.vgt) v(xdut.vlo) v(xdut.vmid) v(xdut.xbias.bandb0)
 + v(xdut.xbias.cenb0) v(xdut.xbias.dtop) v(xdut.xbias.eat) v(xdut.xbias.eatn) v(xdut.xbias.en)
-+ v(xdut.xbias.enb) v(xdut.xbias.enb0) v(xdut.xbias.eon) v(xdut.xbias.fb) v(xdut.xbias.hg)
-+ v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh) v(xdut.xbias.nml)
-+ v(xdut.xbias.o1) v(xdut.xbias.o2) v(xdut.xbias.tn1) v(xdut.xbias.ton) v(xdut.xbias.tonb)
-+ v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.vref) v(xdut.xbias.xb) v(xdut.xbias.xd)
-+ v(xdut.xbias.xr) v(xdut.xbias.xt) v(xdut.xbuf.gn) v(xdut.xbuf.gp) v(xdut.xcore.bl)
-+ v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.g0) v(xdut.xcore.g1)
-+ v(xdut.xcore.g2) v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gsw)
-+ v(xdut.xcore.gvn) v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1) v(xdut.xcore.rx2)
-+ v(xdut.xcore.rxb) v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sd0)
-+ v(xdut.xcore.sd1) v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p) v(xdut.xcore.x1n)
-+ v(xdut.xcore.x1p) v(xdut.xcore.x2n) v(xdut.xcore.x2p)
++ v(xdut.xbias.enb) v(xdut.xbias.enb0) v(xdut.xbias.eon) v(xdut.xbias.fb) v(xdut.xbias.fbs)
++ v(xdut.xbias.hg) v(xdut.xbias.hi) v(xdut.xbias.hn1) v(xdut.xbias.nma) v(xdut.xbias.nmh)
++ v(xdut.xbias.nml) v(xdut.xbias.o1) v(xdut.xbias.o2) v(xdut.xbias.tn1) v(xdut.xbias.ton)
++ v(xdut.xbias.tonb) v(xdut.xbias.vbp) v(xdut.xbias.vpb) v(xdut.xbias.vref) v(xdut.xbias.xb)
++ v(xdut.xbias.xd) v(xdut.xbias.xr) v(xdut.xbias.xt) v(xdut.xbuf.gn) v(xdut.xbuf.gp)
++ v(xdut.xcore.bl) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.g0)
++ v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.gb) v(xdut.xcore.gp1) v(xdut.xcore.gp2)
++ v(xdut.xcore.gsw) v(xdut.xcore.gvn) v(xdut.xcore.gvp) v(xdut.xcore.rx0) v(xdut.xcore.rx1)
++ v(xdut.xcore.rx2) v(xdut.xcore.rxb) v(xdut.xcore.rxe) v(xdut.xcore.sa) v(xdut.xcore.sb)
++ v(xdut.xcore.sd0) v(xdut.xcore.sd1) v(xdut.xcore.sd2) v(xdut.xcore.x0n) v(xdut.xcore.x0p)
++ v(xdut.xcore.x1n) v(xdut.xcore.x1p) v(xdut.xcore.x2n) v(xdut.xcore.x2p)
 echo "point $&n band $&b code $&c tune $&t" >> stress_points.txt
 .endc

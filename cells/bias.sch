@@ -405,7 +405,7 @@ C {lab_pin.sym} 4600 -570 0 1 {name=l9010 sig_type=std_logic lab=fb}
 T {40 kohm} 4640 -640 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 4600 -500 0 0 {name=RFB2 w=0.5u l=115.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 -530 0 1 {name=l9011 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 4600 -470 0 1 {name=l9012 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4600 -470 0 1 {name=l9012 sig_type=std_logic lab=fbs}
 T {60 kohm: fb = 0.6 xb, 11 uA from the replica; MPREF keeps 0.4 V of Vsd at 1.08 V} 4640 -540 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -350 0 0 {name=MPREF l=0.3u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4620 -400 4620 -380 {lab=xd}
@@ -495,15 +495,31 @@ C {lab_pin.sym} 4620 1450 0 1 {name=l9054 sig_type=std_logic lab=eon}
 C {lab_pin.sym} 4580 1400 0 0 {name=l9055 sig_type=std_logic lab=en}
 C {lab_pin.sym} 4620 1400 0 1 {name=l9056 sig_type=std_logic lab=vss}
 T {pull-down switch (en)} 4730 1375 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 2400 0 0 {name=MFBS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 2350 4620 2370 {lab=fbs}
+N 4620 2430 4620 2450 {lab=vss}
+C {lab_pin.sym} 4620 2350 0 1 {name=l9057 sig_type=std_logic lab=fbs}
+C {lab_pin.sym} 4620 2450 0 1 {name=l9058 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 2400 0 0 {name=l9059 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4620 2400 0 1 {name=l9060 sig_type=std_logic lab=vss}
+T {divider switch (en): in power-down the divider would drain the off header MPHDB through MPRGB (6.5 uA at fast_hot)} 4730 2375 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 2200 0 0 {name=MEPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 2150 4620 2170 {lab=avdd}
+N 4620 2230 4620 2250 {lab=o1}
+C {lab_pin.sym} 4620 2150 0 1 {name=l9061 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4620 2250 0 1 {name=l9062 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 4580 2200 0 0 {name=l9063 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4620 2200 0 1 {name=l9064 sig_type=std_logic lab=avdd}
+T {power-down: o1 to avdd, so MEO is off (left floating it leaked 7.5 uA into MEPD at fast_hot)} 4730 2175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1600 0 0 {name=MEPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4620 1550 4620 1570 {lab=hg}
 N 4620 1630 4620 1650 {lab=vss}
-C {lab_pin.sym} 4620 1550 0 1 {name=l9057 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 4620 1650 0 1 {name=l9058 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4580 1600 0 0 {name=l9059 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4620 1600 0 1 {name=l9060 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 1550 0 1 {name=l9065 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4620 1650 0 1 {name=l9066 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 1600 0 0 {name=l9067 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4620 1600 0 1 {name=l9068 sig_type=std_logic lab=vss}
 T {power-down: hg to vss, so MPHT and MPHDB alone block as before} 4730 1575 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 4600 1800 0 0 {name=CHG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 4600 1770 0 1 {name=l9061 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 4600 1830 0 1 {name=l9062 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4600 1770 0 1 {name=l9069 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 4600 1830 0 1 {name=l9070 sig_type=std_logic lab=avdd}
 T {1.35 pF from hg to avdd: the loop's dominant pole, and it holds hg against MPRG's drain ripple} 4640 1760 0 0 0.20 0.20 {}

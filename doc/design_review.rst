@@ -208,12 +208,17 @@ yet.
        switch had 2.02 V from drain to gate and the off bank switches 1.93 V.
      - high
      - The off switches' drain and source are held at vmid (about 0.45 avdd) and their
-       gates at vss (design note 8).
-     - The stress bench's rows stress_* at fast_cold on the extracted core. The off
-       switches are now under 1.32 V (L2 switch 1.305 V source to drain, bank switches
-       1.090 V). Seven rows stay on signoff/pending, so F4 is open: the pairs carry the
-       tank's swing (1.398 V NMOS, 1.514 V PMOS), which the supply sets (design note 14),
-       and the on switches, buffer, bias and logic exceed 1.32 V by 3-29 mV of ripple.
+       gates at vss (design note 8). A replica regulator in the bias cell holds the
+       core's supply near 1.1 V at 1.32 V and caps the high band's tail there, which
+       limits the swing (design note 21). The on switches' drain and source sit at vlo
+       (avdd/20), the gate drivers are wider, and the buffer's loads hang from a 40 ohm
+       common-mode resistor (design notes 21 and 22).
+     - The stress bench's rows stress_* at fast_cold and fast_hot on the extracted core,
+       one run a point. The pairs, the varactors and the buffer are now under 1.32 V.
+       Four rows stay on signoff/pending as out of reach, each with its recorded attempts
+       (out_of_reach in signoff/cuprix.toml): gate lines held at a rail (the on switches'
+       gates and the bias cell's drivers) carry the tank's ripple through the gates' own
+       capacitance, 1-18 mV past the rating, so F4 stays open for them.
    * - F5
      - Power-down after running lasted microseconds. The tank's common mode (about 27 pF)
        drained only through the NMOS pair in subthreshold, and clockstop read 5.91 uA at

@@ -5,7 +5,8 @@ receiver, on IHP SG13G2 with sg13_lv devices (avdd and dvdd 1.08-1.32 V, -40 to 
 One oscillator covers 2.11-2.4835 GHz (WCDMA, WiBro, 802.11b/g) and 5.15-5.825 GHz
 (802.11a) with a switchable passive network: a series inductor array whose second section
 a DC-isolated switch shorts in the high band, a 1:2:4 cap_cmim bank and an AC-coupled
-sg13_lv MOS varactor. A PMOS-mirror bias with power-down, a differential common-source
+sg13_lv MOS varactor. A PMOS-mirror bias with power-down and a replica regulator that
+holds the core's supply near 1.1 V at the highest supply, a differential common-source
 buffer into the mixer's switching quad and a SystemVerilog sequencer complete it. The
 technique is from "Design of reconfigurable RF front-end for multi-standard receiver using
 switchable passive networks" (Kim, Jang, Yoo; Analog Integrated Circuits and Signal
@@ -22,8 +23,8 @@ lists all that is open.
 ## Block diagram
 
 ```
- en ──►┌─────────┐ bias_en ┌──────────┐ itail (header)  ┌────────────────────────────────┐ tp/tn ┌────────┐ outp/outn
- clk ─►│  seq    │────────►│  bias    │────────────────►│ core: NMOS pair (DC-coupled),  │──────►│ buffer │──────────► mixer quad
+ en ──►┌─────────┐ bias_en ┌──────────┐ itail (header,  ┌────────────────────────────────┐ tp/tn ┌────────┐ outp/outn
+ clk ─►│  seq    │────────►│  bias    │─ regulated) ───►│ core: NMOS pair (DC-coupled),  │──────►│ buffer │──────────► mixer quad
  rst_n►│ (SV in  │ core_en │ I_REF -> │ vgt (tail gate) │  PMOS pair (AC-coupled, the    │       │ diff CS│ (60 fF a side)
 ready ◄│ d_cosim)│────────►│ NMOS ->  │────────────────►│  tail's mirror), varactor,     │       └────────┘
        └─────────┘  band ─►│ PMOS     │ vbn ────────────┼─ 1:2:4 bank ◄── code[2:0]      │──── vbn ──┘

@@ -13,7 +13,9 @@ cap_cmim bank with 1:2:4 switch widths, and an AC-coupled sg13_lv MOS varactor.
 
 The core is a complementary cross-coupled pair. The PMOS pair is AC-coupled and is itself
 the tail's mirror, under a header that cuts the supply in power-down. A PMOS-mirror bias
-cell sets the tail current from an external reference, and a differential common-source
+cell sets the tail current from an external reference. Its replica regulator holds the
+core's supply near 1.1 V when avdd is high, which keeps the thin oxide within the highest
+supply, and is fully on at 1.08 V. A differential common-source
 buffer drives the mixer's switching quad. A SystemVerilog sequencer enables the bias,
 releases the core and then asserts ready. The coils are placed outside the drawn core and
 are represented by lumped models with a Q of 12.
@@ -21,8 +23,8 @@ are represented by lumped models with a Q of 12.
 The blocks and the coil's taps are shown in the diagram below.
 
 ```
- en ──►┌─────────┐ bias_en ┌──────────┐ itail (header)  ┌────────────────────────────────┐ tp/tn ┌────────┐ outp/outn
- clk ─►│  seq    │────────►│  bias    │────────────────►│ core: NMOS pair (DC-coupled),  │──────►│ buffer │──────────► mixer quad
+ en ──►┌─────────┐ bias_en ┌──────────┐ itail (header,  ┌────────────────────────────────┐ tp/tn ┌────────┐ outp/outn
+ clk ─►│  seq    │────────►│  bias    │─ regulated) ───►│ core: NMOS pair (DC-coupled),  │──────►│ buffer │──────────► mixer quad
  rst_n►│ (SV in  │ core_en │ I_REF -> │ vgt (tail gate) │  PMOS pair (AC-coupled, the    │       │ diff CS│ (60 fF a side)
 ready ◄│ d_cosim)│────────►│ NMOS ->  │────────────────►│  tail's mirror), varactor,     │       └────────┘
        └─────────┘  band ─►│ PMOS     │ vbn ────────────┼─ 1:2:4 bank ◄── code[2:0]      │──── vbn ──┘

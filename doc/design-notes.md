@@ -397,3 +397,95 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
 - Fix: none yet. The row is a stretch row that gates nothing; a swing limit, which F4's
   pair stress also asks for, is the likely remedy.
 
+
+## 21. A replica regulator limits the swing at the highest supply (F4)
+
+- Seen: at fast_cold (1.32 V) the pairs carried the tank's whole swing. The stress bench
+  in the CI run of dc178f0 read 1.398 V from gate to drain on the NMOS pair and 1.514 V on
+  the PMOS pair (low band, code 0, tune 1.0 V, extracted core), and 1.326 V from drain to
+  bulk on the buffer. In the low band the swing follows the supply (note 14).
+- Trials (one point a run, extracted core, band 0 code 0 tune 1.0 V at fast_cold and
+  band 1 code 0 tune 1.0 V at slow_hot unless stated):
+
+| Change                                                    | Result                                                   |
+|-----------------------------------------------------------|----------------------------------------------------------|
+| header as a current source (1:32 mirror of a limit)       | low band 0.85 V at 0.7 mA; the high band at slow_hot needs its 2.2 mA, and at 2.0 mA gave 0.44 V of swing and 0.298 V at the buffer |
+| ideal regulator on itail (behavioural, for sizing)        | the low band stopped: the PMOS pair's gate line comes from diode B, referenced to avdd |
+| ideal regulator on diode B's own header (a replica)       | at 1.15 V: low band 1.07 V, PMOS pair 1.18 V; high band 1.19 V, PMOS pair 1.25 V |
+| two-stage Miller amplifier, 0.5 to 3.8 pF                 | a 100 MHz limit cycle on the replica                     |
+| diode-loaded first stage, 1.35 pF on hg                   | stable; with fb = 0.8 xb the reference leg left saturation and the slow corners half regulated |
+| fb = 0.6 xb, reference from rppd                          | slow corners open (hg 30-50 mV); 30-40 mV of offset from the pair's unequal drains; PMOS pair 1.41 V at fast_hot, where rppd raises the target |
+| matched loads, 12 % rhigh in the reference                | fast_hot 1.29 V; at fast_cold the high band's code 7 read 1.37-1.40 V on the PMOS pair (drain to gate) |
+| replica pass 1/5 of MPRG instead of 1/8                   | high band code 7 at fast_cold: swing 1.15 V, PMOS pair 1.23 V |
+
+- Cause of the last step: in the high band the PMOS pair's worst case is its gate at the
+  bottom of its swing, so lowering the supply lowers its gate line with it and gains
+  nothing. Only less swing helps there. Where the loop regulates, MPRG is a current
+  source of about five times the replica's current, which caps the high band's tail at
+  fast_cold near 1.4 mA. At 1.08 V fb stays under vref, hg sits near vss and both pass
+  devices are switches, so the slow corners keep their current.
+- Fix: the bias cell's replica regulator. MPRG (400 um) sits under the pair header MPHT
+  and MPRGB under diode B's header. The amplifier (MEA1-MEA4, MEO) holds 0.6 of diode B's
+  supply at vref, made by 25 uA from diode A's mirror in 22 kohm of rppd and 4 kohm of
+  rhigh, whose negative TC lowers the target hot. CHG (1.35 pF on hg) is the loop's one
+  slow node. The pass devices sit below the headers, because a header whose source rode
+  on the regulated node coupled its ripple into tonb. The buffer's loads hang from a 40
+  ohm common-mode resistor (RCM), so that a drain overshooting at cut-off stays under
+  avdd. Stress bench on the merged tree (extracted core): NMOS pair 1.163 V and PMOS pair
+  1.263 V at fast_cold, 1.108 V and 1.155 V at fast_hot; buffer 1.265 V. The stress rows
+  now run at fast_hot too, since the regulator's target and the PMOS pair's gate offset
+  are highest there.
+- Found in the CI run of the first version (f8c1009): in power-down the feedback divider
+  drained the off header MPHDB through MPRGB (8.3 uA at fast_hot against 0.86 uA), and
+  MEO's gate floated. A switch (MFBS) now opens the divider and a pull-up (MEPU) holds o1
+  at avdd; pdown then read 1.10 uA. The pushing bench's step from 1.08 V to 1.32 V now
+  hands the core to the regulator, which at slow_cold settled only 250 ns after the step,
+  so the bench runs to 560 ns.
+- The bias row: widening each driver that rode past a rail moved the excess to the next
+  one. tonb's pull-down (MNT3, 4u to 12u) fixed MPT3 (1.3234 V), and then hi rode 2 mV
+  over avdd (MNH1, 1.3219 V); the NOR's series PMOS MPH1/MPH2 (1u to 3u) fixed hi, and
+  then ton rode 0.9 mV over (MNT1, 1.3209 V); MPT1/MPT2 (4u to 8u) left 1.3207 V. The row
+  stays pending with these three attempts (out_of_reach in signoff/cuprix.toml).
+
+## 22. The on switches' gates ride over avdd on the tank's ripple (F4)
+
+- Seen: an on switch had its gate at avdd and its drain and source at vss through the
+  bias resistors. The switch's own drop took one terminal about 30 mV under vss each
+  cycle (bank switch 1.3468 V, L2 switch 1.3487 V at fast_cold), and the gate drivers'
+  outputs rode 23 mV over avdd (core logic 1.3427 V).
+- Fix: the on-state drain and source bias comes from vlo, a new tap at avdd/20 in the
+  bias divider (RD3 split into RD3 and RD4, vmid and vvg unchanged), decoupled in the core
+  by CDL. The bank gate drivers grew to 8u/4u and the L2 switch's to 16u/8u.
+- What is left: the terminals no longer dip, but the gates themselves carry the tank's
+  common-mode ripple through their own capacitance, and any ripple left on a gate held at
+  avdd reads over the rating, which equals avdd. At twice the oscillation frequency that
+  capacitance's reactance is close to the driver's resistance, so a wider driver helps
+  slowly. Attempts, besides the fix (four of the eight points, on a copy of the extracted
+  netlist, not built): bypass capacitors from g0-g2 and gsw to avdd (0.25-1.6 pF) left
+  1.3211-1.3230 V, then rxe (core_en's receiver) at 1.3347 V; gate drivers four times
+  wider left 1.3228-1.3269 V; bypasses plus 0.5 pF on rxe left 1.3211-1.3230 V. With the
+  regulator (note 21) the full bench reads 1.3341 V (L2 switch), 1.3270 V (bank) and
+  1.3379 V (core logic, an off bank gate 18 mV under vss) at fast_cold. The rows stay
+  pending with these records.
+- Cost, in runs before the regulator: at slow_hot the high band's least swing fell from 0.703 V to 0.658 V and its
+  buffer from 0.469 V to 0.439 V (the bank switches' gate drive is vlo lower); bandtoggle's
+  blocking capacitors now settle into vlo's 0.63 kohm (172 ns instead of 105 ns; ready
+  still comes at 228 ns).
+
+## 23. CI time: the sequencer benches at trap, and the stress bench one point a run
+
+- Seen: the CI run of dc178f0 took 2303 s on 8 cores and 12,489 s of CPU. The stress
+  bench ran its eight points in one 747 s run that started last, and the bank-unit fault
+  re-ran the model bench at all five corners (687 s).
+- Trials (one run each, extracted core):
+
+| Change                                                    | Result                                                   |
+|-----------------------------------------------------------|----------------------------------------------------------|
+| wakeup at typ: trap, reltol 1e-3, 12 ps cap               | 171 s against 354 s; vbuf_v 0.99305 V against 0.99319 V, ready_ns the same |
+| startup at slow_hot: trap, 5 ps cap                       | 99 s; swing 0.70333 V against gear's 0.70043 V           |
+| clockstop at fast_hot: trap, reltol 1e-3                  | iavdd_ua 0.84559 against 0.845599; ready_fall_ns 0.322 against 0.318 |
+
+- Fix: wakeup, startup, bandtoggle, clockstop and pushing run trap at reltol 1e-3. The
+  stress bench takes one point a run (stress_point, signoff's `at`), so its runs go side
+  by side. The bank-unit fault judges a typ-only copy of the model row
+  (model_agreement_typ), which it fails at every corner (3.5-4.7 %).
