@@ -78,12 +78,12 @@ op
 let c_block = 9 * @c.xcref.c1[capacitance]
 set c_block = $&c_block
 
-* Trapezoidal integration with a 5 ps step cap at reltol 1e-3, for CI's time budget.
-* Against a converged run (trap, reltol 1e-4, 1 ps cap) this reads 0.18-0.26 % low, the
-* project's gear at reltol 1e-4 0.24-0.40 % low and gear at 1e-3 with 4 ps 0.46-0.65 % low
-* (points 0-4 at typ and fast_cold, extracted core), small beside the band's 6-7 % margins.
+* Trapezoidal integration with a 7 ps step cap at reltol 1e-3, for CI's time budget.
+* Against a converged run (trap, reltol 1e-4, 1 ps cap) a 5 ps cap read 0.18-0.26 % low (the
+* project's gear at reltol 1e-4 0.24-0.40 % low), and 7 ps reads a further 0.26 % low at
+* typ (fmax 6.2552 against 6.2712 GHz) at 20 % less CPU, small beside the band's 7 % margins.
 option reltol=1e-3 method=trap
-tran 5p $&tend 0 5p
+tran 7p $&tend 0 7p
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
 let tail_drop = v(xdut.itail_b) - v(xdut.itail)

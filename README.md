@@ -133,7 +133,8 @@ the coils.
 
 The corner crossings (slow and cold; fast and hot at 1.08 V; ff transistors with wcs
 passives at 1.32 V and -40 C; ss with bcs passives at 1.08 V and 105 C) are run outside CI
-by `make crossings`; doc/crossings.md holds their figures.
+by `make crossings`; doc/crossings.md holds their figures. Those runs predate the replica
+regulator and the on switches' vlo bias, and have not been repeated since.
 
 ## Ports
 
@@ -189,4 +190,5 @@ and `make flow` run the sequencer's testbench and its OpenROAD flow by hand, and
 | benches/ | ngspice decks and their post scripts; benches/model (the model bench) and benches/seqtest (the sequencer's testbench and reset test) are command benches |
 | python/cuprix/measure.py | the measurements (frequency, amplitude, settling, band and wake-up figures); tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/attempts/ | the recorded attempts at the rows that stay out of reach (out_of_reach in signoff/cuprix.toml) |
 | doc/design_review.rst | the review findings, their severity and the test or run that shows each fix; doc/design-notes.md: design failures, causes and fixes |

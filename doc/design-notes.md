@@ -396,6 +396,10 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   the fast corner gives the most swing.
 - Fix: none yet. The row is a stretch row that gates nothing; a swing limit, which F4's
   pair stress also asks for, is the likely remedy.
+- Later: the replica regulator (note 21) did not help. Across the bench's step it is open
+  at 1.08 V and regulates at 1.32 V, so the swing, and with it the averaged capacitance,
+  now changes between the two ends at every corner. The CI run of 36bcd9a read 68-124
+  MHz/V, the most at typ.
 
 
 ## 21. A replica regulator limits the swing at the highest supply (F4)
@@ -485,7 +489,13 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
 | startup at slow_hot: trap, 5 ps cap                       | 99 s; swing 0.70333 V against gear's 0.70043 V           |
 | clockstop at fast_hot: trap, reltol 1e-3                  | iavdd_ua 0.84559 against 0.845599; ready_fall_ns 0.322 against 0.318 |
 
-- Fix: wakeup, startup, bandtoggle, clockstop and pushing run trap at reltol 1e-3. The
+| highband at typ: 6 ps and 7 ps caps against 5 ps           | 8 % and 20 % less CPU; fmax 0.12 % and 0.26 % lower       |
+| wakeup at typ: 16 ps cap                                  | vbuf_v 0.89612 V against 0.89556 V with 12 ps             |
+| startup at slow_hot: 6 ps cap                             | swing 0.62379 V against 0.62391 V with 5 ps               |
+
+- Fix: wakeup, startup, bandtoggle, clockstop and pushing run trap at reltol 1e-3, and
+  highband, wakeup and startup take the coarser caps above (the low band keeps 12 ps,
+  because reading low would flatter its bottom, 0.45 % inside its limit at fast_hot). The
   stress bench takes one point a run (stress_point, signoff's `at`), so its runs go side
   by side. The bank-unit fault judges a typ-only copy of the model row
   (model_agreement_typ), which it fails at every corner (3.5-4.7 %).
