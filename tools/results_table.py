@@ -67,7 +67,7 @@ def main():
         if item["text"].startswith("there is no [[bench]]"):
             status = "not built"
         if spec["name"] in pending and item["status"] != "pass":
-            status += " (pending)"
+            status += " (out of reach, pending)" if spec.get("out_of_reach") else " (pending)"
         about = spec.get("about", spec["name"])
         print(f"| {about} ({spec['name']}) | {limit(spec)} | {item['text']} | {status} |")
     if missing:

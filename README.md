@@ -40,7 +40,7 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-bf6f63f (`bash .ci/run`), written by tools/results_table.py from its report. Every
+1baf28a (`bash .ci/run`), written by tools/results_table.py from its report. Every
 transistor bench simulates the extracted core (Magic's capacitance extraction of
 layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
 bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
@@ -48,66 +48,68 @@ the sequencer runs as its RTL. signoff's own table calls these runs "schematic",
 the bias cell and the buffer are. model_agreement compares the Verilog-A model with those
 transistors, logic_bench and logic_reset come from the RTL in Icarus, and the flow rows
 from the routed sequencer. The verdict was **SIGNOFF OPEN: every row that failed is on
-signoff/pending (signoff/core.toml: SIGNOFF PASS)**. Each result names the worst figure,
+signoff/pending, each as out of reach with its recorded attempts (signoff/core.toml:
+SIGNOFF PASS)**. Each result names the worst figure,
 the corner that gave it and the spread over all the row's runs; a row marked pending is
 listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.993188 V (at least 0.3) at typ | met |
-| Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.823503 V (at least 0.3) at slow_hot; 5 values from 0.8235 to 1.1262 | met |
-| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.05459 GHz (at most 2.11) at fast_hot; 5 values from 1.9902 to 2.0546 | met |
-| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.54575 GHz (at least 2.4835) at fast_cold; 5 values from 2.5457 to 2.5998 | met |
-| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 44.7901 MHz (at least 0) at slow_hot; 5 values from 44.79 to 53.843 | met |
-| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.80061 GHz (at most 5.15) at fast_hot; 5 values from 4.5409 to 4.8006 | met |
-| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.2421 GHz (at least 5.825) at fast_hot; 5 values from 6.2421 to 6.2912 | met |
-| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 140.396 MHz (at least 0) at fast_hot; 5 values from 140.4 to 159.35 | met |
-| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 1.05808 V (at least 0.4) at slow_hot; 5 values from 1.0581 to 1.3958 | met |
-| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.70283 V (at least 0.4) at slow_hot; 5 values from 0.70283 to 1.3111 | met |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.802374 V (at least 0.3) at slow_hot; 5 values from 0.80237 to 1.1164 | met |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.468824 V (at least 0.3) at slow_hot; 5 values from 0.46882 to 0.9691 | met |
-| Power from the supply pins in the high band (power) | at most 15 mW | 5.62644 mW (at most 15) at typ | met |
-| Ready after enable (wake_ready) | at most 500 ns | 418.409 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.41 | met |
-| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.024729 % (at most 10) at slow_hot; 5 values from 0.00095687 to 0.024729 | met |
-| Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.057215 % (at most 0.5) at slow_hot; 5 values from 0.0023425 to 0.057215 | met |
-| Power-down current from the analog supply (powerdown) | at most 5 uA | 0.858915 uA (at most 5) at fast_hot | met |
-| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.700431 V (at least 0.4) at slow_hot; 5 values from 0.70043 to 1.3094 | met |
-| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 1.07212 V (at least 0.4) at typ sample 6; 8 values from 1.0721 to 1.0825 | met |
-| Model frequency against the transistors (model_agreement) | at most 2 % | 0.7121 % (at most 2) at slow_hot; 5 values from 0.4241 to 0.7121 | met |
+| Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.896123 V (at least 0.3) at typ | met |
+| Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.793278 V (at least 0.3) at slow_hot; 5 values from 0.79328 to 0.9693 | met |
+| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.10039 GHz (at most 2.11) at fast_hot; 5 values from 1.9904 to 2.1004 | met |
+| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.59337 GHz (at least 2.4835) at slow_hot; 5 values from 2.5934 to 2.6592 | met |
+| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 45.081 MHz (at least 0) at slow_hot; 5 values from 45.081 to 80.36 | met |
+| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.79309 GHz (at most 5.15) at fast_hot; 5 values from 4.5236 to 4.7931 | met |
+| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.23876 GHz (at least 5.825) at slow_hot; 5 values from 6.2388 to 6.2641 | met |
+| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 146.127 MHz (at least 0) at slow_hot; 5 values from 146.13 to 192.66 | met |
+| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.848568 V (at least 0.4) at fast_hot; 5 values from 0.84857 to 1.075 | met |
+| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.624336 V (at least 0.4) at slow_hot; 5 values from 0.62434 to 1.0076 | met |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.777205 V (at least 0.3) at slow_hot; 5 values from 0.77721 to 0.96722 | met |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.41459 V (at least 0.3) at slow_hot; 5 values from 0.41459 to 0.88671 | met |
+| Power from the supply pins in the high band (power) | at most 15 mW | 5.23055 mW (at most 15) at typ | met |
+| Ready after enable (wake_ready) | at most 500 ns | 418.42 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.42 | met |
+| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0555291 % (at most 10) at typ; 5 values from 0.0070105 to 0.055529 | met |
+| Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0596818 % (at most 0.5) at slow_hot; 5 values from 0.0019194 to 0.059682 | met |
+| Power-down current from the analog supply (powerdown) | at most 5 uA | 1.10454 uA (at most 5) at fast_hot | met |
+| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.623789 V (at least 0.4) at slow_hot; 5 values from 0.62379 to 1.0076 | met |
+| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.925067 V (at least 0.4) at typ sample 5; 8 values from 0.92507 to 1.0207 | met |
+| Model frequency against the transistors (model_agreement) | at most 2 % | 0.7602 % (at most 2) at slow_hot; 5 values from 0.4572 to 0.7602 | met |
 | Sequencer self-checking bench: failures (logic_bench) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer outputs unknown after reset (logic_reset) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer routed: DRC and antenna violations (flow_violations) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer worst setup and hold slack, slow corner, 5 % derate (flow_slack_slow) | at least 0 ns | 0.284 ns (at least 0) at typ | met |
 | Sequencer worst setup and hold slack, fast corner, 5 % derate (flow_slack_fast) | at least 0 ns | 0.12 ns (at least 0) at typ | met |
-| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -115.94 dBc/Hz (at most -110) at slow_hot; 5 values from -118.95 to -115.94 | met (stretch) |
-| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 113.865 MHz/V (at most 50) at fast_cold; 5 values from 2.1221 to 113.86, 3 outside | missed (stretch, printed only) |
-| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.00042 uA (at most 5) at fast_hot dvdd=1.08 | met |
-| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.678118 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
-| Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.358 ns (at most 500) at slow_cold dvdd=1.32 | met |
-| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 1.05709 V (at least 0.3) at fast_hot dvdd=1.08 | met |
-| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.0153491 % (at most 10) at slow_cold | met |
-| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.00353603 % (at most 0.5) at slow_cold | met |
-| Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.414 ns (at most 80) at slow_cold | met |
-| Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 0.845599 uA (at most 5) at fast_hot | met |
-| en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.317626 ns (at most 5) at fast_hot | met |
-| NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.39828 V (at most 1.32) at fast_cold | missed (pending) |
-| PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.51428 V (at most 1.32) at fast_cold | missed (pending) |
-| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.34874 V (at most 1.32) at fast_cold | missed (pending) |
-| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.34678 V (at most 1.32) at fast_cold | missed (pending) |
-| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.22881 V (at most 1.32) at fast_cold | met |
-| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.32617 V (at most 1.32) at fast_cold | missed (pending) |
-| Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32344 V (at most 1.32) at fast_cold | missed (pending) |
-| Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.34271 V (at most 1.32) at fast_cold | missed (pending) |
+| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -114.18 dBc/Hz (at most -110) at fast_hot; 5 values from -117.84 to -114.18 | met (stretch) |
+| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 124.025 MHz/V (at most 50) at typ; 5 values from 68.091 to 124.03, 5 outside | missed (stretch, printed only) |
+| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.2411 uA (at most 5) at fast_hot dvdd=1.08 | met |
+| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.925802 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
+| Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.36 ns (at most 500) at slow_cold dvdd=1.32 | met |
+| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 0.821074 V (at least 0.3) at fast_hot dvdd=1.08 | met |
+| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.177653 % (at most 10) at slow_cold | met |
+| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.0100435 % (at most 0.5) at slow_cold | met |
+| Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.4151 ns (at most 80) at slow_cold | met |
+| Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 1.37501 uA (at most 5) at fast_hot | met |
+| en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.321766 ns (at most 5) at fast_hot | met |
+| NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.15963 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.85932 to 1.1596 | met |
+| PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.26333 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.9963 to 1.2633 | met |
+| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33433 V (at most 1.32) at fast_cold stress_point=7; 16 values from 0.93717 to 1.3343, 8 outside | missed (out of reach, pending) |
+| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32696 V (at most 1.32) at fast_cold stress_point=6; 16 values from 0.88805 to 1.327, 8 outside | missed (out of reach, pending) |
+| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.15502 V (at most 1.32) at fast_cold stress_point=5; 16 values from 0.45508 to 1.155 | met |
+| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.2691 V (at most 1.32) at fast_hot stress_point=3; 16 values from 1.202 to 1.2691 | met |
+| Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.3207 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3203 to 1.3207, 16 outside | missed (out of reach, pending) |
+| Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33806 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3268 to 1.3381, 16 outside | missed (out of reach, pending) |
+| Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 0.745 % (at most 2) at typ | met |
 
 The same run printed for review: at typical the low band's tail current, the header's
 drop and the stack's headroom (wakeup), and the L2 switch's on-resistance from its voltage
-and its blocking capacitor's current (highband, 3.33 ohm at typical). The phase-noise
+and its blocking capacitor's current (highband, 3.65 ohm at typical). The phase-noise
 figure is an estimate from .noise at the operating point and the tank's Q (about 7.5 with
 the core off), not a periodic noise analysis. Supply pushing, a stretch row that gates
-nothing, misses 50 MHz/V at three corners (114 MHz/V at fast_cold, where the frequency
-falls as the swing grows with avdd). All three planted faults of this configuration were
+nothing, misses 50 MHz/V at every corner (68 to 124 MHz/V, the most at typ: the
+regulator is open at 1.08 V and holds the swing at 1.32 V, design note 20). All three planted faults of this configuration were
 caught: the bias divider left on in power-down (powerdown), bank bit 2 built with bit 1's
-unit count (model_agreement), and a band change that leaves ready high (logic_bench); the
+unit count (model_agreement_typ), and a band change that leaves ready high (logic_bench); the
 missing via at a bank plate is caught by lvs in signoff/core.toml.
 
 The tuning range of each code at the five corners (doc/tuning.png, `make plots` from that
@@ -124,7 +126,7 @@ run's model parameters) follows it.
 The core is drawn by layout/core.tcl through Magic's IHP device generators (`make layout`)
 and signed off by `signoff run signoff/core.toml`: zero DRC errors in the kit's KLayout
 deck, an LVS match, extracted capacitance, and the bank's step linearity (row bank_dnl,
-0.0655 LSB at fast_hot against 0.5). It measures 302.0 um by 231.8 um (70,004 um2), with 1069 fF of extracted wiring capacitance. The cross-coupled pairs are interdigitated with dummies, the bank
+0.0656 LSB at fast_hot against 0.5). It measures 302.0 um by 231.8 um (70,004 um2), with 1129 fF of extracted wiring capacitance. The cross-coupled pairs are interdigitated with dummies, the bank
 units and switches and the varactors are mirrored about the tank's axis, and the L2
 switch sits on the axis at the east edge, next to the ports tp, tn, la and lb that face
 the coils.
