@@ -26,8 +26,10 @@ set wr_vecnames
 set numdgt=13
 
 * point times
+* Each later point settles within 0.05 % in 60 ns at the five corners (80 ns before
+* the regulator and vlo).
 let tfirst = 200n
-let tpoint = 80n
+let tpoint = 60n
 let tedge = 100p
 let dv = @vdvdd[dc]
 

@@ -24,7 +24,8 @@ set numdgt=13
 * The first point runs 300 ns: the tank's start from noise, then sa and sb recharging
 * after the swing's rectification (about 2 x 2 kohm with 12 pF), left it 0.05 % short at 200 ns.
 let tfirst = 300n
-let tpoint = 70n
+* Each later point settles within 0.05 % in 55 ns at the five corners.
+let tpoint = 55n
 let tedge = 100p
 let dv = @vdvdd[dc]
 

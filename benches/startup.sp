@@ -19,10 +19,10 @@ Rcen cen_s core_en 100
 .control
 set wr_singlescale
 set wr_vecnames
-* Trapezoidal integration at reltol 1e-3 with a 6 ps cap: gear damps the tank, and at
+* Trapezoidal integration at reltol 1e-3 with an 8 ps cap: gear damps the tank, and at
 * slow_hot it read the swing 0.4 % lower than trap with 5 ps (0.70043 against 0.70333 V);
-* 6 ps reads within 0.02 % of 5 ps there (0.62379 against 0.62391 V).
+* 8 ps reads within 0.3 % of 6 ps there (0.62578 against 0.62379 V) at 30 % less CPU.
 option reltol=1e-3 method=trap
-tran 6p 315n 0 6p
+tran 8p 315n 0 8p
 wrdata startup.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(core_en)
 .endc

@@ -488,14 +488,23 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
 | wakeup at typ: trap, reltol 1e-3, 12 ps cap               | 171 s against 354 s; vbuf_v 0.99305 V against 0.99319 V, ready_ns the same |
 | startup at slow_hot: trap, 5 ps cap                       | 99 s; swing 0.70333 V against gear's 0.70043 V           |
 | clockstop at fast_hot: trap, reltol 1e-3                  | iavdd_ua 0.84559 against 0.845599; ready_fall_ns 0.322 against 0.318 |
-
-| highband at typ: 6 ps and 7 ps caps against 5 ps           | 8 % and 20 % less CPU; fmax 0.12 % and 0.26 % lower       |
+| highband at typ: 6 ps and 7 ps caps against 5 ps          | 8 % and 20 % less CPU; fmax 0.12 % and 0.26 % lower       |
 | wakeup at typ: 16 ps cap                                  | vbuf_v 0.89612 V against 0.89556 V with 12 ps             |
 | startup at slow_hot: 6 ps cap                             | swing 0.62379 V against 0.62391 V with 5 ps               |
+| startup: 8 ps cap                                         | 30 % less CPU; swing 0.62578 V at slow_hot, 0.96101 V at typ |
+| highband: 60 ns a point in place of 80 ns, five corners   | every point settles; 25 % less CPU; fmax within 0.05 %    |
+| lowband: 55 ns a point in place of 70 ns, five corners    | every point settles; figures within 0.1 % (overlap 1.3 %) |
 
 - Fix: wakeup, startup, bandtoggle, clockstop and pushing run trap at reltol 1e-3, and
   highband, wakeup and startup take the coarser caps above (the low band keeps 12 ps,
-  because reading low would flatter its bottom, 0.45 % inside its limit at fast_hot). The
+  because reading low would flatter its bottom, 0.45 % inside its limit at fast_hot); the
+  band benches hold each point 60 ns (high) and 55 ns (low). The
   stress bench takes one point a run (stress_point, signoff's `at`), so its runs go side
   by side. The bank-unit fault judges a typ-only copy of the model row
-  (model_agreement_typ), which it fails at every corner (3.5-4.7 %).
+  (model_agreement_typ), since it failed the row at every corner (3.5-4.7 % in the CI run
+  of dc178f0).
+- The CI runs of the regulator's first versions, f8c1009 and 36bcd9a, took 1392 s and
+  1584 s on 8 cores and 9,872 s and 11,219 s of CPU, and that of 1baf28a (7 ps, 16 ps,
+  6 ps) 1556 s and 10,928 s. The same decks ran 5-35 % longer from one run to the next on
+  this machine, so the shorter points and the 8 ps start-up were taken to keep a margin
+  under 10,800 s.
