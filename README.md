@@ -40,7 +40,7 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-1baf28a (`bash .ci/run`), written by tools/results_table.py from its report. Every
+a079e90 (`bash .ci/run`), written by tools/results_table.py from its report. Every
 transistor bench simulates the extracted core (Magic's capacitance extraction of
 layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
 bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
@@ -57,23 +57,23 @@ listed in signoff/pending with its reason.
 |---|---|---|---|
 | Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.896123 V (at least 0.3) at typ | met |
 | Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.793278 V (at least 0.3) at slow_hot; 5 values from 0.79328 to 0.9693 | met |
-| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.10039 GHz (at most 2.11) at fast_hot; 5 values from 1.9904 to 2.1004 | met |
-| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.59337 GHz (at least 2.4835) at slow_hot; 5 values from 2.5934 to 2.6592 | met |
-| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 45.081 MHz (at least 0) at slow_hot; 5 values from 45.081 to 80.36 | met |
-| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.79309 GHz (at most 5.15) at fast_hot; 5 values from 4.5236 to 4.7931 | met |
-| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.23876 GHz (at least 5.825) at slow_hot; 5 values from 6.2388 to 6.2641 | met |
-| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 146.127 MHz (at least 0) at slow_hot; 5 values from 146.13 to 192.66 | met |
-| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.848568 V (at least 0.4) at fast_hot; 5 values from 0.84857 to 1.075 | met |
-| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.624336 V (at least 0.4) at slow_hot; 5 values from 0.62434 to 1.0076 | met |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.777205 V (at least 0.3) at slow_hot; 5 values from 0.77721 to 0.96722 | met |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.41459 V (at least 0.3) at slow_hot; 5 values from 0.41459 to 0.88671 | met |
-| Power from the supply pins in the high band (power) | at most 15 mW | 5.23055 mW (at most 15) at typ | met |
+| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.10039 GHz (at most 2.11) at fast_hot; 5 values from 1.9905 to 2.1004 | met |
+| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.59261 GHz (at least 2.4835) at slow_hot; 5 values from 2.5926 to 2.6586 | met |
+| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 44.4928 MHz (at least 0) at slow_hot; 5 values from 44.493 to 80.107 | met |
+| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.79313 GHz (at most 5.15) at fast_hot; 5 values from 4.5234 to 4.7931 | met |
+| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.23687 GHz (at least 5.825) at slow_hot; 5 values from 6.2369 to 6.264 | met |
+| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 145.913 MHz (at least 0) at slow_hot; 5 values from 145.91 to 191.86 | met |
+| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.848556 V (at least 0.4) at fast_hot; 5 values from 0.84856 to 1.075 | met |
+| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.621619 V (at least 0.4) at slow_hot; 5 values from 0.62162 to 1.0076 | met |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.776586 V (at least 0.3) at slow_hot; 5 values from 0.77659 to 0.96723 | met |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.412921 V (at least 0.3) at slow_hot; 5 values from 0.41292 to 0.88676 | met |
+| Power from the supply pins in the high band (power) | at most 15 mW | 5.2312 mW (at most 15) at typ | met |
 | Ready after enable (wake_ready) | at most 500 ns | 418.42 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.42 | met |
 | Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0555291 % (at most 10) at typ; 5 values from 0.0070105 to 0.055529 | met |
 | Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0596818 % (at most 0.5) at slow_hot; 5 values from 0.0019194 to 0.059682 | met |
 | Power-down current from the analog supply (powerdown) | at most 5 uA | 1.10454 uA (at most 5) at fast_hot | met |
-| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.623789 V (at least 0.4) at slow_hot; 5 values from 0.62379 to 1.0076 | met |
-| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.925067 V (at least 0.4) at typ sample 5; 8 values from 0.92507 to 1.0207 | met |
+| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.625776 V (at least 0.4) at slow_hot; 5 values from 0.62578 to 1.008 | met |
+| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.925845 V (at least 0.4) at typ sample 5; 8 values from 0.92585 to 1.0212 | met |
 | Model frequency against the transistors (model_agreement) | at most 2 % | 0.7602 % (at most 2) at slow_hot; 5 values from 0.4572 to 0.7602 | met |
 | Sequencer self-checking bench: failures (logic_bench) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer outputs unknown after reset (logic_reset) | at most 0 | 0 (at most 0) at typ | met |

@@ -507,4 +507,4 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   1584 s on 8 cores and 9,872 s and 11,219 s of CPU, and that of 1baf28a (7 ps, 16 ps,
   6 ps) 1556 s and 10,928 s. The same decks ran 5-35 % longer from one run to the next on
   this machine, so the shorter points and the 8 ps start-up were taken to keep a margin
-  under 10,800 s.
+  under 10,800 s. The CI run of a079e90 then took 1256 s on 8 cores and 8,648 s of CPU.
