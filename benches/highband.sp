@@ -26,8 +26,8 @@ set wr_vecnames
 set numdgt=13
 
 * point times
-* Each later point settles within 0.05 % in 60 ns at the five corners (80 ns before
-* the regulator and vlo).
+* Each later point settled within 0.05 % in 60 ns at the five corners (test runs of
+* a079e90's circuit and its CI run).
 let tfirst = 200n
 let tpoint = 60n
 let tedge = 100p

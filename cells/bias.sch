@@ -381,8 +381,8 @@ C {lab_pin.sym} 3000 -230 0 1 {name=l2011 lab=vlo}
 C {lab_pin.sym} 3000 -170 0 1 {name=l2012 lab=vss}
 T {0.63 kohm: vlo = avdd/20 (54-67 mV), the on switches' drain/source level, which keeps them above vss
 on the tank's ripple (about 30 mV). RD3 and RD4 are 0.27 um shorter in all than one resistor, since the second pair of heads adds 70 ohm} 3040 -240 0 0 0.20 0.20 {}
-T {Replica regulator: at 1.32 V the core's supply xt is held near 1.1 V, which limits the swing (thin-oxide stress).} 4600 -1240 0 0 0.25 0.25 {}
-T {At 1.08 V vref sits above fb and hg falls to vss, so the pass devices add only their 11 mV.} 4600 -1210 0 0 0.25 0.25 {}
+T {Replica regulator: at 1.32 V diode B's supply xb is held near 1.1 V, and MPRG, on the same gate, holds the tail alike, which limits the swing (thin-oxide stress).} 4600 -1240 0 0 0.25 0.25 {}
+T {At 1.08 V vref sits above fb and hg falls to about 0.1 V (slow_cold), so the pass devices add little drop.} 4600 -1210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -1000 0 0 {name=MPRG l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4620 -1050 4620 -1030 {lab=xt}
 N 4620 -970 4620 -950 {lab=itail}
@@ -422,7 +422,7 @@ T {22 kohm of rppd: vref about 0.66 V, so xb is held near 1.1 V at 1.32 V and th
 C {sg13g2_pr/rhigh.sym} 4600 -100 0 0 {name=RREFH w=1u l=2.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 -130 0 1 {name=l9019 sig_type=std_logic lab=vrh}
 C {lab_pin.sym} 4600 -70 0 1 {name=l9020 sig_type=std_logic lab=vss}
-T {4 kohm of rhigh (-2300 ppm/K) against rppd's +170: vref falls about 2 % from -40 to 105 C, where the PMOS pair's stress grows} 4640 -140 0 0 0.20 0.20 {}
+T {4 kohm of rhigh (-2300 ppm/K) against rppd's +170: vref falls about 1.6 % from -40 to 105 C, where the PMOS pair's stress grows} 4640 -140 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MEA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4620 -50 4620 -30 {lab=o1}
 N 4620 30 4620 50 {lab=eat}

@@ -61,5 +61,5 @@ T {mirror of RLN} 1440 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RCM w=10u l=0.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -330 0 1 {name=l21 lab=avdd}
 C {lab_pin.sym} 1400 -270 0 1 {name=l22 lab=vl}
-T {common-mode drop, about 40 ohm: the loads' top sits 40-70 mV under avdd, so a drain
-that overshoots when its device cuts off stays under avdd (F4); the differential gain is unchanged} 1440 -340 0 0 0.18 0.18 {}
+T {common-mode drop, 28 ohm: the loads' top sits 30-60 mV under avdd, so a drain
+that overshoots when its device cuts off stays under avdd (F4); to first order the differential gain is unchanged} 1440 -340 0 0 0.18 0.18 {}

@@ -211,7 +211,7 @@ yet.
        gates at vss (design note 8). A replica regulator in the bias cell holds the
        core's supply near 1.1 V at 1.32 V and caps the high band's tail there, which
        limits the swing (design note 21). The on switches' drain and source sit at vlo
-       (avdd/20), the gate drivers are wider, and the buffer's loads hang from a 40 ohm
+       (avdd/20), the gate drivers are wider, and the buffer's loads hang from a 28 ohm
        common-mode resistor (design notes 21 and 22).
      - The stress bench's rows stress_* at fast_cold and fast_hot on the extracted core,
        one run a point. The pairs, the varactors and the buffer are now under 1.32 V.

@@ -15,7 +15,7 @@ The core is a complementary cross-coupled pair. The PMOS pair is AC-coupled and 
 the tail's mirror, under a header that cuts the supply in power-down. A PMOS-mirror bias
 cell sets the tail current from an external reference. Its replica regulator holds the
 core's supply near 1.1 V when avdd is high, which keeps the thin oxide within the highest
-supply, and is fully on at 1.08 V. A differential common-source
+supply, and is nearly fully on at 1.08 V. A differential common-source
 buffer drives the mixer's switching quad. A SystemVerilog sequencer enables the bias,
 releases the core and then asserts ready. The coils are placed outside the drawn core and
 are represented by lumped models with a Q of 12.

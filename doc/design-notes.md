@@ -426,14 +426,14 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   bottom of its swing, so lowering the supply lowers its gate line with it and gains
   nothing. Only less swing helps there. Where the loop regulates, MPRG is a current
   source of about five times the replica's current, which caps the high band's tail at
-  fast_cold near 1.4 mA. At 1.08 V fb stays under vref, hg sits near vss and both pass
+  fast_cold near 1.4 mA. At 1.08 V fb stays under vref, hg sits near 0.1 V and both pass
   devices are switches, so the slow corners keep their current.
 - Fix: the bias cell's replica regulator. MPRG (400 um) sits under the pair header MPHT
   and MPRGB under diode B's header. The amplifier (MEA1-MEA4, MEO) holds 0.6 of diode B's
   supply at vref, made by 25 uA from diode A's mirror in 22 kohm of rppd and 4 kohm of
   rhigh, whose negative TC lowers the target hot. CHG (1.35 pF on hg) is the loop's one
   slow node. The pass devices sit below the headers, because a header whose source rode
-  on the regulated node coupled its ripple into tonb. The buffer's loads hang from a 40
+  on the regulated node coupled its ripple into tonb. The buffer's loads hang from a 28
   ohm common-mode resistor (RCM), so that a drain overshooting at cut-off stays under
   avdd. Stress bench on the merged tree (extracted core): NMOS pair 1.163 V and PMOS pair
   1.263 V at fast_cold, 1.108 V and 1.155 V at fast_hot; buffer 1.265 V. The stress rows
@@ -445,6 +445,12 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   at avdd; pdown then read 1.10 uA. The pushing bench's step from 1.08 V to 1.32 V now
   hands the core to the regulator, which at slow_cold settled only 250 ns after the step,
   so the bench runs to 560 ns.
+- Waveforms (wakeup at fast_cold and slow_cold, the deck of a93cfcc with hg, xb, fb and
+  vref saved): at fast_cold hg slews from vss for about 100 ns after bias_en and settles
+  near 150 ns, some 20 ns after core_en, with no ringing; the core's start-up takes that
+  up within N_CORE (wake_amplitude 0.045 % there). At slow_cold fb stays 25 mV under vref
+  and hg rests at 0.11 V, not at vss, because the diode-loaded first stage has little
+  gain; MPRG then sees 0.97 V of gate drive instead of 1.08 V.
 - The bias row: widening each driver that rode past a rail moved the excess to the next
   one. tonb's pull-down (MNT3, 4u to 12u) fixed MPT3 (1.3234 V), and then hi rode 2 mV
   over avdd (MNH1, 1.3219 V); the NOR's series PMOS MPH1/MPH2 (1u to 3u) fixed hi, and
