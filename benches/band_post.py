@@ -5,7 +5,8 @@ import sys
 
 from post_common import measure, run
 
-POINTS = 16
+# A converged reference run holds one point (tools/converged.py)
+POINTS = int(sys.argv[2]) if len(sys.argv) > 2 else 16
 
 # Each point is measured over the last two windows of its span. A frequency or
 # amplitude that still moves between them fails the run, because the band rows
@@ -56,6 +57,8 @@ def main(bench):
                  f"moves between the last two {WINDOW * 1e9:.4g} ns windows by more than "
                  f"{measure.SETTLED_FREQ_PCT} % or {measure.SETTLED_AMP_PCT} %: " + ", ".join(unsettled))
 
+    if POINTS < 16:
+        return
     figures = measure.band_figures(rows)
     for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "swing_v", "buffer_v", "power_mw"):
         print(f"{name} = {figures[name]:.6g}")

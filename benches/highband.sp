@@ -17,6 +17,27 @@ Rcen cen_s core_en 100
 .save v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
 + v(xdut.la) v(xdut.xcore.sa) v(xdut.xcore.sb)
 
+* Point times and step
+* Each later point settled within 0.05 % in 60 ns at the five corners (test runs of
+* a079e90's circuit and its CI run).
+* step_cap and tran_reltol are raised only for the converged reference run.
+.param tfirst=200n tpoint=60n step_cap=7p tran_reltol=1e-3
+.csparam tfirst={tfirst} tpoint={tpoint} step_cap={step_cap} tran_reltol={tran_reltol}
+
+* Step control at the band's edges
+* ngspice keeps one step cap for a whole run. This isolated 70 GHz source on a capacitor
+* (half a cycle a step at the 7 ps cap, so it cannot alias) holds the step near 2 ps over
+* the last 25 ns of the two points that set fmin (point 14, code 0 at 1.0 V) and fmax
+* (point 4, code 7 at 0.2 V), where trap's phase error at 7 ps would read the tank
+* 0.4-0.6 % low. It makes no breakpoints and shares no net with the macro.
+* The window edges are whole params because numparam misreads a sum inside a B-line brace.
+.param fine_span=25n
+.param fine_a0={tfirst + 4*tpoint - fine_span} fine_a1={tfirst + 4*tpoint + 1n}
+.param fine_b0={tfirst + 14*tpoint - fine_span} fine_b1={tfirst + 14*tpoint + 1n}
+Bfine fine 0 V = sin(4.398230e11*time) * 0.5 * (tanh((time - {fine_a0})/0.2n) - tanh((time - {fine_a1})/0.2n)
++ + tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
+Cfine fine 0 1p
+
 * one blocking-capacitor unit, for the corner's MIM value
 XCREF cref 0 cap_cmim w=29.8u l=29.8u m=1
 VCREF cref 0 0
@@ -25,11 +46,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=13
 
-* point times
-* Each later point settled within 0.05 % in 60 ns at the five corners (test runs of
-* a079e90's circuit and its CI run).
-let tfirst = 200n
-let tpoint = 60n
 let tedge = 100p
 let dv = @vdvdd[dc]
 
@@ -84,8 +100,8 @@ set c_block = $&c_block
 * Against a converged run (trap, reltol 1e-4, 1 ps cap) a 5 ps cap read 0.18-0.26 % low (the
 * project's gear at reltol 1e-4 0.24-0.40 % low), and 7 ps reads a further 0.26 % low at
 * typ (fmax 6.2552 against 6.2712 GHz) at 20 % less CPU, small beside the band's 7 % margins.
-option reltol=1e-3 method=trap
-tran 7p $&tend 0 7p
+option reltol=$&tran_reltol method=trap
+tran $&step_cap $&tend 0 $&step_cap
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
 let tail_drop = v(xdut.itail_b) - v(xdut.itail)

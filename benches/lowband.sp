@@ -15,17 +15,33 @@ Vcen cen_s 0 {dvdd}
 Rcen cen_s core_en 100
 
 .save v(xdut.tp) v(xdut.tn) v(outp) v(outn) i(vavdd) i(vdvdd) v(xdut.itail) v(xdut.itail_b)
+
+* Point times and step
+* The first point runs 300 ns: the tank's start from noise, then sa and sb recharging
+* after the swing's rectification (about 2 x 2 kohm with 12 pF), left it 0.05 % short at 200 ns.
+* Each later point settles within 0.05 % in 55 ns at the five corners.
+* step_cap and tran_reltol are raised only for the converged reference run.
+.param tfirst=300n tpoint=55n step_cap=12p tran_reltol=1e-3
+.csparam tfirst={tfirst} tpoint={tpoint} step_cap={step_cap} tran_reltol={tran_reltol}
+
+* Step control at the band's edges
+* ngspice keeps one step cap for a whole run. This isolated 40 GHz source on a capacitor
+* (about half a cycle a step at the 12 ps cap, so it cannot alias) holds the step near
+* 3 ps over the last 25 ns of the two points that set fmin (point 14, code 0 at 1.0 V)
+* and fmax (point 4, code 7 at 0.2 V), where trap's phase error at 12 ps would read the
+* tank 0.18 % low. It makes no breakpoints and shares no net with the macro.
+* The window edges are whole params because numparam misreads a sum inside a B-line brace.
+.param fine_span=25n
+.param fine_a0={tfirst + 4*tpoint - fine_span} fine_a1={tfirst + 4*tpoint + 1n}
+.param fine_b0={tfirst + 14*tpoint - fine_span} fine_b1={tfirst + 14*tpoint + 1n}
+Bfine fine 0 V = sin(2.513274e11*time) * 0.5 * (tanh((time - {fine_a0})/0.2n) - tanh((time - {fine_a1})/0.2n)
++ + tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
+Cfine fine 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=13
 
-* point times
-* The first point runs 300 ns: the tank's start from noise, then sa and sb recharging
-* after the swing's rectification (about 2 x 2 kohm with 12 pF), left it 0.05 % short at 200 ns.
-let tfirst = 300n
-* Each later point settles within 0.05 % in 55 ns at the five corners.
-let tpoint = 55n
 let tedge = 100p
 let dv = @vdvdd[dc]
 
@@ -77,8 +93,8 @@ alter @vcode0[pwl] = [ $pwl_code0 ]
 * Against a converged run (trap, reltol 1e-4, 2 ps cap) this reads 0.08-0.17 % low, the
 * project's gear at reltol 1e-4 0.03-0.17 % low and gear at 1e-3 with 8 ps 0.15-0.33 % low
 * (points 0-3 at typ and fast_cold, extracted core).
-option reltol=1e-3 method=trap
-tran 12p $&tend 0 12p
+option reltol=$&tran_reltol method=trap
+tran $&step_cap $&tend 0 $&step_cap
 let tank = v(xdut.tp) - v(xdut.tn)
 let buffer = v(outp) - v(outn)
 let tail_drop = v(xdut.itail_b) - v(xdut.itail)

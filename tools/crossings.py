@@ -3,6 +3,7 @@
 # crossings.py: runs the crossing corners, writes doc/crossings.md
 # ----------------------------------------------------------------------------
 import argparse
+import os
 import subprocess
 import sys
 import time
@@ -24,9 +25,12 @@ CROSSINGS = {
     "ff_wcs_hot":   "ff, 1.32 V, 105 C, wcs passives",
 }
 JOBS = [(bench, corner)
-        for bench in ("lowband", "highband", "startup")
-        for corner in ("slow_cold", "fast_hot_low", "ff_wcs_cold", "ss_bcs_hot")]
+        for bench in ("lowband", "highband", "startup", "stress", "loopgain")
+        for corner in CROSSINGS]
 JOBS += [("pdown", "fast_hot_low"), ("pdown", "ff_wcs_hot"), ("clockstop", "ff_wcs_hot")]
+
+# Band edges: the margin each crossing keeps against the limit
+EDGE_MARGIN_PCT = 1.0
 
 
 def command(bench, corner):
@@ -111,12 +115,30 @@ def write(results, commit, dirty, jobs):
             "The crossings are listed in the table below.", "",
             "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
     text += [f"| {name} | {what} |" for name, what in CROSSINGS.items()]
+    # Band-edge margins
+    margins, short = [], []
+    for (bench, corner), rows, _, _ in results:
+        for about, (limit, worst, unit, _, _) in rows.items():
+            if "reaches" not in about or not worst:
+                continue
+            bound = float(limit.split()[-1])
+            value = float(worst)
+            margin = (bound - value) / bound * 100 if limit.startswith("at most") else (value - bound) / bound * 100
+            margins.append(f"| {bench} | {corner} | {about} | {worst} {unit} | {margin:+.2f} % |")
+            if margin < EDGE_MARGIN_PCT:
+                short.append(f"- {bench} at {corner}: {about} keeps {margin:+.2f} % ({worst} {unit} against {bound:g}), "
+                             f"below the {EDGE_MARGIN_PCT:g} % margin.")
+    misses += short
+
     text += ["", "## 2. Misses", ""]
     if misses or failures:
         text += ["The rows missed and the runs that failed are listed below.", ""]
         text += misses + failures
     else:
-        text += ["No row was missed and every run completed."]
+        text += ["No row was missed, every band edge kept its margin and every run completed."]
+    text += ["", "Each band edge's margin against its limit, at least "
+             f"{EDGE_MARGIN_PCT:g} % at a crossing, is given in the table below.", "",
+             "| Bench | Crossing | Row | Figure | Margin |", "|---|---|---|---|---|"] + margins
     for number, (bench, corners) in enumerate(by_bench.items(), start=3):
         names = list(corners)
         abouts = []
@@ -144,7 +166,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--report", action="store_true", help="rewrite the file from the last runs in build/crossings")
     options = parser.parse_args()
-    jobs = min(max(options.jobs, 1), 3)
+    jobs = min(max(options.jobs, 1), os.cpu_count() or 1)
     REPORT_ONLY = options.report
     OUT.mkdir(parents=True, exist_ok=True)
     stamp = OUT / "commit.txt"
