@@ -6,7 +6,7 @@ Cuprix pdown: power-down current into avdd, from one transient, band pins in eve
 .include common.spice
 .param band=0 code=0 tune=0.6
 * The coils' noise (cells/coil.spice) is not started: nothing here oscillates.
-.param coil_noise_td=1
+.param coil_noise=0
 Xdut avdd dvdd 0 iref vtune band code2 code1 code0 en clk rst_n ready outp outn cuprix
 * The first edge is at 3.0137 ns, off the 1 ps grid on which Icarus reports its events (as
 * the d_cosim delay is). With trtol 7 a clock edge at 78.000 ns stopped a run with

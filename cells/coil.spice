@@ -4,22 +4,28 @@
 
 * Thermal noise of each loss
 * ngspice's devices are silent in transient, and a balanced oscillator with no noise sits
-* on its metastable point. Each loss therefore carries its thermal noise as a seeded
-* Gaussian current (trrandom, 100 ps steps) across Rp, sigma = sqrt(4kT/Rp/(2 ts)).
-* Benches that only power the macro down start it after their run (coil_noise_td), since
-* each step is a breakpoint that holds the time step to a few ps.
-.param coil_noise_td=0
+* on its metastable point. Each Rp therefore carries its thermal noise, sigma =
+* sqrt(4kT/Rp/(2 ts)) at 300 K, as seeded Gaussian samples every 20 ps that an XSPICE
+* filesource interpolates (cells/coil_noise, one file a coil, written by
+* tools/coil_noise.py). Linear interpolation keeps the noise within 0.5 dB of white up to
+* 6 GHz. The filesource sets no breakpoints: trrandom's did, and its chain died when a step
+* landed on its grid, after which the noise held its last value.
+* A run past 1.5 us stops on the files' closing nan. Benches where nothing oscillates, or
+* where the tank is driven, set coil_noise=0, which zeroes the current.
+.param coil_noise=1 coil_noise_ts=20p
 
 * ---- L1: 1.07 nH, sized from the high band's capacitance ----
 * Series resistance for conductor loss, parallel for substrate loss: 1/Q(w) = Rs/(w L) + w L/Rp.
 * L1 carries current in both bands, so it has Q = 12 at both band centres (w1 = 2 pi 2.3 GHz,
 * w2 = 2 pi 5.5 GHz).
-.subckt coil_l1 a b vss
-.param l=1.07n w1=1.4451e10 w2=3.4558e10
+.subckt coil_l1 a b vss noise_file="$ROOT/cells/coil_noise/l1p.txt"
+.param l=1.07n w1=1.4451e10 w2=3.4558e10 rp={12*l*(w1+w2)}
 L1 a m {l}
 R1 m b {l*w1*w2/(12*(w1+w2))}
-Rp a b {12*l*(w1+w2)}
-In a b dc 0 trrandom(2 100p {coil_noise_td} 0.36u 0)
+Rp a b {rp}
+An %id([a b]) coil_noise
+.model coil_noise filesource(file={noise_file} timerelative=true timescale={coil_noise_ts}
++ timeoffset={1 - coil_noise} amploffset=[0] amplscale=[{coil_noise*sqrt(4*1.380649e-23*300/rp/(2*coil_noise_ts))}])
 Ca a vss 15f
 Cb b vss 15f
 .ends coil_l1
@@ -35,12 +41,14 @@ Cb b vss 2.5f
 
 * ---- L2: 3.76 nH, sized from the low band's capacitance with la's term L2/(1 - w^2 L2 C_la) ----
 * L2 carries current only in the low band, so Q = 12 at w0 = 2 pi 2.3 GHz is its peak.
-.subckt coil_l2 a b vss
-.param l=3.76n w0=1.4451e10
+.subckt coil_l2 a b vss noise_file="$ROOT/cells/coil_noise/l2p.txt"
+.param l=3.76n w0=1.4451e10 rp={24*l*w0}
 L1 a m {l}
 R1 m b {l*w0/24}
-Rp a b {24*l*w0}
-In a b dc 0 trrandom(2 100p {coil_noise_td} 0.25u 0)
+Rp a b {rp}
+An %id([a b]) coil_noise
+.model coil_noise filesource(file={noise_file} timerelative=true timescale={coil_noise_ts}
++ timeoffset={1 - coil_noise} amploffset=[0] amplscale=[{coil_noise*sqrt(4*1.380649e-23*300/rp/(2*coil_noise_ts))}])
 Ca a vss 20f
 Cb b vss 20f
 .ends coil_l2

@@ -107,8 +107,24 @@ def parallel(jobs):
 
 
 def top_lines(header, netlist, *more):
-    return [f'.include "{header}"', f'.include "{netlist}"',
-            f'.include "{ROOT / "cells" / "cuprix.spice"}"', *more]
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{TOP}/cuprix.spice"', *more]
+
+
+# ---- The project's top-level files, with $ROOT written out ----
+# signoff writes out $ROOT in the decks that it runs. These decks are the bench's own, so
+# it writes copies of the top-level files into its run folder (TOP) for them to include.
+TOP = "top"
+TOP_FILES = ("cuprix.spice", "coil.spice", "seq.spice")
+
+
+def with_root(text):
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda _: str(ROOT), text)
+
+
+def write_top(folder):
+    (folder / TOP).mkdir(exist_ok=True)
+    for name in TOP_FILES:
+        (folder / TOP / name).write_text(with_root((ROOT / "cells" / name).read_text()))
 
 
 def bits(code):
@@ -227,7 +243,7 @@ def swing_at(points, code, tune):
 
 def analog_lines(path=ROOT / "cells" / "cuprix.spice"):
     """Port list and element lines of cuprix_analog."""
-    text = Path(path).read_text()
+    text = with_root(Path(path).read_text())
     match = re.search(r"(?ms)^\.subckt\s+cuprix_analog\s+(.*?)$(.*?)^\.ends", text)
     if not match:
         raise BenchError(f"{path} holds no subckt cuprix_analog")
@@ -236,8 +252,14 @@ def analog_lines(path=ROOT / "cells" / "cuprix.spice"):
     return match[1].split(), lines
 
 
+def subckt_of(words):
+    """The subcircuit that an instance line names: its last word before any name=value."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower() if names else ""
+
+
 def is_coil(words):
-    return words[0][0].lower() == "x" and words[-1].lower().startswith("coil_")
+    return words[0][0].lower() == "x" and subckt_of(words).startswith("coil_")
 
 
 def split_top(path=ROOT / "cells" / "cuprix.spice"):
@@ -255,9 +277,9 @@ def split_top(path=ROOT / "cells" / "cuprix.spice"):
 
 def coil_deck():
     _, lines = analog_lines()
-    kinds = sorted({words[-1].lower() for words in lines if is_coil(words)})
+    kinds = sorted({subckt_of(words) for words in lines if is_coil(words)})
     body = ["Cuprix model bench: coil sections",
-            f'.include "{ROOT / "cells" / "coil.spice"}"']
+            f'.include "{TOP}/coil.spice"']
     for k, kind in enumerate(kinds):
         for side in ("a", "b"):
             n = f"{k}{side}"
@@ -301,7 +323,7 @@ def coil_measure(folder, kinds):
     node_c = {}
     for words in lines:
         if is_coil(words):
-            a, b, kind = words[1], words[2], words[-1].lower()
+            a, b, kind = words[1], words[2], subckt_of(words)
             node_c[a] = node_c.get(a, 0.0) + sections[kind, "low"]["ca"]
             node_c[b] = node_c.get(b, 0.0) + sections[kind, "low"]["cb"]
     return sections, node_c
@@ -339,7 +361,7 @@ def block_deck(band, header, netlist, dvdd, amplitudes, frequencies):
     body = [f"Cuprix model bench: block, {band} band",
             *top_lines(header, netlist),
             "* The coils' noise stays off: the drive sets the swing",
-            ".param coil_noise_td=1",
+            ".param coil_noise=0",
             split_top(),
             f"Vavdd avdd 0 {{vdd}}"]
     saves = []
@@ -395,7 +417,7 @@ def idle_deck(header, netlist, dvdd):
         *top_lines(header, netlist,
                    f'.include "{ROOT / "benches" / "common.spice"}"',
                    f'.include "{ROOT / "benches" / "pins.spice"}"'),
-        ".param coil_noise_td=1",
+        ".param coil_noise=0",
         ".param band=0 code=0 tune=0.6",
         "Xdut avdd 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog",
         f"Vben ben_s 0 PWL(0 0 40n 0 40.1n {dvdd})",
@@ -454,7 +476,7 @@ def model_measure(band, folder):
 def coil_roles():
     """Kinds of the sections L1 (tp to ta), L2 (ta to ct) and the feed (ta to la)."""
     _, lines = analog_lines()
-    by_nodes = {frozenset(words[1:3]): words[-1].lower() for words in lines if is_coil(words)}
+    by_nodes = {frozenset(words[1:3]): subckt_of(words) for words in lines if is_coil(words)}
     try:
         return by_nodes[frozenset(("tp", "ta"))], by_nodes[frozenset(("ta", "ct"))], by_nodes[frozenset(("ta", "la"))]
     except KeyError:
@@ -541,6 +563,7 @@ def main():
     if not OSDI.is_file():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing: run make model")
     started = time.time()
+    write_top(folder)
 
     coils_text, coil_kinds = coil_deck()
     default = folder / "model_default.params"

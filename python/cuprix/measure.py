@@ -33,6 +33,8 @@ __all__ = [
     "band_figures",
     "wake_figures",
     "terminal_stress",
+    "whiteness",
+    "require_white",
 ]
 
 
@@ -750,3 +752,101 @@ def errors_at(t, vdiff, t_at, t_mean0, t_mean1, n_cycles=8, what="errors_at"):
         "amp_err_pct": abs(float(amp[i]) / a_mean - 1.0) * 100.0,
         "freq_err_pct": abs(f_at / f_mean - 1.0) * 100.0,
     }
+
+
+# ----------------------------------------------------------------------- whiteness
+
+WHITE_LAGS = 20
+WHITE_BANDS = 16
+WHITE_MIN_SAMPLES = 1000
+WHITE_LONGEST_RUN = 3
+# Bounds in standard errors. Each of the 20 lags and 16 bands is allowed 4.5 of its own,
+# so that a white sequence fails one of them about once in 3000 draws.
+WHITE_Z = 4.5
+
+
+def _chi2_quantile(dof, z):
+    """Wilson-Hilferty approximation of the chi-square quantile at the normal quantile z."""
+    c = 2.0 / (9.0 * dof)
+    return dof * (1.0 - c + z * math.sqrt(c)) ** 3
+
+
+def whiteness(x, lags=WHITE_LAGS, bands=WHITE_BANDS):
+    """Statistics of a uniformly sampled sequence for a test of whiteness.
+
+    Returns n, mean, std, the normalized autocorrelation at lags 1..lags (rho), the
+    Ljung-Box statistic over those lags (q) with its 99.9 % chi-square limit
+    (q_limit), the periodogram's mean power in equal bands from 0 to half the
+    sample rate, each over the mean of all (band_power), the number of periodogram
+    bins a band (band_bins), and the longest run of consecutive equal samples
+    (longest_run). Raises on an empty, non-numeric or non-finite sequence, one too
+    short for its lags or bands, or one with no variance.
+    """
+    try:
+        x = np.asarray(x, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError("whiteness: the samples are not numbers") from None
+    if x.size <= 2 * lags or x.size < 8 * bands:
+        raise MeasureError(f"whiteness: {x.size} samples, too few for {lags} lags and {bands} bands")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("whiteness: a sample is not finite")
+    centred = x - x.mean()
+    power = float(np.dot(centred, centred))
+    if power == 0.0:
+        raise MeasureError("whiteness: the samples hold one value")
+    n = x.size
+
+    # Autocorrelation
+    rho = np.array([np.dot(centred[:-k], centred[k:]) / power for k in range(1, lags + 1)])
+    q = n * (n + 2) * float(np.sum(rho ** 2 / (n - np.arange(1, lags + 1))))
+
+    # Spectrum in bands, DC and Nyquist bins left out
+    spectrum = np.abs(np.fft.rfft(centred)) ** 2
+    inner = spectrum[1:(n + 1) // 2]
+    per_band = inner.size // bands
+    band_power = inner[:per_band * bands].reshape(bands, per_band).mean(axis=1)
+
+    # Runs of equal values
+    edges = np.flatnonzero(np.diff(x) != 0)
+    bounds = np.concatenate(([-1], edges, [n - 1]))
+    return {"n": n, "mean": float(x.mean()), "std": float(x.std()), "rho": rho,
+            "lag1": float(rho[0]), "q": q, "q_limit": _chi2_quantile(lags, 3.0902),
+            "band_power": band_power / band_power.mean(), "band_bins": per_band,
+            "longest_run": int(np.max(np.diff(bounds)))}
+
+
+def require_white(x, lags=WHITE_LAGS, bands=WHITE_BANDS, min_samples=WHITE_MIN_SAMPLES,
+                  what="samples"):
+    """:func:`whiteness` of x, raising unless x is white.
+
+    x must hold at least min_samples samples and no value may repeat more than
+    WHITE_LONGEST_RUN times in a row (a source that holds its value). With n samples
+    and z = WHITE_Z: the mean must lie within z standard errors of zero, every
+    normalized autocorrelation at lags 1..lags within z / sqrt(n), the Ljung-Box
+    statistic under its 99.9 % limit, and every band's mean power within
+    z / sqrt(bins) of the mean over all bands (a flat spectrum).
+    """
+    stats = whiteness(x, lags, bands)
+    n = stats["n"]
+    if n < min_samples:
+        raise MeasureError(f"{what}: {n} samples, fewer than {min_samples}")
+    if stats["longest_run"] > WHITE_LONGEST_RUN:
+        raise MeasureError(f"{what}: one value repeats {stats['longest_run']} times in a row")
+    if abs(stats["mean"]) > WHITE_Z * stats["std"] / math.sqrt(n):
+        raise MeasureError(f"{what}: mean {stats['mean']:.4g} is off zero by more than "
+                           f"{WHITE_Z:g} standard errors")
+    rho_limit = WHITE_Z / math.sqrt(n)
+    worst = int(np.argmax(np.abs(stats["rho"])))
+    if abs(stats["rho"][worst]) > rho_limit:
+        raise MeasureError(f"{what}: autocorrelation {stats['rho'][worst]:.4g} at lag {worst + 1} "
+                           f"exceeds {rho_limit:.3g}")
+    if stats["q"] > stats["q_limit"]:
+        raise MeasureError(f"{what}: Ljung-Box Q = {stats['q']:.4g} over {lags} lags exceeds "
+                           f"{stats['q_limit']:.4g} (lag-1 correlation {stats['lag1']:.3g})")
+    band_limit = WHITE_Z / math.sqrt(stats["band_bins"])
+    deviation = np.abs(stats["band_power"] - 1.0)
+    band = int(np.argmax(deviation))
+    if deviation[band] > band_limit:
+        raise MeasureError(f"{what}: band {band + 1} of {bands} holds {stats['band_power'][band]:.4g} "
+                           f"of the mean power, off by more than {band_limit:.3g}")
+    return stats

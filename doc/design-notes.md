@@ -384,7 +384,7 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   8 ps cap the chain dies when steps land exactly on the grid, so the noise then holds
   its last value. The oscillator still starts from it and the figures do not depend on
   it, but the noise is not the white noise that cells/coil.spice describes
-  (signoff/pending, coil_noise).
+  (signoff/pending, coil_noise). Closed by note 24.
 
 ## 20. Supply pushing misses 50 MHz/V at three corners
 
