@@ -353,7 +353,7 @@ def worst(values, spec):
 
 # ---- The run as the datasheet sees it --------------------------------------------------
 
-TRANSISTOR_BENCHES = {"wakeup", "lowband", "highband", "pdown", "startup", "bandtoggle",
+TRANSISTOR_BENCHES = {"wakeup", "wakeup_high", "lowband", "highband", "pdown", "startup", "bandtoggle",
                       "clockstop", "stress", "pnoise", "pushing"}
 EXTRACTED = "build/extracted/core_merged.spice"
 
