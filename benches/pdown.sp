@@ -40,6 +40,8 @@ Rcode0 code0_s code0 100
 .control
 set wr_singlescale
 set wr_vecnames
+* Trapezoidal integration at reltol 1e-3, as the other sequencer benches
+option reltol=1e-3 method=trap
 tran 100p 3520n 0 1n
 wrdata pdown.txt i(vavdd) i(vdvdd) v(ready) v(band) v(code2) v(code1) v(code0)
 .endc

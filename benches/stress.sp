@@ -41,6 +41,8 @@ Rcen cen_s core_en 100
 * 1.0 V. A point runs 150 ns from its operating point, because sa and the varactor gates
 * drift for about 100 ns after start-up (sa's peak falls 30 mV from 30 to 230 ns at
 * fast_cold); stress_post.py reads 120-150 ns.
+* Step cap 8 ps in the low band and 5 ps in the high band. Against 4 ps the high band's
+* points read within 0.42 mV of it at fast_cold and fast_hot, at 16-19 % less CPU.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -48,7 +50,7 @@ let n = @vpoint[dc]
 let b = floor(n/4)
 let c = 7*(1 - floor(n/2) + 2*floor(n/4))
 let t = 0.2 + 0.8*(n - 2*floor(n/2))
-let step = 8e-12 - 4e-12*b
+let step = 8e-12 - 3e-12*b
 set idx = "$&n"
 option reltol=1e-3 method=trap
 tran $&step 150n 115n $&step

@@ -514,3 +514,138 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   6 ps) 1556 s and 10,928 s. The same decks ran 5-35 % longer from one run to the next on
   this machine, so the shorter points and the 8 ps start-up were taken to keep a margin
   under 10,800 s. The CI run of a079e90 then took 1256 s on 8 cores and 8,648 s of CPU.
+
+## 24. The coils' noise held its last value (G6)
+
+- Seen: the trrandom sources of note 3 refreshed only while their chain of breakpoints
+  lived (note 19), so after the first steps that landed on their grid the coils carried a
+  constant current, not the thermal noise that cells/coil.spice describes.
+- Cause: trrandom draws its next value at a breakpoint that it sets itself. A step that
+  lands on that time exactly (an 8 ps cap on a 100 ps grid) ended the chain.
+- Fix: each coil reads its own file of Gaussian samples (cells/coil_noise, one file for
+  each of XL1P, XL1N, XL2P, XL2N) through an XSPICE filesource, which interpolates them
+  linearly and sets no breakpoints. tools/coil_noise.py writes the files from a fixed seed
+  (7351 plus the instance's index): 75,001 samples at 20 ps (1.5 us) to three decimals,
+  in units of sigma, closed by a nan so that a longer run stops. The current's sigma is
+  sqrt(4kT/Rp/(2 ts)) at 300 K and ts = 20 ps, 0.81 uA for L1 and 0.56 uA for L2, and
+  linear interpolation keeps its density within 0.5 dB of 4kT/Rp up to 6 GHz. pdown and
+  the model bench's block and idle decks set coil_noise=0, which zeroes the current, in
+  place of the old start delay (coil_noise_td).
+- Test: `measure.require_white` holds a sequence of n samples to the bounds below, with
+  z = 4.5, and tests/test_coil_noise.py applies it to each committed file, to the
+  samples that an ngspice run through two shorted coils covers (its current follows
+  them within 0.1 % of sigma at every time point over 1.4 us at an 8 ps cap), and to
+  planted sequences that must fail. The committed files gave the figures below.
+
+| Check                                | Bound (n = 75,001)     | l1p    | l1n    | l2p    | l2n    |
+|--------------------------------------|------------------------|--------|--------|--------|--------|
+| Autocorrelation, lags 1-20, largest  | z / sqrt(n) = 0.0164   | 0.0072 | 0.0059 | 0.0070 | 0.0072 |
+| Ljung-Box Q over lags 1-20           | 45.4 (99.9 %)          | 26.1   | 16.9   | 18.6   | 15.5   |
+| Band power, 16 bands, largest offset | z / sqrt(2343) = 0.093 | 0.031  | 0.047  | 0.037  | 0.059  |
+| Mean, in sigma                       | z / sqrt(n) = 0.0164   | 0.0045 | 0.0004 | 0.0061 | 0.0038 |
+| Longest run of one value             | 3                      | 2      | 2      | 2      | 2      |
+
+  The planted sequences that fail are: trrandom's failure (50 values, then one held), a
+  hold over five samples, a one-pole low-pass at a fifth of the sample rate, a 5 % lag-1
+  correlation at the files' length, a correlation of 1 % at each of lags 1-20 (which only
+  Ljung-Box sees), a spectrum with one band of 16 removed (which the band check
+  sees where lag 1 does not) and a slow sine on white noise.
+- The noise benches' figures at typ and slow_cold, the committed circuit (a69eb38) or its
+  last CI run against the new noise, one run each, are given below.
+
+| Bench and figure                                 | trrandom                                 | Samples                               |
+|--------------------------------------------------|------------------------------------------|---------------------------------------|
+| startup swing_v (V)                              | 0.96101                                  | 0.960903                              |
+| startup, time to 90 % of the swing (ns)          | 76.75                                    | 76.78                                 |
+| startup, frequency (GHz)                         | 4.64918                                  | 4.64919                               |
+| startup swing_v, mismatch samples 1, 2, 3, 5 (V) | 1.00306, 0.94992, 0.956644, 0.925845     | 1.00297, 0.949798, 0.956534, 0.925726 |
+| pnoise dbc_hz (dBc/Hz)                           | -116.12                                  | -116.12                               |
+| wakeup vbuf_v (V)                                | 0.8961 (CI of a079e90)                   | 0.89709                               |
+| wakeup ready_ns, amp_err_pct, freq_err_pct       | 418.4, 0.05553, 0.001919 (CI of a079e90) | 418.36, 0.067295, 0.0027568           |
+| wakeup vbuf_v at slow_cold (V)                   | 0.8527 (CI of a079e90)                   | 0.85306                               |
+
+  startup at typ took 102.8 s of CPU against 103.1 s with trrandom (note 26), so the
+  breakpoints of the old chain cost no measurable time.
+
+## 25. The high band's wake-up was shown on no transistors (G4)
+
+- Seen: with N_BAND at 7 cycles a wake-up in the high band asserts ready 275-300 ns
+  after en, but only the model's seqtest ran that case. The wakeup bench runs the low
+  band, and bandtoggle justifies N_BAND for a band change while running.
+- Cause of the first attempt's trap: wakeup.sp sets `.param band=0`, and a row's `at`
+  comes first in the deck's header, so in ngspice, where the last .param wins, `at =
+  {band = 1}` would have run the low band again.
+- Fix: the wakeup circuit and sources are in benches/wakeup.spice, which sets no band,
+  code or tune. wakeup.sp (band 0, 16 ps cap) and wakeup_high.sp (band 1, 8 ps cap, as in
+  bandtoggle) set their own and include it. The run's deck holds `.param band=1 code=0
+  tune=0.6` as its only band parameter, and the run reads 4.69 GHz. The project rows
+  wake_high_ready, wake_high_amplitude and wake_high_frequency hold the same figures as
+  the specification's wake rows (errors at ready against the means over 600-700 ns) at
+  slow_cold.
+
+The run at slow_cold gave the figures below.
+
+| Figure                          | Value  | Limit       |
+|---------------------------------|--------|-------------|
+| ready_ns                        | 293.41 | at most 500 |
+| amp_err_pct                     | 3.9833 | at most 10  |
+| freq_err_pct                    | 0.0573 | at most 0.5 |
+| vbuf_v (V)                      | 0.5902 |             |
+| Frequency over 600-700 ns (GHz) | 4.6917 |             |
+
+- A 12 ps cap took 241 s of CPU against 353 s, but read amp_err_pct 4.029, freq_err_pct
+  0.0652 and 4.6698 GHz, so the bench keeps 8 ps. Means over 500-600 ns instead of
+  600-700 ns read 3.968 % and 0.0568 %; the specification fixes the window, so the run
+  keeps its 700 ns.
+
+## 26. CI's CPU: per-bench figures and the savings found (G5)
+
+- Seen: CI spends about 9,000-9,900 s of CPU against 10,800 s, and a later quadrature
+  macro needs 2,000-3,000 s more. PSP's device evaluation sets the cost of a step, so only
+  fewer steps save time, and the KLU solver gives nothing (note 16).
+- Taken: pdown runs trap at reltol 1e-3, as the other sequencer benches do, and the stress
+  bench's high-band points run at a 5 ps cap instead of 4 ps.
+- Tried and not taken: a 40 ps cap in clockstop saved 2 % and moved ready_fall_ns from
+  0.349 to 0.359 ns at typ; a 12 ps cap in wakeup_high (note 25). The startup swing still
+  grows by 0.2 % from 200-250 ns to 250-300 ns after release, and the wake rows' window
+  (600-700 ns) is the specification's, so neither run can be shortened.
+- Not run here: the model bench (its decks run four at a time) and the band benches.
+
+CPU time (user plus system) of `signoff sim signoff/cuprix.toml BENCH --corner CORNER
+--samples 0` under /usr/bin/time, one invocation at a time with at most one other beside
+it, is given below. A corner's runs include the `at` values that its rows name.
+
+| Bench       | Corner and runs       | CPU before (s) | CPU after (s) | What changed                                 |
+|-------------|-----------------------|----------------|---------------|----------------------------------------------|
+| startup     | typ, 1                | 103.1          | 102.8         | coil noise from sample files (note 24)       |
+| pnoise      | typ, 1                | 56.8           | 55.7          | coil noise from sample files (note 24)       |
+| pdown       | typ, 3                | 158.3          | 104.9         | trap at reltol 1e-3 in place of gear at 1e-4 |
+| pdown       | fast_hot, 3           | 194.6          | 110.9         | trap at reltol 1e-3 in place of gear at 1e-4 |
+| stress      | typ, point 4          | 108.5          | 91.0          | 5 ps cap in the high band in place of 4 ps   |
+| stress      | fast_cold, points 4-7 | 444.4          | 359.1         | 5 ps cap in the high band in place of 4 ps   |
+| stress      | fast_hot, points 4-7  | 418.9          | 351.6         | 5 ps cap in the high band in place of 4 ps   |
+| clockstop   | typ, 1                | 148.2          | 145.6         | 40 ps cap in place of 20 ps (not taken)      |
+| wakeup      | typ, 3                | 615.1          |               | none                                         |
+| wakeup      | slow_cold, 3          | 579.0          |               | none                                         |
+| wakeup_high | slow_cold, 1          |                | 353.4         | new bench (note 25)                          |
+
+In CI pdown runs four times at fast_hot (its three rows and the divider fault) and the
+stress bench eight high-band points, so the two changes save about 110 s and 150 s, while
+wakeup_high adds about 350 s. The lead will complete the table from the final CI run.
+
+The figures before and after each change taken are given below.
+
+| Bench and run                                             | Before                       | After                        |
+|-----------------------------------------------------------|------------------------------|------------------------------|
+| pdown iavdd_ua, fast_hot                                  | 1.1045                       | 1.1043                       |
+| pdown iavdd_ua, fast_hot, dvdd 1.08 V                     | 1.2411                       | 1.2411                       |
+| pdown iavdd_ua, fast_hot, avdd 1.08 V                     | 0.9258                       | 0.92536                      |
+| pdown iavdd_ua, typ (three runs)                          | 0.029653, 0.030965, 0.020362 | 0.029454, 0.031223, 0.023137 |
+| stress bank_switch_v, fast_cold, point 5 (largest change) | 0.96176                      | 0.96134                      |
+| stress varactor_v, fast_hot, point 4 (largest change)     | 0.57322                      | 0.57355                      |
+| stress varactor_v, typ, point 4 (largest change)          | 0.56515                      | 0.56551                      |
+
+  At typ each power-down state draws only 20-30 nA from avdd, and the states' currents
+  moved by 0.4-2.8 nA between the two integrations. At fast_hot, the rows' corner, they
+  agree within 0.05 %. Of the stress figures near the rating (l2_switch_v, bank_switch_v,
+  bias_v, core_logic_v) none moved by more than 0.2 mV.
