@@ -466,6 +466,9 @@ STRETCH = [
 TIMING = [
     ("wake_ready", "Ready after en, low band code 0, tune 0.6 V"),
     ("wake_ready_split", "Ready after en, avdd 1.08 V with dvdd 1.32 V"),
+    ("wake_high_ready", "Ready after en, high band code 0, tune 0.6 V"),
+    ("wake_high_amplitude", "Amplitude error at ready, high band"),
+    ("wake_high_frequency", "Frequency error at ready, high band"),
     ("bandtoggle_drop", "Band pin change to ready falling"),
     ("bandtoggle_amplitude", "Amplitude error at ready after a band change"),
     ("bandtoggle_frequency", "Frequency error at ready after a band change"),

@@ -553,19 +553,23 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
 - The noise benches' figures at typ and slow_cold, the committed circuit (a69eb38) or its
   last CI run against the new noise, one run each, are given below.
 
-| Bench and figure                                 | trrandom                                 | Samples                               |
-|--------------------------------------------------|------------------------------------------|---------------------------------------|
-| startup swing_v (V)                              | 0.96101                                  | 0.960903                              |
-| startup, time to 90 % of the swing (ns)          | 76.75                                    | 76.78                                 |
-| startup, frequency (GHz)                         | 4.64918                                  | 4.64919                               |
-| startup swing_v, mismatch samples 1, 2, 3, 5 (V) | 1.00306, 0.94992, 0.956644, 0.925845     | 1.00297, 0.949798, 0.956534, 0.925726 |
-| pnoise dbc_hz (dBc/Hz)                           | -116.12                                  | -116.12                               |
-| wakeup vbuf_v (V)                                | 0.8961 (CI of a079e90)                   | 0.89709                               |
-| wakeup ready_ns, amp_err_pct, freq_err_pct       | 418.4, 0.05553, 0.001919 (CI of a079e90) | 418.36, 0.067295, 0.0027568           |
-| wakeup vbuf_v at slow_cold (V)                   | 0.8527 (CI of a079e90)                   | 0.85306                               |
+| Bench and figure                                         | trrandom                                 | Samples                               |
+|----------------------------------------------------------|------------------------------------------|---------------------------------------|
+| startup swing_v (V)                                      | 0.96101                                  | 0.960903                              |
+| startup, time to 90 % of the swing (ns)                  | 76.75                                    | 76.78                                 |
+| startup, frequency (GHz)                                 | 4.64918                                  | 4.64919                               |
+| startup swing_v, mismatch samples 1, 2, 3, 5 (V)         | 1.00306, 0.94992, 0.956644, 0.925845     | 1.00297, 0.949798, 0.956534, 0.925726 |
+| pnoise dbc_hz (dBc/Hz)                                   | -116.12                                  | -116.12                               |
+| wakeup vbuf_v (V)                                        | 0.8961 (CI of a079e90)                   | 0.89709                               |
+| wakeup ready_ns, amp_err_pct, freq_err_pct               | 418.4, 0.05553, 0.001919 (CI of a079e90) | 418.36, 0.067295, 0.0027568           |
+| wakeup vbuf_v at slow_cold (V)                           | 0.8527 (CI of a079e90)                   | 0.85306                               |
+| pushing mhz_per_v, typ (MHz/V)                           | 124.0 (CI of a079e90)                    | 123.15                                |
+| bandtoggle drop_ns, amp_err_pct, freq_err_pct, slow_cold | 53.42, 0.1777, 0.01004 (CI of a079e90)   | 53.415, 0.2986, 0.012646              |
 
-  startup at typ took 102.8 s of CPU against 103.1 s with trrandom (note 26), so the
-  breakpoints of the old chain cost no measurable time.
+  The errors at ready and the pushing are differences of two readings, so the small
+  shifts (0.1 % or less) that a different start gives each reading show in them. startup
+  at typ took 102.8 s of CPU against 103.1 s with trrandom (note 26), so the breakpoints
+  of the old chain cost no measurable time.
 
 ## 25. The high band's wake-up was shown on no transistors (G4)
 
@@ -613,7 +617,8 @@ The run at slow_cold gave the figures below.
 
 CPU time (user plus system) of `signoff sim signoff/cuprix.toml BENCH --corner CORNER
 --samples 0` under /usr/bin/time, one invocation at a time with at most one other beside
-it, is given below. A corner's runs include the `at` values that its rows name.
+it, is given below. A corner's runs include the `at` values that its rows name. The machine was shared with
+other jobs, and on it the same deck's CPU varies by several percent from run to run.
 
 | Bench       | Corner and runs       | CPU before (s) | CPU after (s) | What changed                                 |
 |-------------|-----------------------|----------------|---------------|----------------------------------------------|
@@ -627,6 +632,8 @@ it, is given below. A corner's runs include the `at` values that its rows name.
 | clockstop   | typ, 1                | 148.2          | 145.6         | 40 ps cap in place of 20 ps (not taken)      |
 | wakeup      | typ, 3                | 615.1          |               | none                                         |
 | wakeup      | slow_cold, 3          | 579.0          |               | none                                         |
+| pushing     | typ, 1                | 157.8          |               | none                                         |
+| bandtoggle  | slow_cold, 1          | 403.5          |               | none                                         |
 | wakeup_high | slow_cold, 1          |                | 353.4         | new bench (note 25)                          |
 
 In CI pdown runs four times at fast_hot (its three rows and the divider fault) and the
