@@ -20,7 +20,7 @@ C {iopin.sym} -1800 -640 0 0 {name=p10 lab=vmid}
 C {iopin.sym} -1800 -600 0 0 {name=p11 lab=vvg}
 C {iopin.sym} -1800 -560 0 0 {name=p12 lab=vlo}
 T {Junction areas (as/ad/ps/pd) are left 0: the kit's sg13_lv models then compute them from w and ng.} -1400 -1640 0 0 0.30 0.30 {}
-T {Bulks: every PMOS to avdd but diode B, whose bulk is its source (as the core pair's is itail); every NMOS to vss.} -1400 -1600 0 0 0.30 0.30 {}
+T {Bulks: every PMOS to avdd but diode B and MPVR, whose bulks are their sources (as the core pair's is itail); every NMOS to vss.} -1400 -1600 0 0 0.30 0.30 {}
 T {Receivers: dvdd-level inputs into avdd-domain inverters. Worst leakage: avdd 1.32 V, dvdd 1.08 V, ff, 105 C: the PMOS sees Vsg = 0.24 V,} -1400 -1150 0 0 0.25 0.25 {}
 T {so each receiver PMOS is narrow and long (about 25 nA there). Then full-swing avdd logic drives the switches.} -1400 -1120 0 0 0.25 0.25 {}
 T {Reference: NMOS unit 2u/2u, 12.5 uA each at I_REF = 50 uA; long L for matching and output resistance.} 0 -1150 0 0 0.25 0.25 {}
@@ -381,8 +381,8 @@ C {lab_pin.sym} 3000 -230 0 1 {name=l2011 lab=vlo}
 C {lab_pin.sym} 3000 -170 0 1 {name=l2012 lab=vss}
 T {0.63 kohm: vlo = avdd/20 (54-67 mV), the on switches' drain/source level, which keeps them above vss
 on the tank's ripple (about 30 mV). RD3 and RD4 are 0.27 um shorter in all than one resistor, since the second pair of heads adds 70 ohm} 3040 -240 0 0 0.20 0.20 {}
-T {Replica regulator: at 1.32 V diode B's supply xb is held near 1.1 V, and MPRG, on the same gate, holds the tail alike, which limits the swing (thin-oxide stress).} 4600 -1240 0 0 0.25 0.25 {}
-T {At 1.08 V vref sits above fb and hg falls to about 0.1 V (slow_cold), so the pass devices add little drop.} 4600 -1210 0 0 0.25 0.25 {}
+T {Replica regulator: at 1.32 V diode B's supply xb is held at vref/0.62 (1.08 V ff to 1.23 V ss), and MPRG, on the same gate, holds the tail alike, which limits the swing (thin-oxide stress).} 4600 -1240 0 0 0.25 0.25 {}
+T {At 1.08 V vref sits above fb at tt and ss and hg falls to 0.08-0.14 V, so the pass devices add little drop; ff still holds xb near 1.05 V there.} 4600 -1210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -1000 0 0 {name=MPRG l=0.13u w=400u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4620 -1050 4620 -1030 {lab=xt}
 N 4620 -970 4620 -950 {lab=itail}
@@ -399,14 +399,14 @@ C {lab_pin.sym} 4620 -750 0 1 {name=l9006 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 4580 -800 0 0 {name=l9007 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 4620 -800 0 1 {name=l9008 sig_type=std_logic lab=avdd}
 T {replica pass, MPRG's fingers: where the loop regulates, MPRG carries at most about 5x the replica's current, which caps the high band's tail near 1.4 mA at fast_cold; at 1.08 V both are fully on} 4730 -825 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 4600 -600 0 0 {name=RFB1 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4600 -600 0 0 {name=RFB1 w=0.5u l=73.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 -630 0 1 {name=l9009 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 4600 -570 0 1 {name=l9010 sig_type=std_logic lab=fb}
-T {40 kohm} 4640 -640 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 4600 -500 0 0 {name=RFB2 w=0.5u l=115.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {38 kohm} 4640 -640 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 4600 -500 0 0 {name=RFB2 w=0.5u l=119.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 -530 0 1 {name=l9011 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 4600 -470 0 1 {name=l9012 sig_type=std_logic lab=fbs}
-T {60 kohm: fb = 0.6 xb, 11 uA from the replica; MPREF keeps 0.4 V of Vsd at 1.08 V} 4640 -540 0 0 0.20 0.20 {}
+T {62 kohm: fb = 0.62 xb, so xb sits near 1.1 V at the fast corners, as with the former resistor reference; 11 uA from the replica} 4640 -540 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -350 0 0 {name=MPREF l=0.3u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4620 -400 4620 -380 {lab=xd}
 N 4620 -320 4620 -300 {lab=vref}
@@ -415,14 +415,14 @@ C {lab_pin.sym} 4620 -300 0 1 {name=l9014 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4580 -350 0 0 {name=l9015 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4620 -350 0 1 {name=l9016 sig_type=std_logic lab=avdd}
 T {25 uA from diode A's mirror (1/3 of its 19.2 um)} 4730 -375 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 4600 -200 0 0 {name=RREF w=0.5u l=44u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 -230 0 1 {name=l9017 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 4600 -170 0 1 {name=l9018 sig_type=std_logic lab=vrh}
-T {22 kohm of rppd: vref about 0.66 V, so xb is held near 1.1 V at 1.32 V and the loop is open (hg low) at 1.08 V} 4640 -240 0 0 0.20 0.20 {}
-C {sg13g2_pr/rhigh.sym} 4600 -100 0 0 {name=RREFH w=1u l=2.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 -130 0 1 {name=l9019 sig_type=std_logic lab=vrh}
-C {lab_pin.sym} 4600 -70 0 1 {name=l9020 sig_type=std_logic lab=vss}
-T {4 kohm of rhigh (-2300 ppm/K) against rppd's +170: vref falls about 1.6 % from -40 to 105 C, where the PMOS pair's stress grows} 4640 -140 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -200 0 0 {name=MPVR l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -250 4620 -230 {lab=vref}
+N 4620 -170 4620 -150 {lab=vss}
+C {lab_pin.sym} 4620 -250 0 1 {name=l9017 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4620 -150 0 1 {name=l9018 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 -200 0 0 {name=l9019 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 -200 0 1 {name=l9020 sig_type=std_logic lab=vref}
+T {reference diode, bulk at its source: 10u/2u at 25 uA is near its zero-TC current, so vref (0.64-0.75 V) tracks the transistors, lowest at ff, and not the resistors (G8)} 4730 -225 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MEA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4620 -50 4620 -30 {lab=o1}
 N 4620 30 4620 50 {lab=eat}
