@@ -6,7 +6,7 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := core bias buffer
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/loopgain.spice
 VVP := build/rtl/cuprix_seq.vvp
 PYTHON ?= python3
 
@@ -23,6 +23,10 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $< >build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* (see build/netlist/$*.log)"; exit 1; }
+
+# Bias cell with the regulator loop cut, for the loopgain bench
+build/netlist/loopgain.spice: build/netlist/bias.spice cells/cuprix.spice tools/loop_break.py
+	$(PYTHON) tools/loop_break.py build/netlist/bias.spice cells/cuprix.spice $@
 
 # Core layout: Magic draws it, then KLayout adds rppd's EXTBlock, which Magic does not write.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -354,7 +354,7 @@ def worst(values, spec):
 # ---- The run as the datasheet sees it --------------------------------------------------
 
 TRANSISTOR_BENCHES = {"wakeup", "lowband", "highband", "pdown", "startup", "bandtoggle",
-                      "clockstop", "stress", "pnoise", "pushing"}
+                      "clockstop", "stress", "pnoise", "pushing", "loopgain"}
 EXTRACTED = "build/extracted/core_merged.spice"
 
 
@@ -455,6 +455,7 @@ ELECTRICAL = [
     ("powerdown", "Power-down current from avdd"),
     ("startup", "Start-up swing from rest, least loop gain"),
     ("startup_mismatch", "Start-up swing, worst of 8 mismatch samples"),
+    ("regulator_stability", "Regulator loop phase margin, worse band"),
     ("model_agreement", "Model frequency error against the transistors"),
 ]
 

@@ -33,6 +33,9 @@ __all__ = [
     "band_figures",
     "wake_figures",
     "terminal_stress",
+    "read_loop_gain",
+    "loop_margins",
+    "worst_margin",
 ]
 
 
@@ -750,3 +753,122 @@ def errors_at(t, vdiff, t_at, t_mean0, t_mean1, n_cycles=8, what="errors_at"):
         "amp_err_pct": abs(float(amp[i]) / a_mean - 1.0) * 100.0,
         "freq_err_pct": abs(f_at / f_mean - 1.0) * 100.0,
     }
+
+
+# ---------------------------------------------------------------------- loop gain
+
+def read_loop_gain(path, start, stop, min_rows=20):
+    """(frequency, T) of a loop-gain file: wrdata of the real vectors t_re and t_im
+    over an AC sweep (scale ``frequency``), T = t_re + j t_im.
+
+    The record must run from ``start`` to ``stop`` (hertz, within 1e-6 relative), so a
+    sweep cut short fails here even where its rows are whole. Raises MeasureError as
+    :func:`read_wrdata` does, or if either column is missing, or on a record that starts
+    or ends elsewhere.
+    """
+    w = read_wrdata(path, scale="frequency", min_rows=min_rows)
+    missing = [name for name in ("t_re", "t_im") if name not in w]
+    if missing:
+        raise MeasureError(f"{os.fspath(path)}: no column {', '.join(missing)}")
+    freq = w["frequency"]
+    for what, want, got in (("starts", start, freq[0]), ("ends", stop, freq[-1])):
+        if not want > 0 or abs(got / want - 1.0) > 1e-6:
+            raise MeasureError(f"{os.fspath(path)}: the sweep {what} at {got:.6g} Hz, not {want:.6g} Hz "
+                               "(a truncated record)")
+    return freq, w["t_re"] + 1j * w["t_im"]
+
+
+def _fraction(y, k, level):
+    """Fraction of the way from sample k to k+1 at which y reaches level."""
+    return (level - y[k]) / (y[k + 1] - y[k])
+
+
+def loop_margins(freq, gain, what="loop gain"):
+    """Phase and gain margins of a loop gain T(f), sampled over an AC sweep.
+
+    T has the sign of a negative-feedback loop, T = -v(return)/v(injected), so a
+    stable loop has T real and positive at its lowest frequencies. The phase is
+    unwrapped from the lowest frequency, where it must lie within 90 degrees of zero.
+    Each crossing of |T| through 0 dB is found between samples by linear
+    interpolation of the gain in dB and of the phase against log frequency.
+
+    Returns a dict:
+
+    * phase_margin_deg: least over the 0 dB crossings of 180 + phase(T)
+    * crossover_hz: the frequency of that crossing
+    * crossings: how many times |T| crosses 0 dB
+    * gain_margin_db: least of -20 log10 |T| where the phase falls through -180
+      degrees, or None if the phase stays above -180 degrees over the sweep
+    * phase180_hz: where that gain margin is read (None with it)
+    * dc_gain_db: 20 log10 |T| at the lowest frequency
+
+    Raises MeasureError on arrays of unequal length or fewer than 3 points, a
+    non-finite value, frequencies that are not positive and strictly increasing, a
+    phase more than 90 degrees from zero at the lowest frequency (positive feedback,
+    or a sweep that starts above the first pole), a gain below 0 dB at the lowest
+    frequency (the loop is open and never reaches 0 dB), or a gain still at or above
+    0 dB at the highest frequency (no crossing inside the sweep).
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or gain.shape != freq.shape:
+        raise MeasureError(f"{what}: {freq.shape} frequencies against {gain.shape} gains")
+    if freq.size < 3:
+        raise MeasureError(f"{what}: {freq.size} points, at least 3 needed")
+    if not (np.isfinite(freq).all() and np.isfinite(gain.real).all() and np.isfinite(gain.imag).all()):
+        raise MeasureError(f"{what}: a non-finite value")
+    if freq[0] <= 0 or (np.diff(freq) <= 0).any():
+        raise MeasureError(f"{what}: frequencies must be positive and strictly increasing")
+    mag = np.abs(gain)
+    if (mag == 0).any():
+        raise MeasureError(f"{what}: |T| is exactly 0 at {freq[int(np.argmin(mag))]:.4g} Hz")
+    db = 20.0 * np.log10(mag)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # Start and end of the sweep
+    if abs(phase[0]) > 90.0:
+        raise MeasureError(f"{what}: phase {phase[0]:.1f} deg at {freq[0]:.4g} Hz, not a negative-feedback "
+                           "loop there (or the sweep starts above its first pole)")
+    if db[0] < 0.0:
+        raise MeasureError(f"{what}: {db[0]:.2f} dB at {freq[0]:.4g} Hz, so the loop gain never reaches 0 dB "
+                           "(the loop is open)")
+    if db[-1] >= 0.0:
+        raise MeasureError(f"{what}: still {db[-1]:.2f} dB at {freq[-1]:.4g} Hz, no 0 dB crossing "
+                           "inside the sweep")
+
+    # Crossings of 0 dB
+    logf = np.log10(freq)
+    above = db >= 0.0
+    cross = np.nonzero(above[:-1] != above[1:])[0]
+    found = []
+    for k in cross:
+        a = _fraction(db, k, 0.0)
+        found.append((180.0 + phase[k] + a * (phase[k + 1] - phase[k]),
+                      10.0 ** (logf[k] + a * (logf[k + 1] - logf[k]))))
+    pm, f_c = min(found)
+
+    # Crossings of -180 degrees
+    below = phase <= -180.0
+    falls = np.nonzero(~below[:-1] & below[1:])[0]
+    gm = None
+    for k in falls:
+        a = _fraction(phase, k, -180.0)
+        margin = -(db[k] + a * (db[k + 1] - db[k]))
+        if gm is None or margin < gm[0]:
+            gm = (margin, 10.0 ** (logf[k] + a * (logf[k + 1] - logf[k])))
+    return {
+        "phase_margin_deg": float(pm),
+        "crossover_hz": float(f_c),
+        "crossings": int(len(cross)),
+        "gain_margin_db": None if gm is None else float(gm[0]),
+        "phase180_hz": None if gm is None else float(gm[1]),
+        "dc_gain_db": float(db[0]),
+    }
+
+
+def worst_margin(margins):
+    """(key, margins) of the entry with the least phase margin in ``{key: loop_margins(...)}``,
+    for instance one entry a band. Ties go to the first key. Raises on an empty dict."""
+    if not margins:
+        raise MeasureError("worst_margin: no loop to judge")
+    return min(margins.items(), key=lambda item: item[1]["phase_margin_deg"])
