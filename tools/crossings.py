@@ -3,6 +3,7 @@
 # crossings.py: runs the crossing corners, writes doc/crossings.md
 # ----------------------------------------------------------------------------
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -27,6 +28,8 @@ JOBS = [(bench, corner)
         for bench in ("lowband", "highband", "startup")
         for corner in ("slow_cold", "fast_hot_low", "ff_wcs_cold", "ss_bcs_hot")]
 JOBS += [("pdown", "fast_hot_low"), ("pdown", "ff_wcs_hot"), ("clockstop", "ff_wcs_hot")]
+JOBS += [("loopgain", corner) for corner in ("ff_wcs_cold", "ff_wcs_hot", "ss_bcs_hot", "fast_hot_low", "slow_cold")]
+JOBS += [("stress", "ff_wcs_cold"), ("stress", "ff_wcs_hot")]
 
 
 def command(bench, corner):
@@ -71,6 +74,26 @@ def read_table(path):
         if len(cells) == 8:
             about, limit, worst, unit, where, _, _, status = cells
             rows[about] = (limit, worst, unit, where, status)
+    return rows
+
+
+# ---- Regulator operating points ----
+OPERATING_POINT = re.compile(r"review band (\d) operating point \(avdd (\S+) V\): hg (\S+) V, xb (\S+) V, "
+                             r"fb (\S+) V, vref (\S+) V")
+LOOP = re.compile(r"review band (\d) loop: (.*)")
+
+
+def operating_points(corner):
+    """Rows (run, band, avdd, hg, xb, fb, vref, loop) from the loopgain post logs of one crossing."""
+    rows = []
+    for log in sorted((OUT / f"loopgain-{corner}" / "spec" / "loopgain").glob("*/post.log")):
+        text = log.read_text()
+        loops = dict(LOOP.findall(text))
+        for band, avdd, hg, xb, fb, vref in OPERATING_POINT.findall(text):
+            loop = loops.get(band, "not read")
+            margin = re.search(r"phase margin (\S+ deg)", loop)
+            rows.append((log.parent.name, band, avdd, hg, xb, fb, vref,
+                         margin[1] if margin else loop.replace("no phase margin: ", "").replace("|", "/")))
     return rows
 
 
@@ -134,6 +157,11 @@ def write(results, commit, dirty, jobs):
         if failed:
             text += ["", "Failed runs: " + "; ".join(failed) + "."]
         text += ["", "Run time (s, wall clock): " + ", ".join(f"{name} {seconds:.0f}" for name, (_, _, seconds) in corners.items()) + "."]
+        if bench == "loopgain":
+            rows = [row for name in names for row in operating_points(name)]
+            text += ["", "The regulator's operating point and loop in each of its runs are given below (V).", "",
+                     "| Run | Band | avdd | hg | xb | fb | vref | Phase margin |", "|---|---|---|---|---|---|---|---|"]
+            text += ["| " + " | ".join(row) + " |" for row in rows]
     DOC.parent.mkdir(exist_ok=True)
     DOC.write_text("\n".join(text) + "\n")
 
