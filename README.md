@@ -6,7 +6,7 @@ One oscillator covers 2.11-2.4835 GHz (WCDMA, WiBro, 802.11b/g) and 5.15-5.825 G
 (802.11a) with a switchable passive network: a series inductor array whose second section
 a DC-isolated switch shorts in the high band, a 1:2:4 cap_cmim bank and an AC-coupled
 sg13_lv MOS varactor. A PMOS-mirror bias with power-down and a replica regulator that
-holds the core's supply near 1.1 V at the highest supply, a differential common-source
+holds the core's supply at 1.08-1.23 V at the highest supply, a differential common-source
 buffer into the mixer's switching quad and a SystemVerilog sequencer complete it. The
 technique is from "Design of reconfigurable RF front-end for multi-standard receiver using
 switchable passive networks" (Kim, Jang, Yoo; Analog Integrated Circuits and Signal

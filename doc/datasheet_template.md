@@ -13,12 +13,12 @@ cap_cmim bank with 1:2:4 switch widths, and an AC-coupled sg13_lv MOS varactor.
 
 The core is a complementary cross-coupled pair. The PMOS pair is AC-coupled and is itself
 the tail's mirror, under a header that cuts the supply in power-down. A PMOS-mirror bias
-cell sets the tail current from an external reference. Its replica regulator holds the
-core's supply near 1.1 V when avdd is high, which keeps the thin oxide within the highest
-supply, and is nearly fully on at 1.08 V. A differential common-source
-buffer drives the mixer's switching quad. A SystemVerilog sequencer enables the bias,
-releases the core and then asserts ready. The coils are placed outside the drawn core and
-are represented by lumped models with a Q of 12.
+cell sets the tail current from an external reference. Its replica regulator, referenced
+to a PMOS diode, holds the core's supply at 1.08-1.23 V (ff to ss) when avdd is high,
+which keeps the thin oxide within the highest supply, and is nearly fully on at 1.08 V.
+A differential common-source buffer drives the mixer's switching quad. A SystemVerilog
+sequencer enables the bias, releases the core and then asserts ready. The coils are placed
+outside the drawn core and are represented by lumped models with a Q of 12.
 
 The blocks and the coil's taps are shown in the diagram below.
 

@@ -514,3 +514,132 @@ this fix takes about 0.5 % more from it. The low band must be re-centred for tha
   6 ps) 1556 s and 10,928 s. The same decks ran 5-35 % longer from one run to the next on
   this machine, so the shorter points and the 8 ps start-up were taken to keep a margin
   under 10,800 s. The CI run of a079e90 then took 1256 s on 8 cores and 8,648 s of CPU.
+
+## 24. The regulator's target followed the resistors' corner (G8)
+
+- Seen: the regulator's reference was 25 uA from diode A's mirror in 22 kohm of rppd and
+  4 kohm of rhigh. The bench's I_REF is fixed, so vref followed the resistors' absolute
+  value. With ff transistors and wcs passives at 1.32 V and -40 C (the crossing
+  ff_wcs_cold) vref read 0.804 V against 0.648 V with bcs passives, and the target
+  vref/0.6 lay above avdd. hg rested at 0.16 V, the loop was open, and the pairs carried
+  the low band's whole 1.40 V swing (NMOS pair 1.40 V, PMOS pair 1.53 V). The stress rows
+  run with bcs passives only, where the target is lowest, so they did not see it.
+- The loopgain bench (note 25) on the old cell at 1.32 V found the loop open at ff with wcs
+  passives at -40, 27 and 105 C, and in the high band at tt with wcs passives at -40 C.
+  Those runs used a scratch configuration that adds the missing pairs of process and
+  passives as corners, with `--at vdd=1.32 --at dvdd=1.32 --at temp=-40,27,105`.
+- Fix: vref is the Vsg of a PMOS diode (MPVR, 10u/2u, bulk at its source) at the same
+  25 uA, so it follows the transistors and not the resistors. It is lowest at ff, where the
+  stress is highest, and moves at most 14 mV from -40 to 105 C. The divider ratio goes from
+  0.6 to 0.62 (RFB1 38 kohm, RFB2 62 kohm), which keeps xb near 1.1 V at the fast corners.
+  A ratio of two rppd resistors does not move with their corner.
+
+The regulator at avdd 1.32 V over every combination of process and passives is given
+below at -40 and 105 C, before and after the fix (the 27 C runs lie between them). vref and xb are the low band's, hg is the lower
+of the two bands' and the phase margin the worse band's.
+
+| Process | Passives | Temp (C) | vref before (V) | hg before (V) | vref (V) | xb (V) | hg (V) | Phase margin (deg) |
+|---------|----------|---------:|----------------:|--------------:|---------:|-------:|-------:|-------------------:|
+| ss      | bcs      |      -40 |           0.607 |         0.687 |    0.734 |  1.200 |  0.662 |               67.8 |
+| ss      | bcs      |      105 |           0.597 |         0.769 |    0.748 |  1.228 |  0.717 |               79.8 |
+| ss      | wcs      |      -40 |           0.755 |         0.589 |    0.734 |  1.201 |  0.662 |               68.1 |
+| ss      | wcs      |      105 |           0.740 |         0.682 |    0.748 |  1.229 |  0.718 |               80.8 |
+| tt      | bcs      |      -40 |           0.625 |         0.752 |    0.695 |  1.140 |  0.743 |               62.5 |
+| tt      | bcs      |      105 |           0.614 |         0.840 |    0.705 |  1.164 |  0.824 |               70.3 |
+| tt      | typical  |       27 |           0.694 |         0.769 |    0.705 |  1.161 |  0.774 |               67.0 |
+| tt      | wcs      |      -40 |           0.778 |   0.399, open |    0.695 |  1.141 |  0.744 |               62.3 |
+| tt      | wcs      |      105 |           0.761 |         0.635 |    0.705 |  1.165 |  0.824 |               71.2 |
+| ff      | bcs      |      -40 |           0.648 |         0.813 |    0.653 |  1.078 |  0.816 |               60.4 |
+| ff      | bcs      |      105 |           0.634 |         0.906 |    0.659 |  1.098 |  0.906 |               66.9 |
+| ff      | wcs      |      -40 |           0.804 |   0.159, open |    0.653 |  1.078 |  0.816 |               59.7 |
+| ff      | wcs      |       27 |           0.792 |   0.319, open |    0.662 |  1.097 |  0.852 |               63.6 |
+| ff      | wcs      |      105 |           0.784 |   0.530, open |    0.659 |  1.099 |  0.906 |               67.3 |
+
+- At 1.08 V the loop stays open at the slow corners, as intended: hg 0.076 V at slow_cold
+  (0.112 V before) and 0.136 V at ss_bcs_hot, so the pass devices are switches. At
+  fast_hot_low (ff, 1.08 V, 105 C) it still regulates, with xb at 1.053 V in the low band.
+- Stress bench (`signoff sim ... stress --corner CORNER --samples 0 -j 1`, extracted core):
+  the pairs are back inside the rating at the crossings. The rows still pending (L2 and
+  bank switches, bias cell, core logic) read within about 2 mV of their figures in
+  signoff/pending, at the crossings too.
+
+The stress figures of the pairs and the buffer, largest over the eight points, are given
+below in volts.
+
+| Corner      | NMOS pair | PMOS pair | Buffer | Varactors | Pairs before                    |
+|-------------|----------:|----------:|-------:|----------:|---------------------------------|
+| fast_cold   |     1.139 |     1.265 |  1.265 |     1.148 | 1.160 and 1.263 (CI of a079e90) |
+| fast_hot    |     1.107 |     1.155 |  1.269 |     1.139 | 1.108 and 1.155 (note 21)       |
+| ff_wcs_cold |     1.140 |     1.272 |  1.258 |     1.169 | 1.40 and 1.53 (design review)   |
+| ff_wcs_hot  |     1.108 |     1.160 |  1.259 |     1.157 | not run                         |
+
+- Cost: the fast corners' xb moved by -27 mV (fast_cold) and +5 mV (fast_hot), and typ's
+  by +14 mV (1.141 V at 1.2 V), which lowers typ's low band by about 0.2-0.3 %. The slow
+  corners are open at 1.08 V and do not move. The band benches at three corners against
+  the CI run of a079e90 are given below (GHz and V).
+
+| Figure                   | typ before | typ    | slow_cold before | slow_cold | fast_hot before | fast_hot |
+|--------------------------|-----------:|-------:|-----------------:|----------:|----------------:|---------:|
+| Low band fmin            |     2.0452 | 2.0412 |           1.9905 |    1.9904 |          2.1004 |   2.1005 |
+| Low band fmax            |     2.6281 | 2.6196 |           2.6014 |    2.6012 |          2.6529 |   2.6529 |
+| High band fmin           |      4.655 |  4.656 |            4.523 |     4.524 |           4.793 |    4.794 |
+| High band fmax           |      6.254 |  6.255 |            6.264 |     6.264 |           6.240 |    6.240 |
+| Low band swing, least    |     0.9688 | 1.0146 |            1.075 |    1.0755 |          0.8486 |   0.8512 |
+| High band swing, least   |     0.9608 | 0.9838 |           0.7513 |    0.7529 |          0.8967 |   0.9004 |
+| Low band buffer, least   |     0.8948 | 0.9066 |           0.8358 |    0.8359 |          0.8189 |   0.8210 |
+| High band buffer, least  |     0.7309 | 0.7358 |           0.5793 |    0.5804 |          0.7148 |   0.7175 |
+| Wake-up buffer (main)    |     0.8961 | 0.9102 |           0.8527 |    0.8528 |          0.8211 |   0.8231 |
+| Start-up swing           |     0.9610 | 0.9839 |           0.7551 |    0.7568 |          0.8971 |   0.9009 |
+
+## 25. The regulator's loop gain (G1)
+
+- The regulator is a feedback amplifier, and nothing showed its stability. The loopgain
+  bench cuts the loop at MEA1's gate. tools/loop_break.py writes a copy of the bias
+  cell's netlist (bias_loopgain, `make netlists`) in which the divider's tap is fb_drive,
+  so the copy differs from the simulated cell in that one net. A 1 MH inductor from
+  fb_drive to fb closes the loop at DC, 10 F from the AC source drives fb, and the loop
+  gain is -v(fb_drive)/v(fb) from 1 Hz to 10 GHz at 40 points a decade, in both bands
+  (code 0, tune 0.6 V, core enabled). The post script gives the worse band's phase margin
+  and prints each band's hg, xb, fb and vref.
+- A band whose loop gain is under 0 dB at 1 Hz (the loop is open), that has no 0 dB
+  crossing inside the sweep, or whose record does not run from 1 Hz to 10 GHz gives no
+  figure, and the post exits non-zero. The operating point file is written afresh in each
+  run. tests/test_loopgain.py holds these cases and two- and three-pole loops with
+  analytic margins.
+- At 1.08 V the slow corners' loop is open (-42 to -32 dB at 1 Hz), so the locked row
+  regulator_stability stands at typ and the fast corners, and the project row
+  regulator_stability_slow holds slow_cold and slow_hot at `at = {vdd = 1.32}`. The run's
+  header deck then reads `.param vdd=1.32`, which feeds avdd and the bench's I_REF
+  mirror, while dvdd keeps the corner's 1.08 V.
+- No change of compensation was needed. The least phase margin is 59.7 deg (ff_wcs_cold,
+  low band), with CHG (1.35 pF on hg) as the dominant pole.
+- CPU: 5.6 s for one run at typ (two operating points and two AC sweeps), so the five
+  runs of the two rows add about 30 s to CI.
+
+The loop at each corner, from `signoff sim CONFIG loopgain --corner CORNER --samples 0 -j 1`
+(CONFIG signoff/cuprix.toml, or benches/crossings.toml for the crossings), is given below.
+
+| Corner        | avdd (V) | Band | hg (V) | xb (V) | DC gain (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
+|---------------|---------:|-----:|-------:|-------:|-------------:|----------------:|-------------------:|-----------------:|
+| typ           |     1.20 |    0 |  0.718 |  1.141 |         31.4 |            10.9 |               85.5 |             32.1 |
+| typ           |     1.20 |    1 |  0.594 |  1.137 |         22.5 |             4.3 |               92.2 |             41.8 |
+| fast_cold     |     1.32 |    0 |  0.888 |  1.078 |         50.5 |            60.4 |               60.4 |             15.1 |
+| fast_cold     |     1.32 |    1 |  0.816 |  1.075 |         48.9 |            60.4 |               62.4 |             16.8 |
+| fast_hot      |     1.32 |    0 |  1.000 |  1.098 |         43.5 |            36.6 |               66.9 |             18.4 |
+| fast_hot      |     1.32 |    1 |  0.906 |  1.092 |         44.1 |            37.1 |               69.7 |             20.0 |
+| slow_cold     |     1.32 |    0 |  0.743 |  1.201 |         48.5 |            44.3 |               68.1 |             17.8 |
+| slow_cold     |     1.32 |    1 |  0.662 |  1.199 |         41.1 |            27.1 |               78.1 |             24.7 |
+| slow_hot      |     1.32 |    0 |  0.835 |  1.229 |         37.1 |            15.4 |               80.8 |             27.2 |
+| slow_hot      |     1.32 |    1 |  0.718 |  1.225 |         29.7 |             7.1 |               87.9 |             36.2 |
+| ff_wcs_cold   |     1.32 |    0 |  0.889 |  1.078 |         50.6 |            57.8 |               59.7 |             14.6 |
+| ff_wcs_cold   |     1.32 |    1 |  0.816 |  1.076 |         48.9 |            56.9 |               62.1 |             16.6 |
+| ff_wcs_hot    |     1.32 |    0 |  1.001 |  1.099 |         43.6 |            34.7 |               67.3 |             18.0 |
+| ff_wcs_hot    |     1.32 |    1 |  0.906 |  1.093 |         44.1 |            34.8 |               69.8 |             19.8 |
+| ss_bcs_hot    |     1.32 |    0 |  0.834 |  1.228 |         37.2 |            17.2 |               79.8 |             27.1 |
+| ss_bcs_hot    |     1.32 |    1 |  0.717 |  1.224 |         29.8 |             8.2 |               87.4 |             35.8 |
+| fast_hot_low  |     1.08 |    0 |  0.665 |  1.053 |         13.2 |             1.8 |              101.7 |             47.9 |
+| fast_hot_low  |     1.08 |    1 |  0.477 |  1.043 |          5.4 |             0.8 |              121.9 |             54.6 |
+| slow_cold     |     1.08 |    0 |  0.076 |  1.072 |        -41.8 |            none |          no figure |                  |
+| slow_cold     |     1.08 |    1 |  0.059 |  1.054 |        -34.4 |            none |          no figure |                  |
+| ss_bcs_hot    |     1.08 |    0 |  0.136 |  1.070 |        -39.9 |            none |          no figure |                  |
+| ss_bcs_hot    |     1.08 |    1 |  0.115 |  1.050 |        -32.0 |            none |          no figure |                  |
