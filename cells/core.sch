@@ -105,12 +105,12 @@ C {lab_pin.sym} 900 770 0 1 {name=l29 lab=sb}
 C {lab_pin.sym} 900 830 0 1 {name=l30 lab=bl}
 T {mirror of RSA} 940 780 0 0 0.18 0.18 {}
 T {--- Bank: 1:2:4 cap_cmim with 1:2:4 switches; bit k on (code bit 0) shorts xkp-xkn ---} 0 930 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CB0P model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CB0P model=cap_cmim w=8.0u l=8.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1020 0 1 {name=l31 lab=tp}
 C {lab_pin.sym} 0 1080 0 1 {name=l32 lab=x0p}
-T {unit 80 fF: step of about 60 fF on-off, the
-LSB that the varactor overlaps 1.4 times} 40 990 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=CB0N model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+T {unit 97 fF: step of about 72 fF on-off, the LSB that the varactor overlaps about 1.2 times;
+8.0 um rather than 7.3 widens the low band's ratio 2 %, room for the quadrature coupler's load} 40 990 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=CB0N model=cap_cmim w=8.0u l=8.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 1 {name=l33 lab=tn}
 C {lab_pin.sym} 0 1280 0 1 {name=l34 lab=x0n}
 T {mirror of CB0P} 40 1190 0 0 0.18 0.18 {}
@@ -129,11 +129,11 @@ C {sg13g2_pr/rppd.sym} 900 1350 0 0 {name=RB0N w=0.5u l=38.5u model=rppd body=vs
 C {lab_pin.sym} 900 1320 0 1 {name=l41 lab=x0n}
 C {lab_pin.sym} 900 1380 0 1 {name=l42 lab=bs0}
 T {mirror of RB0P} 940 1310 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1550 0 0 {name=CB1P model=cap_cmim w=7.3u l=7.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1550 0 0 {name=CB1P model=cap_cmim w=8.0u l=8.0u m=2 spiceprefix=X}
 C {lab_pin.sym} 0 1520 0 1 {name=l43 lab=tp}
 C {lab_pin.sym} 0 1580 0 1 {name=l44 lab=x1p}
 T {2 units} 40 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CB1N model=cap_cmim w=7.3u l=7.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CB1N model=cap_cmim w=8.0u l=8.0u m=2 spiceprefix=X}
 C {lab_pin.sym} 0 1720 0 1 {name=l45 lab=tn}
 C {lab_pin.sym} 0 1780 0 1 {name=l46 lab=x1n}
 T {2 units} 40 1690 0 0 0.18 0.18 {}
@@ -151,11 +151,11 @@ C {sg13g2_pr/rppd.sym} 900 1850 0 0 {name=RB1N w=0.5u l=38.5u model=rppd body=vs
 C {lab_pin.sym} 900 1820 0 1 {name=l53 lab=x1n}
 C {lab_pin.sym} 900 1880 0 1 {name=l54 lab=bs1}
 T {as RB0P} 940 1810 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2050 0 0 {name=CB2P model=cap_cmim w=7.3u l=7.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2050 0 0 {name=CB2P model=cap_cmim w=8.0u l=8.0u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 2020 0 1 {name=l55 lab=tp}
 C {lab_pin.sym} 0 2080 0 1 {name=l56 lab=x2p}
 T {4 units} 40 1990 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=CB2N model=cap_cmim w=7.3u l=7.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=CB2N model=cap_cmim w=8.0u l=8.0u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 2220 0 1 {name=l57 lab=tn}
 C {lab_pin.sym} 0 2280 0 1 {name=l58 lab=x2n}
 T {4 units} 40 2190 0 0 0.18 0.18 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 520 2670 0 1 {name=l71 lab=vtune}
 C {lab_pin.sym} 480 2700 0 0 {name=l72 lab=gvp}
 C {lab_pin.sym} 520 2730 0 1 {name=l73 lab=vtune}
 C {lab_pin.sym} 520 2700 0 1 {name=l74 lab=vtune}
-T {Inversion-mode PMOS varactor, 48u/0.5u: about 1.4 bank steps of C averaged over the
+T {Inversion-mode PMOS varactor, 48u/0.5u: about 1.2 bank steps of C averaged over the
 real swing (from a transient, R5); transition (Vsg about |Vth|) inside 0.2-1.0 V; L = 0.5u for Q} 560 2640 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2900 0 0 {name=MVN l=0.5u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2870 0 1 {name=l75 lab=vtune}

@@ -34,7 +34,7 @@ array set mos {
 
 # cap_cmim: side of one square unit
 array set cap {
-    CB      7.3         CBA     29.8        CBB     29.8
+    CB      8.0         CBA     29.8        CBB     29.8
     CCP1    25.8        CCP2    25.8
     CVP     25.8        CVN     25.8
     CDM     25.8        CDV     25.8        CDL     25.8
@@ -361,7 +361,7 @@ foreach {mb xe xc plate xr} $bank {
         for {set u 0} {$u < $count} {incr u} {
             mim CB$k$suffix$u $cap(CB) [expr {147 + 10 * ($c0 + $u)}] [expr {$side * 15}]
         }
-        rect metal5 $x1 [expr {$side * 10.75}] $x2 [expr {$side * 19.25}]
+        rect metal5 $x1 [expr {$side * 10.35}] $x2 [expr {$side * 19.65}]
         rect metal5 [expr {$xc - 0.5}] [expr {$side * 7.5}] [expr {$xc + 0.5}] [expr {$side * 10.75}]
         stack 2 5 $xc [expr {$side * 8.2}]
         wire metal2 0.4 $xc [piny $mb $bar] $xc [expr {$side * 8.2}]
