@@ -21,15 +21,17 @@ Rcen cen_s core_en 100
 * after the swing's rectification (about 2 x 2 kohm with 12 pF), left it 0.05 % short at 200 ns.
 * Each later point settles within 0.05 % in 55 ns at the five corners.
 * step_cap and tran_reltol are raised only for the converged reference run.
-.param tfirst=300n tpoint=55n step_cap=12p tran_reltol=1e-3
+.param tfirst=300n tpoint=55n step_cap=16p tran_reltol=1e-3
 .csparam tfirst={tfirst} tpoint={tpoint} step_cap={step_cap} tran_reltol={tran_reltol}
 
 * Step control at the band's edges
 * ngspice keeps one step cap for a whole run. This isolated 40 GHz source on a capacitor
-* (about half a cycle a step at the 12 ps cap, so it cannot alias) holds the step near
+* (a period longer than the 16 ps cap, so no step can skip a cycle) holds the step near
 * 3 ps over the last 25 ns of the two points that set fmin (point 14, code 0 at 1.0 V)
-* and fmax (point 4, code 7 at 0.2 V), where trap's phase error at 12 ps would read the
-* tank 0.18 % low. It makes no breakpoints and shares no net with the macro.
+* and fmax (point 4, code 7 at 0.2 V), where trap's phase error at the cap would read the
+* tank about 0.2 % low. It makes no breakpoints and shares no net with the macro.
+* Against the same deck held at each point at 1 ps and reltol 1e-5 (tools/converged.py,
+* fast_hot) the two points read 0.010 % and 0.038 % low.
 * The window edges are whole params because numparam misreads a sum inside a B-line brace.
 .param fine_span=25n
 .param fine_a0={tfirst + 4*tpoint - fine_span} fine_a1={tfirst + 4*tpoint + 1n}
@@ -88,11 +90,9 @@ alter @vcode2[pwl] = [ $pwl_code2 ]
 alter @vcode1[pwl] = [ $pwl_code1 ]
 alter @vcode0[pwl] = [ $pwl_code0 ]
 
-* Trapezoidal integration with a 12 ps step cap at reltol 1e-3, for CI's time budget.
-* Gear's phase error reads the tank low, and trap's is a quarter of it at the same step.
-* Against a converged run (trap, reltol 1e-4, 2 ps cap) this reads 0.08-0.17 % low, the
-* project's gear at reltol 1e-4 0.03-0.17 % low and gear at 1e-3 with 8 ps 0.15-0.33 % low
-* (points 0-3 at typ and fast_cold, extracted core).
+* Trapezoidal integration with a 16 ps step cap at reltol 1e-3, for CI's time budget.
+* The other points read about 0.2 % low, which the overlap, a difference of two such
+* points, does not see (50.80 MHz against 51.00 at a 12 ps cap, fast_hot).
 option reltol=$&tran_reltol method=trap
 tran $&step_cap $&tend 0 $&step_cap
 let tank = v(xdut.tp) - v(xdut.tn)
