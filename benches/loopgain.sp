@@ -40,11 +40,12 @@ echo "ac_start_hz = $fstart" > loopgain_op.txt
 echo "ac_stop_hz = $fstop" >> loopgain_op.txt
 
 * Bands 0 and 1
+* band 1 by its pin's source: a reset frees the coils' filesources and crashes ngspice
+let dv = @vdvdd[dc]
 let b = 0
 while b < 2
   if b > 0
-    alterparam band = 1
-    reset
+    alter @vband[pwl] = [ 0 $&dv 1 $&dv ]
   end
   set idx = "$&b"
   op
