@@ -3,8 +3,9 @@ Cuprix design review
 
 The table below lists every finding of the three design reviews of Cuprix, with the fix
 made for it or the reason there is none, and the test or run that shows the fix. R1-R13
-come from the review of the frequency plan, cases 1-4 from the second review and F1-F9
-from the review of the first cut. Figures come from ngspice runs of the schematic or of
+come from the review of the frequency plan, cases 1-4 from the second review, F1-F9
+from the review of the first cut and G1-G8 from the review of the drawn core, the model
+and the flow. Figures come from ngspice runs of the schematic or of
 the extracted core, as each row says. A row of signoff/cuprix.toml is judged at the five
 corners unless a corner is named, and signoff/pending lists what is not built or not met
 yet.
@@ -265,3 +266,64 @@ yet.
        (2.1:1 in the low band, 1.9:1 in the high band). The model's tuning map
        (doc/tuning_map.png, ``make tuning-map``) shows the gain over every code and tune
        at the five corners. No bench row holds it.
+   * - G1
+     - The replica regulator is a feedback amplifier whose stability nothing showed.
+     - medium
+     - The loopgain bench cuts the loop at MEA1's gate, closes it at DC through 1 MH and
+       injects AC, in both bands. It prints each band's operating point and fails where
+       the loop never reaches 0 dB. No change of compensation was needed (least margin
+       59.7 deg, ff_wcs_cold, design note 28).
+     - Row regulator_stability at typ, fast_cold and fast_hot, and the project row
+       regulator_stability_slow at slow_cold and slow_hot with avdd 1.32 V;
+       tests/test_loopgain.py.
+   * - G2
+     - The low band sat too high and its bottom was read 0.18 % low: 0.28 % of margin at
+       fast_hot and about none at ss_bcs_hot.
+     - high
+     - The band benches hold a 2-3 ps step over the edge points' last 25 ns, and the bank's
+       unit went from 7.3 to 8.0 um, which widens the low band's ratio from 1.234 to 1.276
+       (design note 29).
+     - Rows lowband_fmin and lowband_fmax (4.2 % and 3.8 % of margin in CI), and
+       tools/converged.py at fast_hot, whose edge errors of -0.010 % to -0.060 % are in
+       design note 29.
+   * - G3
+     - The crossings predated the regulator and vlo, and the low band did not settle at
+       ff_wcs_cold.
+     - medium
+     - `make crossings` now runs lowband, highband, startup, stress and loopgain at every
+       crossing of benches/crossings.toml and lists each band edge's margin. It has not
+       yet been run on the final circuit, so doc/crossings.md is still that of ae12ef8.
+     - Open. Until then the loopgain and stress runs of design note 27 at ff_wcs_cold,
+       ff_wcs_hot, ss_bcs_hot and slow_cold stand in.
+   * - G4
+     - The high band's wake-up was read on no transistors.
+     - low
+     - The wakeup_high bench, sharing benches/wakeup.spice with wakeup (design note 25).
+     - Rows wake_high_ready, wake_high_amplitude and wake_high_frequency at slow_cold.
+   * - G5
+     - CI's CPU was 92 % spent before the second phase.
+     - medium
+     - pdown at trap, the stress bench's high band at 5 ps, the band benches at 16 and
+       10 ps with fine edge windows (design notes 26 and 29).
+     - .ci/run's printed CPU time and the CPU table in design note 30.
+   * - G6
+     - The coils' noise held its last value once trrandom's breakpoint chain died.
+     - medium
+     - Seeded Gaussian samples (tools/coil_noise.py, fixed seed) read through XSPICE
+       filesources, with no breakpoints (design note 24).
+     - tests/test_coil_noise.py (whiteness of each file and of ngspice's current, planted
+       coloured sequences fail); coil_noise is gone from signoff/pending.
+   * - G7
+     - Supply pushing rose with the regulator, and only the 1.08-1.32 V slope was given.
+     - low
+     - None required for the stretch row. The pushing bench also holds 60 mV inside each
+       corner's own supply and prints review_local_mhz_per_v.
+     - pushing, printed; doc/datasheet.md.
+   * - G8
+     - With slow resistors the regulator's target rose above avdd, the loop opened and the
+       pairs saw 1.40 V and 1.53 V at ff_wcs_cold.
+     - high
+     - vref is the Vsg of a PMOS diode (MPVR) instead of 25 uA in rppd and rhigh, and the
+       divider is 0.62 (design note 27).
+     - loopgain's operating points at every corner and crossing at 1.32 V (hg 0.66-1.00 V);
+       the stress rows, and the stress bench at the crossings in doc/crossings.md.

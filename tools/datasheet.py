@@ -209,6 +209,27 @@ def bench_log(run, bench, corner):
     return None
 
 
+LOCAL = re.compile(r"around (\S+) V: avdd (\S+) V (\S+) GHz, (\S+) V (\S+) GHz")
+
+
+def pushing_table(run):
+    """Pushing across 1.08-1.32 V and around each corner's own supply, from pushing's post.log"""
+    body = []
+    for corner in run.corners:
+        log = bench_log(run.folder, "pushing", corner)
+        if log is None:
+            raise DatasheetError(f"pushing at {corner}: no post.log")
+        text = log.read_text()
+        local = LOCAL.search(text)
+        across = re.search(r"^mhz_per_v = (\S+)$", text, re.M)
+        if not local or not across:
+            raise DatasheetError(f"{log}: no pushing figures")
+        v_a, f_a, v_b, f_b = (float(x) for x in local.groups()[1:])
+        body.append([corner, f"{v_a:.2f}-{v_b:.2f}", f"{(f_b - f_a) / (v_b - v_a) * 1e3:.0f}",
+                     f"{float(across[1]):.0f}"])
+    return table(["Corner", "Around (V)", "Slope there (MHz/V)", "Across 1.08-1.32 V (MHz/V)"], body, right={2, 3})
+
+
 def seqtest_en_ns():
     """en's rising edge in seqtest's wake_high case, read from the bench itself"""
     path = ROOT / "benches" / "seqtest" / "seqtest.py"
@@ -684,6 +705,7 @@ def build(args):
         "powerdown": worst_table(run, POWERDOWN, first="Condition"),
         "sequencer": worst_table(run, SEQUENCER, first="Check"),
         "stretch": corner_table(run, STRETCH),
+        "pushing": pushing_table(run),
         "pending": pending_table(run, read_pending(args.pending)),
     }
     fields.update(area(run, args.gds, args.readme, args.coil, args.turns, args.width, args.spacing, args.keepout))

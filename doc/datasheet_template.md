@@ -60,7 +60,8 @@ are received in the avdd domain by narrow inverters in the bias cell and the cor
 ## 3. Operating conditions
 
 The macro is specified over the conditions in the table below. avdd and dvdd are
-independent of each other within their range.
+independent of each other within their range. Every figure assumes I_REF = 50 uA, sourced into iref by
+a PMOS mirror from the supply as in the testbenches.
 
 {{conditions}}
 
@@ -140,6 +141,13 @@ operating point and the tank's Q. Pushing is the magnitude of the frequency chan
 volt of avdd at the same point. Their values at the five corners are given below.
 
 {{stretch}}
+
+Because the regulator is open at 1.08 V and closed at 1.32 V, the slope across the range
+differs from the slope near a given supply. The pushing bench also holds 60 mV inside
+each corner's own supply, and the signed slope there is given below with the magnitude
+across the range.
+
+{{pushing}}
 
 ## 8. Area
 

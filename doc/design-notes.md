@@ -638,7 +638,7 @@ other jobs, and on it the same deck's CPU varies by several percent from run to 
 
 In CI pdown runs four times at fast_hot (its three rows and the divider fault) and the
 stress bench eight high-band points, so the two changes save about 110 s and 150 s, while
-wakeup_high adds about 350 s. The lead will complete the table from the final CI run.
+wakeup_high adds about 350 s.
 
 The figures before and after each change taken are given below.
 
@@ -757,6 +757,10 @@ below in volts.
   low band), with CHG (1.35 pF on hg) as the dominant pole.
 - CPU: 5.6 s for one run at typ (two operating points and two AC sweeps), so the five
   runs of the two rows add about 30 s to CI.
+- The first CI run after the coils' noise moved to filesources (06914e7) gave no figure:
+  ngspice aborted (malloc_consolidate) on the `reset` after `alterparam band = 1`. Band 1
+  is now set by altering the band pin's PWL source, with no reset, and the run at typ reads
+  85.49 and 92.22 deg as before.
 
 The loop at each corner, from `signoff sim CONFIG loopgain --corner CORNER --samples 0 -j 1`
 (CONFIG signoff/cuprix.toml, or benches/crossings.toml for the crossings), is given below.
@@ -785,3 +789,48 @@ The loop at each corner, from `signoff sim CONFIG loopgain --corner CORNER --sam
 | slow_cold     |     1.08 |    1 |  0.059 |  1.054 |        -34.4 |            none |          no figure |                  |
 | ss_bcs_hot    |     1.08 |    0 |  0.136 |  1.070 |        -39.9 |            none |          no figure |                  |
 | ss_bcs_hot    |     1.08 |    1 |  0.115 |  1.050 |        -32.0 |            none |          no figure |                  |
+
+## 29. The band edges at a known numerical error, and a wider low band (G2)
+
+- Seen: the band benches read the low band's bottom 0.18 % low at their 12 ps cap (the
+  review's 2.1002 GHz against 2.1040 GHz at 1 ps and reltol 1e-5), which flattered
+  lowband_fmin and left it 0.28 % of margin at fast_hot. Re-centring alone could not help,
+  because the ratio was short. The crossings asked for 1.2008 (2.5083 over 2.0889 GHz)
+  where ss with bcs passives gave 2.1062 GHz at the bottom.
+- Fix, numerical error: each band bench holds a step near 2-3 ps over the last 25 ns of
+  the two points that set fmin and fmax (an isolated 40 or 70 GHz source, see the decks).
+  A first cut put the window 23 ns late, because numparam misread a sum inside a B-line
+  brace, so the window's edges are now whole params. tools/converged.py runs the same deck
+  held at each edge point from rest at 1 ps and reltol 1e-5. Holding the point avoids the
+  code and tune edges, on which the 16-point run's step collapsed at reltol 1e-5 and 3e-5
+  (at 355 ns with 100 ps edges, at 520 ns with 1 ns edges).
+- With the edge points refined, the other points' step could rise (16 ps low, 10 ps high),
+  which left the edges unchanged in their fourth digit at fast_hot and moved the overlap
+  0.4 % (low) and 1.0 % (high).
+
+The edge points at fast_hot, bench against reference (the circuit of this note, 12 and 7 ps
+caps; the 16 and 10 ps runs read the same edge figures), are given below.
+
+| Band | Point | Bench (GHz) | Reference (GHz) | Error |
+|------|-------|------------:|----------------:|------:|
+| low  | code 7, 0.2 V (fmax) | 2.6394 | 2.6404 | -0.038 % |
+| low  | code 0, 1.0 V (fmin) | 2.0215 | 2.0217 | -0.010 % |
+| high | code 7, 0.2 V (fmax) | 6.2118 | 6.2155 | -0.060 % |
+| high | code 0, 1.0 V (fmin) | 4.6062 | 4.6071 | -0.020 % |
+
+  Every edge reads low. That is conservative for fmax, and for fmin it flatters the row by
+  at most 0.020 %, inside the 0.05 % that the review allows.
+- Fix, ratio: the bank's unit went from 7.3 to 8.0 um (80 to 97 fF). Trial runs at fast_hot
+  on the regulator's circuit gave fmin 2.1039, 2.0683 and 2.0215 GHz and fmax 2.6590,
+  2.6502 and 2.6394 GHz for 7.3, 7.6 and 8.0 um, so the ratio fmax(slow_hot) over
+  fmin(fast_hot) rose from 1.234 to 1.276 against the 1.225 that 2 % margins at both ends
+  need. With 8.0 um the two edges were already balanced (4.2 % at the bottom, 3.8 % at the
+  top in CI), so L2 stays at 3.76 nH. The overlap at slow_hot fell from 44.5 to 27.8 MHz.
+  The high band's least swing fell from 0.62 to 0.53 V and its buffer from 0.41 to 0.36 V
+  at slow_hot, both still met.
+- Room for the quadrature coupler: the low band's tank is about 0.38 pF differential at
+  its top and 0.66 pF at its bottom (typ, from 9.7 nH). A fixed differential load C_q
+  narrows the ratio to sqrt((0.66 + C_q)/(0.38 + C_q)), so 50 fF costs about 2.3 % and
+  30 fF about 1.4 %. The 4.1 % spare at the corners therefore leaves room for the
+  coupler's 30-50 fF, with 1.8-2.7 % to spare, once the quadrature macro re-closes its
+  coils.
