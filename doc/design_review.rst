@@ -305,7 +305,8 @@ yet.
      - medium
      - pdown at trap, the stress bench's high band at 5 ps, the band benches at 16 and
        10 ps with fine edge windows (design notes 26 and 29).
-     - .ci/run's printed CPU time and the CPU table in design note 30.
+     - .ci/run's printed CPU time and the table in design note 30. Open: the CI of d0ea99c
+       took 1913 s and 12,673 s of CPU, over the budget.
    * - G6
      - The coils' noise held its last value once trrandom's breakpoint chain died.
      - medium

@@ -40,7 +40,7 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-a079e90 (`bash .ci/run`), written by tools/results_table.py from its report. Every
+d0ea99c (`bash .ci/run`, 1913 s on 8 cores, 12,673 s of CPU), written by tools/results_table.py from its report. Every
 transistor bench simulates the extracted core (Magic's capacitance extraction of
 layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
 bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
@@ -55,59 +55,65 @@ listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.896123 V (at least 0.3) at typ | met |
-| Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.793278 V (at least 0.3) at slow_hot; 5 values from 0.79328 to 0.9693 | met |
-| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.10039 GHz (at most 2.11) at fast_hot; 5 values from 1.9905 to 2.1004 | met |
-| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.59261 GHz (at least 2.4835) at slow_hot; 5 values from 2.5926 to 2.6586 | met |
-| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 44.4928 MHz (at least 0) at slow_hot; 5 values from 44.493 to 80.107 | met |
-| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.79313 GHz (at most 5.15) at fast_hot; 5 values from 4.5234 to 4.7931 | met |
-| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.23687 GHz (at least 5.825) at slow_hot; 5 values from 6.2369 to 6.264 | met |
-| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 145.913 MHz (at least 0) at slow_hot; 5 values from 145.91 to 191.86 | met |
-| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.848556 V (at least 0.4) at fast_hot; 5 values from 0.84856 to 1.075 | met |
-| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.621619 V (at least 0.4) at slow_hot; 5 values from 0.62162 to 1.0076 | met |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.776586 V (at least 0.3) at slow_hot; 5 values from 0.77659 to 0.96723 | met |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.412921 V (at least 0.3) at slow_hot; 5 values from 0.41292 to 0.88676 | met |
-| Power from the supply pins in the high band (power) | at most 15 mW | 5.2312 mW (at most 15) at typ | met |
-| Ready after enable (wake_ready) | at most 500 ns | 418.42 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.42 | met |
-| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0555291 % (at most 10) at typ; 5 values from 0.0070105 to 0.055529 | met |
-| Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0596818 % (at most 0.5) at slow_hot; 5 values from 0.0019194 to 0.059682 | met |
-| Power-down current from the analog supply (powerdown) | at most 5 uA | 1.10454 uA (at most 5) at fast_hot | met |
-| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.625776 V (at least 0.4) at slow_hot; 5 values from 0.62578 to 1.008 | met |
-| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.925845 V (at least 0.4) at typ sample 5; 8 values from 0.92585 to 1.0212 | met |
-| Model frequency against the transistors (model_agreement) | at most 2 % | 0.7602 % (at most 2) at slow_hot; 5 values from 0.4572 to 0.7602 | met |
+| Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.907752 V (at least 0.3) at typ | met |
+| Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.794446 V (at least 0.3) at slow_hot; 5 values from 0.79445 to 0.95354 | met |
+| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.0215 GHz (at most 2.11) at fast_hot; 5 values from 1.9066 to 2.0215 | met |
+| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.57853 GHz (at least 2.4835) at slow_hot; 5 values from 2.5785 to 2.6451 | met |
+| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 27.7565 MHz (at least 0) at slow_hot; 5 values from 27.756 to 60.974 | met |
+| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.60624 GHz (at most 5.15) at fast_hot; 5 values from 4.3174 to 4.6062 | met |
+| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.20767 GHz (at least 5.825) at slow_hot; 5 values from 6.2077 to 6.2351 | met |
+| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 97.554 MHz (at least 0) at slow_hot; 5 values from 97.554 to 143.64 | met |
+| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.831388 V (at least 0.4) at fast_hot; 5 values from 0.83139 to 1.0687 | met |
+| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.531356 V (at least 0.4) at slow_hot; 5 values from 0.53136 to 0.94524 | met |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.775118 V (at least 0.3) at slow_hot; 5 values from 0.77512 to 0.94992 | met |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.364677 V (at least 0.3) at slow_hot; 5 values from 0.36468 to 0.87512 | met |
+| Power from the supply pins in the high band (power) | at most 15 mW | 5.32033 mW (at most 15) at typ | met |
+| Ready after enable (wake_ready) | at most 500 ns | 418.412 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.41 | met |
+| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0597797 % (at most 10) at fast_cold; 5 values from 0.020166 to 0.05978 | met |
+| Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0533924 % (at most 0.5) at slow_hot; 5 values from 0.0023579 to 0.053392 | met |
+| Power-down current from the analog supply (powerdown) | at most 5 uA | 1.10434 uA (at most 5) at fast_hot | met |
+| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.534705 V (at least 0.4) at slow_hot; 5 values from 0.5347 to 0.94504 | met |
+| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.899706 V (at least 0.4) at typ sample 2; 8 values from 0.89971 to 0.96474 | met |
+| Replica regulator: loop phase margin, worse band (regulator_stability) | at least 45 deg | 60.366 deg (at least 45) at fast_cold; 3 values from 60.366 to 85.494 | met |
+| Model frequency against the transistors (model_agreement) | at most 2 % | 0.8666 % (at most 2) at slow_hot; 5 values from 0.4406 to 0.8666 | met |
 | Sequencer self-checking bench: failures (logic_bench) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer outputs unknown after reset (logic_reset) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer routed: DRC and antenna violations (flow_violations) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer worst setup and hold slack, slow corner, 5 % derate (flow_slack_slow) | at least 0 ns | 0.284 ns (at least 0) at typ | met |
 | Sequencer worst setup and hold slack, fast corner, 5 % derate (flow_slack_fast) | at least 0 ns | 0.12 ns (at least 0) at typ | met |
-| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -114.18 dBc/Hz (at most -110) at fast_hot; 5 values from -117.84 to -114.18 | met (stretch) |
-| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 124.025 MHz/V (at most 50) at typ; 5 values from 68.091 to 124.03, 5 outside | missed (stretch, printed only) |
-| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.2411 uA (at most 5) at fast_hot dvdd=1.08 | met |
-| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.925802 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
-| Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.36 ns (at most 500) at slow_cold dvdd=1.32 | met |
-| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 0.821074 V (at least 0.3) at fast_hot dvdd=1.08 | met |
-| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.177653 % (at most 10) at slow_cold | met |
-| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.0100435 % (at most 0.5) at slow_cold | met |
+| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -114.27 dBc/Hz (at most -110) at fast_hot; 5 values from -117.94 to -114.27 | met (stretch) |
+| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 149.73 MHz/V (at most 50) at fast_hot; 5 values from 97.746 to 149.73, 5 outside | missed (stretch, printed only) |
+| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.24113 uA (at most 5) at fast_hot dvdd=1.08 | met |
+| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.925362 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
+| Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.356 ns (at most 500) at slow_cold dvdd=1.32 | met |
+| Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 0.812554 V (at least 0.3) at fast_hot dvdd=1.08 | met |
+| Ready after enable, high band (wake_high_ready) | at most 500 ns | 293.408 ns (at most 500) at slow_cold | met |
+| Amplitude at ready against its settled mean, high band (wake_high_amplitude) | at most 10 % | 5.75499 % (at most 10) at slow_cold | met |
+| Frequency at ready against its settled mean, high band (wake_high_frequency) | at most 0.5 % | 0.0306681 % (at most 0.5) at slow_cold | met |
+| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.333235 % (at most 10) at slow_cold | met |
+| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.0117767 % (at most 0.5) at slow_cold | met |
 | Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.4151 ns (at most 80) at slow_cold | met |
-| Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 1.37501 uA (at most 5) at fast_hot | met |
-| en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.321766 ns (at most 5) at fast_hot | met |
-| NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.15963 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.85932 to 1.1596 | met |
-| PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.26333 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.9963 to 1.2633 | met |
-| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33433 V (at most 1.32) at fast_cold stress_point=7; 16 values from 0.93717 to 1.3343, 8 outside | missed (out of reach, pending) |
-| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32696 V (at most 1.32) at fast_cold stress_point=6; 16 values from 0.88805 to 1.327, 8 outside | missed (out of reach, pending) |
-| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.15502 V (at most 1.32) at fast_cold stress_point=5; 16 values from 0.45508 to 1.155 | met |
-| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.2691 V (at most 1.32) at fast_hot stress_point=3; 16 values from 1.202 to 1.2691 | met |
-| Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.3207 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3203 to 1.3207, 16 outside | missed (out of reach, pending) |
-| Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33806 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3268 to 1.3381, 16 outside | missed (out of reach, pending) |
-| Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 0.745 % (at most 2) at typ | met |
+| Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 1.37483 uA (at most 5) at fast_hot | met |
+| en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.319888 ns (at most 5) at fast_hot | met |
+| NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.13515 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.84703 to 1.1352 | met |
+| PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.26159 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.95458 to 1.2616 | met |
+| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33642 V (at most 1.32) at fast_cold stress_point=7; 16 values from 0.92381 to 1.3364, 8 outside | missed (out of reach, pending) |
+| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32653 V (at most 1.32) at fast_cold stress_point=6; 16 values from 0.90536 to 1.3265, 8 outside | missed (out of reach, pending) |
+| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.14767 V (at most 1.32) at fast_cold stress_point=5; 16 values from 0.44574 to 1.1477 | met |
+| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.26945 V (at most 1.32) at fast_hot stress_point=3; 16 values from 1.2031 to 1.2694 | met |
+| Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32065 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3203 to 1.3207, 16 outside | missed (out of reach, pending) |
+| Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33981 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3257 to 1.3398, 16 outside | missed (out of reach, pending) |
+| Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 0.7115 % (at most 2) at typ | met |
+| Replica regulator at the slow corners, avdd 1.32 V: loop phase margin, worse band (regulator_stability_slow) | at least 45 deg | 68.101 deg (at least 45) at slow_cold vdd=1.32; 2 values from 68.101 to 80.844 | met |
 
 The same run printed for review: at typical the low band's tail current, the header's
 drop and the stack's headroom (wakeup), and the L2 switch's on-resistance from its voltage
 and its blocking capacitor's current (highband, 3.65 ohm at typical). The phase-noise
 figure is an estimate from .noise at the operating point and the tank's Q (about 7.5 with
 the core off), not a periodic noise analysis. Supply pushing, a stretch row that gates
-nothing, misses 50 MHz/V at every corner (68 to 124 MHz/V, the most at typ: the
-regulator is open at 1.08 V and holds the swing at 1.32 V, design note 20). All three planted faults of this configuration were
+nothing, misses 50 MHz/V at every corner across 1.08-1.32 V, because the regulator is
+open at 1.08 V and holds the swing at 1.32 V (design note 20). The slope near each
+corner's own supply is in the datasheet's section 7. All three planted faults of this configuration were
 caught: the bias divider left on in power-down (powerdown), bank bit 2 built with bit 1's
 unit count (model_agreement_typ), and a band change that leaves ready high (logic_bench); the
 missing via at a bank plate is caught by lvs in signoff/core.toml.
@@ -135,8 +141,8 @@ the coils.
 
 The corner crossings (slow and cold; fast and hot at 1.08 V; ff transistors with wcs
 passives at 1.32 V and -40 C; ss with bcs passives at 1.08 V and 105 C) are run outside CI
-by `make crossings`; doc/crossings.md holds their figures. Those runs predate the replica
-regulator and the on switches' vlo bias, and have not been repeated since.
+by `make crossings`; doc/crossings.md holds their figures. Those runs predate the diode
+reference of the regulator and the 8.0 um bank units, and have not been repeated since.
 
 ## Ports
 

@@ -834,3 +834,36 @@ caps; the 16 and 10 ps runs read the same edge figures), are given below.
   30 fF about 1.4 %. The 4.1 % spare at the corners therefore leaves room for the
   coupler's 30-50 fF, with 1.8-2.7 % to spare, once the quadrature macro re-closes its
   coils.
+
+## 30. CI's time and CPU after the repair (G5): over budget
+
+- Seen: the clean-clone CI run of d0ea99c passed (SIGNOFF OPEN, only the four stress rows
+  recorded as out of reach) but took 1913 s on 8 cores and 12,673 s of CPU, against 1800 s
+  and 10,800 s. The run of 06914e7 took 1772 s and 11,940 s. The CI of a079e90 took 1256 s
+  and 8,648 s.
+- Against the review's figures for the CI of a079e90, highband fell by about 500 s, while
+  the model bench (+500 s), stress (+390 s), pushing's local segments (+440 s), wakeup
+  (+220 s) and the new wakeup_high (390 s) rose. The cause of the model and stress growth
+  was not found in this session. The saving stays open, and the quadrature macro cannot
+  land before it is closed.
+
+The wall-clock time of each bench's runs, summed over its runs (from the run folders'
+file times, 8 runs at once), in the two CI runs is given below.
+
+| Bench       | Runs | 06914e7 (s) | d0ea99c (s) |
+|-------------|-----:|------------:|------------:|
+| highband    |    5 |        2298 |        2189 |
+| model       |    5 |        1571 |        1517 |
+| stress      |   16 |        1056 |        1444 |
+| startup     |   13 |        1442 |        1345 |
+| wakeup      |    7 |        1244 |        1345 |
+| lowband     |    5 |        1357 |        1302 |
+| pushing     |    5 |         878 |        1137 |
+| bandtoggle  |    1 |         326 |         446 |
+| wakeup_high |    1 |         292 |         388 |
+| pnoise      |    5 |         362 |         343 |
+| clockstop   |    1 |         153 |         217 |
+| flow        |    1 |         206 |         178 |
+| pdown       |    3 |          99 |         119 |
+| seqtest     |    1 |         106 |         108 |
+| loopgain    |    5 |           5 |          15 |
