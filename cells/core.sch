@@ -109,7 +109,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CB0P model=cap_cmim w=8.0u l=8.0u m=
 C {lab_pin.sym} 0 1020 0 1 {name=l31 lab=tp}
 C {lab_pin.sym} 0 1080 0 1 {name=l32 lab=x0p}
 T {unit 97 fF: step of about 72 fF on-off, the LSB that the varactor overlaps about 1.2 times;
-8.0 um rather than 7.3 widens the low band's ratio 2 %, room for the quadrature coupler's load} 40 990 0 0 0.18 0.18 {}
+8.0 um rather than 7.3 widens the low band's ratio about 3 %, room for the quadrature coupler's load} 40 990 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=CB0N model=cap_cmim w=8.0u l=8.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 1 {name=l33 lab=tn}
 C {lab_pin.sym} 0 1280 0 1 {name=l34 lab=x0n}
