@@ -19,23 +19,25 @@ Rcen cen_s core_en 100
 * Point times and step
 * The first point runs 300 ns: the tank's start from noise, then sa and sb recharging
 * after the swing's rectification (about 2 x 2 kohm with 12 pF), left it 0.05 % short at 200 ns.
-* Each later point settles within 0.05 % in 55 ns at the five corners.
+* Each later point holds 40 ns after a step of bank bit 0 or 1, and 60 ns after a tune
+* step or bit 2's (see the order below).
 * step_cap and tran_reltol are raised only for the converged reference run.
-.param tfirst=300n tpoint=55n step_cap=16p tran_reltol=1e-3
-.csparam tfirst={tfirst} tpoint={tpoint} step_cap={step_cap} tran_reltol={tran_reltol}
+.param tfirst=300n th_code=40n th_tune=60n th_bit2=60n step_cap=16p tran_reltol=1e-3
+.csparam tfirst={tfirst} th_code={th_code} th_tune={th_tune} th_bit2={th_bit2} step_cap={step_cap} tran_reltol={tran_reltol}
 
 * Step control at the band's edges
 * ngspice keeps one step cap for a whole run. This isolated 40 GHz source on a capacitor
 * (a period longer than the 16 ps cap, so no step can skip a cycle) holds the step near
-* 3 ps over the last 25 ns of the two points that set fmin (point 14, code 0 at 1.0 V)
-* and fmax (point 4, code 7 at 0.2 V), where trap's phase error at the cap would read the
+* 3 ps over the last 25 ns of the two points that set fmin (point 8, code 0 at 1.0 V)
+* and fmax (point 2, code 7 at 0.2 V), where trap's phase error at the cap would read the
 * tank about 0.2 % low. It makes no breakpoints and shares no net with the macro.
 * Against the same deck held at each point at 1 ps and reltol 1e-5 (tools/converged.py,
 * fast_hot) the two points read 0.010 % and 0.038 % low.
 * The window edges are whole params because numparam misreads a sum inside a B-line brace.
 .param fine_span=25n
-.param fine_a0={tfirst + 4*tpoint - fine_span} fine_a1={tfirst + 4*tpoint + 1n}
-.param fine_b0={tfirst + 14*tpoint - fine_span} fine_b1={tfirst + 14*tpoint + 1n}
+* Point 2 ends at tfirst + 2 th_code, point 8 at tfirst + 6 th_code + th_tune + th_bit2.
+.param fine_a0={tfirst + 2*th_code - fine_span} fine_a1={tfirst + 2*th_code + 1n}
+.param fine_b0={tfirst + 6*th_code + th_tune + th_bit2 - fine_span} fine_b1={tfirst + 6*th_code + th_tune + th_bit2 + 1n}
 Bfine fine 0 V = sin(2.513274e11*time) * 0.5 * (tanh((time - {fine_a0})/0.2n) - tanh((time - {fine_a1})/0.2n)
 + + tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
 Cfine fine 0 1p
@@ -49,29 +51,43 @@ let dv = @vdvdd[dc]
 
 * The tank starts from the biased operating point on the coils' noise, and each point
 * starts from the state of the one before.
-* Codes run in Gray order (4 5 7 6 2 3 1 0) and each code's two tunes in turn (0.2 then
-* 1.0 V, then 1.0 then 0.2 V), so each step moves one bank bit or the tune, never more.
-* Bit 2 is on first and only turns off: turning it on mid-run (code 2 to 6) let the high
-* band's swing collapse to 45 % at slow_hot and regrow over more than 60 ns.
+* Each code at 0.2 V and 1.0 V, in an order that moves the tune only twice, because
+* a tune step settles slowest (40 ns after one the frequency still moved up to 0.11 %
+* between the last two windows, against 0.024 % after a step of bit 0 or 1, both bands at
+* the five corners, design note 31):
+* codes 4 5 7 6 at 0.2 V, 6 7 5 4 at 1.0 V, then 0 1 3 2 at 1.0 V and 2 3 1 0 at 0.2 V.
+* Each step moves one bank bit or the tune, never more, and bit 2 is on first and only
+* turns off: turning it on mid-run (code 2 to 6) let the high band's swing collapse to
+* 45 % at slow_hot and regrow over more than 60 ns.
+* A point holds th_code after a step of bit 0 or 1, th_tune after a tune step and th_bit2
+* after bit 2's; band_post.py fails any point still moving over its last two windows.
 * Each source holds the first point's level from time zero (a PWL ramps between entries).
+compose codes values 4 5 7 6 6 7 5 4 0 1 3 2 2 3 1 0
+compose tunes values 0.2 0.2 0.2 0.2 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 0.2 0.2 0.2 0.2
 let tend = 0
 let k = 0
-foreach c 4 4 5 5 7 7 6 6 2 2 3 3 1 1 0 0
-  let q = k - 4*floor(k/4)
-  let tune = 0.2 + 0.8*((q gt 0.5) and (q lt 2.5))
-  let code = $c
+while k lt 16
+  let code = codes[k]
+  let tune = tunes[k]
   let bit2 = floor(code/4)*dv
   let bit1 = (floor(code/2) - 2*floor(code/4))*dv
   let bit0 = (code - 2*floor(code/2))*dv
   let tstart = tend
-  let tend = tfirst + k*tpoint
   if k eq 0
+    let tend = tfirst
     set pwl_tune = ( 0 $&tune )
     set pwl_code2 = ( 0 $&bit2 )
     set pwl_code1 = ( 0 $&bit1 )
     set pwl_code0 = ( 0 $&bit0 )
-  end
-  if k gt 0
+  else
+    let hold = th_code
+    if tune ne tune_before
+      let hold = th_tune
+    end
+    if bit2 ne bit2_before
+      let hold = th_bit2
+    end
+    let tend = tstart + hold
     let tstep = tstart + tedge
     set pwl_tune = ( $pwl_tune $&tstart $&tune_before $&tstep $&tune )
     set pwl_code2 = ( $pwl_code2 $&tstart $&bit2_before $&tstep $&bit2 )

@@ -7,15 +7,18 @@ Cuprix pushing: frequency against avdd at the low band's 2.4 GHz point
 .include pins.spice
 * Code 7, tune 1.0 V: 2.41 GHz at typ (lowband bench)
 .param band=0 code=7 tune=1.0
-* The macro's own supply steps from 1.08 V to 1.32 V at 250 ns; the blocking capacitors of
-* the L2 switch take about 200 ns to settle to 0.05 % from the start. After the step the
-* regulator, open at 1.08 V, takes over and settles in about 250 ns at slow_cold.
-* Then 150 ns at 60 mV inside the corner's own supply, and at typ a second 150 ns, so that
-* the slope is also read around that supply: 1.08-1.14 V, 1.26-1.32 V or 1.17-1.23 V.
+* The macro's own supply, one level a transient: 1.08 V and 1.32 V for the slope across the
+* range, and 60 mV inside the corner's own supply for the slope around it: 1.14 V, 1.26 V,
+* or at typ 1.17 V and 1.23 V.
+* Each level starts from its own operating point. After a supply step the frequency
+* drifts for microseconds (at typ it was still 0.03 % below its end 500 ns after a step
+* from 1.32 V to 1.17 V, design note 31), while from the operating point it settles within
+* 0.01 % in 150 ns, so a step would read that drift and not the pushing.
 .param vlocal_c={vdd > 1.26 ? vdd - 0.06 : (vdd < 1.14 ? vdd + 0.06 : vdd - 0.03)}
-.param vlocal_d={vdd + 0.03} tend={vdd > 1.26 || vdd < 1.14 ? 710n : 860n}
-.csparam tend={tend}
-Vpush avdd_push 0 PWL(0 1.08 250n 1.08 251n 1.32 560n 1.32 561n {vlocal_c} 710n {vlocal_c} 711n {vlocal_d})
+.param vlocal_d={vdd > 1.26 || vdd < 1.14 ? 0 : vdd + 0.03}
+.param thold=150n
+.csparam vlocal_c={vlocal_c} vlocal_d={vlocal_d} thold={thold}
+Vpush avdd_push 0 1.08
 Xdut avdd_push 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog
 
 Vben ben_s 0 {dvdd}
@@ -29,8 +32,17 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=13
 
+* Trapezoidal integration at reltol 1e-3 with a 12 ps cap, as the low band's other benches.
 option reltol=1e-3 method=trap
-tran 12p $&tend 0 12p
-let tank = v(xdut.tp) - v(xdut.tn)
-wrdata pushing.txt tank v(avdd_push)
+let k = 0
+foreach level 1.08 1.32 $&vlocal_c $&vlocal_d
+  if $level gt 0
+    alter vpush dc = $level
+    tran 12p $&thold 0 12p
+    let tank = v(xdut.tp) - v(xdut.tn)
+    wrdata pushing_{$&k}.txt tank v(avdd_push)
+    echo "level $&k avdd $level" >> pushing_levels.txt
+    let k = k + 1
+  end
+end
 .endc

@@ -1,4 +1,4 @@
-Cuprix startup: the core released from rest at the least loop gain, 315 ns
+Cuprix startup: the core released from rest at the least loop gain, 215 ns
 * ----------------------------------------------------------------------------
 * startup.sp: start-up from rest at the least loop gain
 * ----------------------------------------------------------------------------
@@ -23,6 +23,6 @@ set wr_vecnames
 * slow_hot it read the swing 0.4 % lower than trap with 5 ps (0.70043 against 0.70333 V);
 * 8 ps reads within 0.3 % of 6 ps there (0.62578 against 0.62379 V) at 30 % less CPU.
 option reltol=1e-3 method=trap
-tran 8p 315n 0 8p
+tran 8p 215n 0 8p
 wrdata startup.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(core_en)
 .endc

@@ -14,7 +14,8 @@ NETLIST = str(ROOT / "build" / "netlist" / "{cell}.spice")
 CELLS = ("core", "bias", "buffer")
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("d", "g", "s", "b")
-T0, T1 = 120e-9, 150e-9
+WINDOW = 30e-9         # s, the last part of each point that is read
+POINTS = 4             # a band's four extremes, one run (benches/stress.sp)
 DRIFT_LIMIT_V = 0.01
 RATING_V = 1.32
 
@@ -101,10 +102,12 @@ def points(folder):
     listing = (folder / "stress_points.txt").read_text().splitlines()
     out = []
     for line in filter(None, map(str.strip, listing)):
-        match = re.fullmatch(r"point (\d+) band (\d) code (\d) tune (\S+)", line)
+        match = re.fullmatch(r"point (\d+) band (\d) code (\d) tune (\S+) from (\S+) to (\S+)", line)
         if not match:
             raise measure.MeasureError(f"stress_points.txt: unreadable line {line!r}")
-        out.append((int(match[1]), int(match[2]), int(match[3]), float(match[4])))
+        out.append((int(match[1]), int(match[2]), int(match[3]), float(match[4]), float(match[6])))
+    if len(out) != POINTS:
+        raise measure.MeasureError(f"stress_points.txt: {len(out)} points, not {POINTS}")
     return out
 
 
@@ -128,24 +131,24 @@ def main(vectors_only=False):
 
     folder, _, _ = run()
     states = points(folder)
-    if len(states) != 1:
-        raise measure.MeasureError(f"stress: {len(states)} points in one run, not 1")
     worst = {}
     by_state = {}
     drift = {}
-    half = 0.5 * (T0 + T1)
-    for n, band, code, tune in states:
-        w = measure.read_wrdata(folder / f"stress_{n}.txt")
-        t = w["time"]
+    w = measure.read_wrdata(folder / "stress.txt")
+    t = w["time"]
+    for cell, name, nets in found:
+        missing = [v for v in nets.values() if isinstance(v, str) and v not in w]
+        if missing:
+            raise measure.MeasureError(f"stress.txt: {', '.join(missing)} not saved")
+    for n, band, code, tune, end in states:
+        t0, t1 = end - WINDOW, end
+        half = 0.5 * (t0 + t1)
         where = f"band {band} code {code} tune {tune:.1f}"
         for cell, name, nets in found:
-            missing = [v for v in nets.values() if isinstance(v, str) and v not in w]
-            if missing:
-                raise measure.MeasureError(f"stress_{n}.txt: {', '.join(missing)} not saved")
             terminals = {k: (w[v] if isinstance(v, str) else v) for k, v in nets.items()}
-            volts, pair = measure.terminal_stress(t, terminals, T0, T1)
-            early, _ = measure.terminal_stress(t, terminals, T0, half)
-            late, _ = measure.terminal_stress(t, terminals, half, T1)
+            volts, pair = measure.terminal_stress(t, terminals, t0, t1)
+            early, _ = measure.terminal_stress(t, terminals, t0, half)
+            late, _ = measure.terminal_stress(t, terminals, half, t1)
             group = GROUPS.get((cell, name), OTHERS[cell])
             if group not in worst or volts > worst[group][0]:
                 worst[group] = (volts, f"{cell} {name[1:].upper()} {pair}", where)

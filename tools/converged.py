@@ -14,7 +14,7 @@ OUT = ROOT / "build" / "converged"
 POINT = re.compile(r"^(point\d+_code\d_tune\d\d): f ([0-9.]+) GHz, swing ([0-9.]+) V")
 
 # The points that set each band's fmin and fmax: (point, code, tune)
-EDGES = [(4, 7, 0.2), (14, 0, 1.0)]
+EDGES = [(2, 7, 0.2), (8, 0, 1.0)]
 
 
 def reference_deck(bench, point, code, tune, step, reltol):
@@ -29,8 +29,9 @@ def reference_deck(bench, point, code, tune, step, reltol):
     text = re.sub(r"^\.include (\S+)$",
                   lambda m: f".include {(ROOT / 'benches' / m.group(1)).resolve()}", text, flags=re.M)
     edits = [(r"step_cap=[0-9.]+[a-z]* tran_reltol=[0-9.e+-]+", f"step_cap={step} tran_reltol={reltol}"),
-             (r"^foreach c( \d)+$", f"foreach c {code}"),
-             (r"^  let tune = 0\.2 \+ .*$", f"  let tune = {tune}")]
+             (r"^compose codes values( \d)+$", f"compose codes values {code}"),
+             (r"^compose tunes values( [0-9.]+)+$", f"compose tunes values {tune}"),
+             (r"^while k lt 16$", "while k lt 1")]
     for pattern, replacement in edits:
         text, count = re.subn(pattern, replacement, text, flags=re.M)
         if count != 1:
