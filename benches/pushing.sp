@@ -11,12 +11,14 @@ Cuprix pushing: frequency against avdd at the low band's 2.4 GHz point
 * range, and 60 mV inside the corner's own supply for the slope around it: 1.14 V, 1.26 V,
 * or at typ 1.17 V and 1.23 V.
 * Each level starts from its own operating point. After a supply step the frequency
-* drifts for microseconds (at typ it was still 0.03 % below its end 500 ns after a step
-* from 1.32 V to 1.17 V, design note 31), while from the operating point it settles within
-* 0.01 % in 150 ns, so a step would read that drift and not the pushing.
+* drifts for microseconds: at typ, 500 ns after a step from 1.32 V down to 1.17 V it still
+* stood 0.06 % above that level's own run and fell (design note 32). From the operating
+* point it moved 0.015 % from 100 to 250 ns (typ, 1.08 V), so a step would read the drift
+* and not the pushing. Each level holds thold, and pushing_post.py fails a level whose
+* frequency still moves over its last two 10 ns windows.
 .param vlocal_c={vdd > 1.26 ? vdd - 0.06 : (vdd < 1.14 ? vdd + 0.06 : vdd - 0.03)}
 .param vlocal_d={vdd > 1.26 || vdd < 1.14 ? 0 : vdd + 0.03}
-.param thold=150n
+.param thold=120n
 .csparam vlocal_c={vlocal_c} vlocal_d={vlocal_d} thold={thold}
 Vpush avdd_push 0 1.08
 Xdut avdd_push 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog

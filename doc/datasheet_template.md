@@ -143,9 +143,12 @@ volt of avdd at the same point. Their values at the five corners are given below
 {{stretch}}
 
 Because the regulator is open at 1.08 V and closed at 1.32 V, the slope across the range
-differs from the slope near a given supply. The pushing bench also holds 60 mV inside
-each corner's own supply, and the signed slope there is given below with the magnitude
-across the range.
+differs from the slope near a given supply. The pushing bench runs each supply level from
+its own operating point: 1.08 V, 1.32 V, and 60 mV inside each corner's own supply. The
+signed slope there is given below with the magnitude across the range. At typ the slope
+near 1.2 V is the steepest, because there the core's header passes from a switch to a
+current source as the regulator takes over, and the swing that falls with it raises the
+frequency through the varactors' amplitude dependence (design note 32).
 
 {{pushing}}
 

@@ -867,3 +867,73 @@ file times, 8 runs at once), in the two CI runs is given below.
 | pdown       |    3 |          99 |         119 |
 | seqtest     |    1 |         106 |         108 |
 | loopgain    |    5 |           5 |          15 |
+
+## 31. CI's CPU brought back under budget (G5)
+
+- Seen: the CI of d0ea99c took 12,673 s of CPU (note 30). ngspice's time goes to the
+  PSP devices: a profile of a lowband run (perf, typ) gave 51 % to psp103.osdi's eval
+  and 18 % to libm under it, and the run takes 3.5 Newton iterations a time point at
+  its 16 ps cap. A wider cap does not pay: at 24 ps and 32 ps the lowband run took 258 s
+  and 264 s against 270 s (its points fell from 83,000 to 57,000 and 53,000, but each took
+  more iterations). abstol 1e-10 with vntol 1e-5 moved power_mw 0.28 % and took no less.
+  CPU is therefore spent by simulated time, and only less of it saves.
+- Fix, each against the CI of d0ea99c:
+  - stress: one run a band (stress_band 0 or 1) walks that band's four extremes, 150 ns
+    from the operating point and 60 ns each after, and reads the last 30 ns of each;
+    the drift check (10 mV between the window's halves) holds every point. Four runs
+    took 907 s of CPU against 1444 s for the sixteen. Every row's figure is the same to
+    0.1 mV, except varactor (1.1431 V against 1.1477 V at fast_cold; its limit is
+    1.32 V) and the low band's l2_switch (+9.9 mV, below its high-band figure).
+  - startup: the swing is read 150-200 ns after the release in a 215 ns run, in place of
+    250-300 ns in 315 ns (84.8 s against 135.9 s of CPU at typ, run alone). slow_hot
+    reaches 90 % of its swing 154 ns after the release, so it reads 0.4782 V against
+    0.5347 V: the row holds a swing within 200 ns, a stricter statement.
+  - pushing: each supply level is a transient from its own operating point, 120 ns
+    long (note 32), in place of steps in one run of 710-860 ns: 509 s of CPU for the five
+    corners against 1137 s. Against 150 ns levels every frequency read within 0.012 %
+    (typ, slow_cold, fast_hot).
+  - lowband and highband: the sixteen points run in an order that moves the tune twice
+    (codes 4 5 7 6 at 0.2 V, 6 7 5 4 and 0 1 3 2 at 1.0 V, 2 3 1 0 at 0.2 V), because a
+    tune step settles slowest. With every later point held 40 ns, the tune steps still
+    moved the frequency up to 0.11 % between the last two windows at the five corners,
+    and a step of bit 0 or 1 at most 0.024 %. A point now holds 40 ns after a step of bit
+    0 or 1, 60 ns after a tune step, and after bit 2's 60 ns in the low band and 120 ns in
+    the high band, whose code 0 point at 1.0 V regrew its swing 1.8 % between the last
+    windows 60 ns after it at slow_hot. The runs are 960 ns and 920 ns long against 1125
+    ns and 1100 ns. At the five corners every edge moved by 0.055 % or less, all of it in
+    fmax, downward (the unflattering side of a lower bound); the fmin points moved by at
+    most 0.02 %. Against note 29's converged runs at fast_hot the edge errors are then
+    -0.055 % and -0.012 % in the low band and -0.090 % and -0.018 % in the high band.
+
+## 32. Pushing read a drift after each supply step, and its knee at typ (G7)
+
+- Seen: the pushing bench stepped avdd within one run (1.08 V, then 1.32 V at
+  250 ns, then the local levels for 150 ns each). At typ it gave 312 MHz/V between 1.17 V
+  and 1.23 V. A 1.9 us run of the same deck at typ (held 650 ns at 1.32 V and 500 ns at
+  1.17 V) showed the frequency still moving after each step: at 1.32 V it rose from
+  2.43464 GHz 100 ns after the step to 2.44052 GHz 650 ns after it, and at 1.17 V it fell
+  from 2.41512 GHz to 2.41109 GHz between 100 ns and 500 ns after the step down. Each
+  10 ns window moved less than the 0.05 % settling check, so the bench passed while it
+  read a transient. From its own operating point the frequency moves 0.015 % from 100 to
+  250 ns (1.08 V). The r3_cmc resistors carry a thermal node (dt) in the kit's model, and
+  a drift over microseconds fits self-heating, but no run isolated it.
+- Fix: each level is its own transient from its operating point (benches/pushing.sp).
+- The steep slope at typ is the circuit's. Levels run from their own operating points at
+  typ (a diagnostic deck of the new bench with hg, xb and the core's itail saved) gave:
+
+| avdd (V) | f (GHz) | tank swing (V) | hg (V) | xb (V) | itail (V) | avdd current (mA) |
+|---------:|--------:|---------------:|-------:|-------:|----------:|------------------:|
+| 1.14     | 2.40660 | 1.162          | 0.499  | 1.126  | 1.115     | 3.07              |
+| 1.17     | 2.40971 | 1.135          | 0.655  | 1.136  | 1.098     | 3.03              |
+| 1.20     | 2.42089 | 1.063          | 0.718  | 1.142  | 1.057     | 2.90              |
+| 1.23     | 2.43014 | 1.016          | 0.760  | 1.146  | 1.032     | 2.82              |
+
+  Between 1.14 V and 1.17 V the core's header is a switch (itail 25-72 mV under avdd)
+  and the swing follows the supply. Between 1.17 V and 1.23 V the regulator takes over
+  (hg rises by 0.1 V) and the header becomes a current source: itail falls to 0.2 V
+  under avdd, the swing falls by 0.12 V, and the varactors' amplitude dependence raises
+  the frequency by 20 MHz, 340 MHz/V. At the slow corners the levels 1.08-1.14 V lie in
+  the switch region and at the fast corners 1.26-1.32 V in the current-source region.
+  The knee sits at the typical supply; the stretch row is not met in either region, and
+  moving the knee out of the range (a header that is a current source at 1.08 V) is left
+  to a later revision.
