@@ -903,7 +903,7 @@ file times, 8 runs at once), in the two CI runs is given below.
     ns and 1100 ns. At the five corners every edge moved by 0.055 % or less, all of it in
     fmax, downward (the unflattering side of a lower bound); the fmin points moved by at
     most 0.02 %. Against note 29's converged runs at fast_hot the edge errors are then
-    -0.055 % and -0.012 % in the low band and -0.090 % and -0.018 % in the high band.
+    -0.055 % and -0.012 % in the low band and -0.090 % and -0.020 % in the high band.
 
 ## 32. Pushing read a drift after each supply step, and its knee at typ (G7)
 
