@@ -317,9 +317,12 @@ yet.
    * - G7
      - Supply pushing rose with the regulator, and only the 1.08-1.32 V slope was given.
      - low
-     - None required for the stretch row. The pushing bench also holds 60 mV inside each
-       corner's own supply and prints review_local_mhz_per_v.
-     - pushing, printed; doc/datasheet.md.
+     - None required for the stretch row. The pushing bench runs each supply level (1.08 V,
+       1.32 V and 60 mV inside each corner's own supply) from its own operating point,
+       because after a step the frequency drifts for microseconds; it prints
+       review_local_mhz_per_v. The steep slope at typ is the header passing from a switch
+       to a current source near 1.2 V (design note 32).
+     - pushing, printed; doc/datasheet.md's pushing table.
    * - G8
      - With slow resistors the regulator's target rose above avdd, the loop opened and the
        pairs saw 1.40 V and 1.53 V at ff_wcs_cold.

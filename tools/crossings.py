@@ -25,31 +25,44 @@ CROSSINGS = {
     "ss_bcs_hot":   "ss, 1.08 V, 105 C, bcs passives",
     "ff_wcs_hot":   "ff, 1.32 V, 105 C, wcs passives",
 }
-JOBS = [(bench, corner)
+# The regulator closes its loop where avdd is high. At a 1.08 V crossing its pass device is a
+# switch and the loopgain bench finds no 0 dB crossing, as at the slow corners (the locked
+# row's reason): that run shows the operating point, and a second run at the crossing's
+# process and temperature with avdd at 1.32 V (as regulator_stability_slow) shows the loop.
+LOW_SUPPLY = ("slow_cold", "fast_hot_low", "ss_bcs_hot")
+OPEN_LOOP = "the loop is open"
+HIGH_AVDD = "vdd=1.32"
+JOBS = [(bench, corner, None)
         for bench in ("lowband", "highband", "startup", "stress", "loopgain")
         for corner in CROSSINGS]
-JOBS += [("pdown", "fast_hot_low"), ("pdown", "ff_wcs_hot"), ("clockstop", "ff_wcs_hot")]
+JOBS += [("loopgain", corner, HIGH_AVDD) for corner in LOW_SUPPLY]
+JOBS += [("pdown", "fast_hot_low", None), ("pdown", "ff_wcs_hot", None), ("clockstop", "ff_wcs_hot", None)]
 
 # Band edges: the margin each crossing keeps against the limit
 EDGE_MARGIN_PCT = 1.0
 
 
-def command(bench, corner):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-            "--out", str(OUT / f"{bench}-{corner}")]
+def name(corner, at):
+    """A crossing's name in the report: with its avdd where the run sets it."""
+    return corner if at is None else f"{corner}_{at.replace('=', '_')}"
+
+
+def command(bench, corner, at=None):
+    return (["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"]
+            + ([] if at is None else ["--at", at]) + ["--out", str(OUT / f"{bench}-{name(corner, at)}")])
 
 
 def simulate(job):
-    bench, corner = job
-    out = OUT / f"{bench}-{corner}"
-    log = OUT / f"{bench}-{corner}.log"
-    timing = OUT / f"{bench}-{corner}.seconds"
+    bench, corner, at = job
+    out = OUT / f"{bench}-{name(corner, at)}"
+    log = OUT / f"{bench}-{name(corner, at)}.log"
+    timing = OUT / f"{bench}-{name(corner, at)}.seconds"
     if not REPORT_ONLY:
         start = time.monotonic()
-        done = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run(command(bench, corner, at), cwd=ROOT, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         timing.write_text(f"{time.monotonic() - start:.0f}\n")
-        print(f"{bench} at {corner}: exit {done.returncode}, {timing.read_text().strip()} s", flush=True)
+        print(f"{bench} at {name(corner, at)}: exit {done.returncode}, {timing.read_text().strip()} s", flush=True)
     rows = read_table(out / "spec" / "table.md")
     lines = [line for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
 
@@ -63,7 +76,7 @@ def simulate(job):
     if not rows and not problem:
         problem = lines[-1] if lines else "no output"
     seconds = float(timing.read_text()) if timing.is_file() else float("nan")
-    return job, rows, problem, seconds
+    return (bench, name(corner, at)), rows, problem, seconds
 
 
 def read_table(path):
@@ -113,9 +126,11 @@ def write(results, commit, dirty, jobs):
     for (bench, corner), rows, problem, seconds in results:
         by_bench.setdefault(bench, {})[corner] = (rows, problem, seconds)
 
-    misses, failures = [], []
+    misses, failures, open_loops = [], [], []
     for (bench, corner), rows, problem, _ in results:
-        if problem:
+        if problem and bench == "loopgain" and corner in LOW_SUPPLY and OPEN_LOOP in problem:
+            open_loops.append(f"- loopgain at {corner} (avdd 1.08 V): {problem}")
+        elif problem:
             failures.append(f"- {bench} at {corner}: the run failed ({problem}).")
         for about, entry in rows.items():
             if "miss" in entry[4]:
@@ -157,6 +172,12 @@ def write(results, commit, dirty, jobs):
         text += misses + failures
     else:
         text += ["No row was missed, every band edge kept its margin and every run completed."]
+    if open_loops:
+        text += ["", "At the 1.08 V crossings the regulator's loop is open, as at the slow corners, where the",
+                 "locked row regulator_stability is not held: its pass device is a switch there. The",
+                 "loopgain bench says so and gives no figure; each such run is listed below, and the",
+                 "loopgain section shows its operating point and the same crossing's loop at avdd 1.32 V.", ""]
+        text += open_loops
     text += ["", "Each band edge's margin against its limit, at least "
              f"{EDGE_MARGIN_PCT:g} % at a crossing, is given in the table below.", "",
              "| Bench | Crossing | Row | Figure | Margin |", "|---|---|---|---|---|"] + margins
@@ -207,7 +228,8 @@ def main():
         results = list(pool.map(simulate, JOBS))
     write(results, commit, dirty, jobs)
     print(f"wrote {DOC.relative_to(ROOT)}")
-    return 1 if any(problem for _, _, problem, _ in results) else 0
+    expected = lambda job, problem: job[0] == "loopgain" and job[1] in LOW_SUPPLY and OPEN_LOOP in problem
+    return 1 if any(problem and not expected(job, problem) for job, _, problem, _ in results) else 0
 
 
 if __name__ == "__main__":
