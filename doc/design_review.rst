@@ -304,9 +304,12 @@ yet.
      - CI's CPU was 92 % spent before the second phase.
      - medium
      - pdown at trap, the stress bench's high band at 5 ps, the band benches at 16 and
-       10 ps with fine edge windows (design notes 26 and 29).
-     - .ci/run's printed CPU time and the table in design note 30. Open: the CI of d0ea99c
-       took 1913 s and 12,673 s of CPU, over the budget.
+       10 ps with fine edge windows (design notes 26 and 29); then one stress run a band,
+       start-up read within 200 ns, pushing by levels from their own operating points, and
+       the band benches' points in an order with two tune steps (design note 31).
+     - .ci/run's printed CPU time and the tables in design notes 30 and 31. Open: the CI of
+       922d776 took 1972 s and 12,421 s of CPU, over the budget, on a run where the
+       unchanged benches took 6-22 % more than before.
    * - G6
      - The coils' noise held its last value once trrandom's breakpoint chain died.
      - medium

@@ -40,7 +40,7 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-d0ea99c (`bash .ci/run`, 1913 s on 8 cores, 12,673 s of CPU), written by tools/results_table.py from its report. Every
+922d776 (`bash .ci/run`, 1972 s on 8 cores, 12,421 s of CPU, over the budget: design note 31), written by tools/results_table.py from its report. Every
 transistor bench simulates the extracted core (Magic's capacitance extraction of
 layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
 bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
@@ -57,23 +57,23 @@ listed in signoff/pending with its reason.
 |---|---|---|---|
 | Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.907752 V (at least 0.3) at typ | met |
 | Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.794446 V (at least 0.3) at slow_hot; 5 values from 0.79445 to 0.95354 | met |
-| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.0215 GHz (at most 2.11) at fast_hot; 5 values from 1.9066 to 2.0215 | met |
-| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.57853 GHz (at least 2.4835) at slow_hot; 5 values from 2.5785 to 2.6451 | met |
-| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 27.7565 MHz (at least 0) at slow_hot; 5 values from 27.756 to 60.974 | met |
-| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.60624 GHz (at most 5.15) at fast_hot; 5 values from 4.3174 to 4.6062 | met |
-| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.20767 GHz (at least 5.825) at slow_hot; 5 values from 6.2077 to 6.2351 | met |
-| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 97.554 MHz (at least 0) at slow_hot; 5 values from 97.554 to 143.64 | met |
-| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.831388 V (at least 0.4) at fast_hot; 5 values from 0.83139 to 1.0687 | met |
-| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.531356 V (at least 0.4) at slow_hot; 5 values from 0.53136 to 0.94524 | met |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.775118 V (at least 0.3) at slow_hot; 5 values from 0.77512 to 0.94992 | met |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.364677 V (at least 0.3) at slow_hot; 5 values from 0.36468 to 0.87512 | met |
-| Power from the supply pins in the high band (power) | at most 15 mW | 5.32033 mW (at most 15) at typ | met |
+| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.02145 GHz (at most 2.11) at fast_hot; 5 values from 1.9068 to 2.0215 | met |
+| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.5775 GHz (at least 2.4835) at slow_hot; 5 values from 2.5775 to 2.6442 | met |
+| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 27.8888 MHz (at least 0) at slow_hot; 5 values from 27.889 to 61.683 | met |
+| High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.60622 GHz (at most 5.15) at fast_hot; 5 values from 4.3177 to 4.6062 | met |
+| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.20428 GHz (at least 5.825) at slow_hot; 5 values from 6.2043 to 6.2348 | met |
+| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 96.5006 MHz (at least 0) at slow_hot; 5 values from 96.501 to 145.34 | met |
+| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.83127 V (at least 0.4) at fast_hot; 5 values from 0.83127 to 1.0681 | met |
+| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.535056 V (at least 0.4) at slow_hot; 5 values from 0.53506 to 0.94534 | met |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.774106 V (at least 0.3) at slow_hot; 5 values from 0.77411 to 0.94996 | met |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.366786 V (at least 0.3) at slow_hot; 5 values from 0.36679 to 0.87519 | met |
+| Power from the supply pins in the high band (power) | at most 15 mW | 5.32037 mW (at most 15) at typ | met |
 | Ready after enable (wake_ready) | at most 500 ns | 418.412 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.41 | met |
 | Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0597797 % (at most 10) at fast_cold; 5 values from 0.020166 to 0.05978 | met |
 | Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0533924 % (at most 0.5) at slow_hot; 5 values from 0.0023579 to 0.053392 | met |
 | Power-down current from the analog supply (powerdown) | at most 5 uA | 1.10434 uA (at most 5) at fast_hot | met |
-| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.534705 V (at least 0.4) at slow_hot; 5 values from 0.5347 to 0.94504 | met |
-| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.899706 V (at least 0.4) at typ sample 2; 8 values from 0.89971 to 0.96474 | met |
+| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.4782 V (at least 0.4) at slow_hot; 5 values from 0.4782 to 0.94264 | met |
+| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.891213 V (at least 0.4) at typ sample 2; 8 values from 0.89121 to 0.95638 | met |
 | Replica regulator: loop phase margin, worse band (regulator_stability) | at least 45 deg | 60.366 deg (at least 45) at fast_cold; 3 values from 60.366 to 85.494 | met |
 | Model frequency against the transistors (model_agreement) | at most 2 % | 0.8666 % (at most 2) at slow_hot; 5 values from 0.4406 to 0.8666 | met |
 | Sequencer self-checking bench: failures (logic_bench) | at most 0 | 0 (at most 0) at typ | met |
@@ -82,7 +82,7 @@ listed in signoff/pending with its reason.
 | Sequencer worst setup and hold slack, slow corner, 5 % derate (flow_slack_slow) | at least 0 ns | 0.284 ns (at least 0) at typ | met |
 | Sequencer worst setup and hold slack, fast corner, 5 % derate (flow_slack_fast) | at least 0 ns | 0.12 ns (at least 0) at typ | met |
 | Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -114.27 dBc/Hz (at most -110) at fast_hot; 5 values from -117.94 to -114.27 | met (stretch) |
-| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 149.73 MHz/V (at most 50) at fast_hot; 5 values from 97.746 to 149.73, 5 outside | missed (stretch, printed only) |
+| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 150.333 MHz/V (at most 50) at fast_hot; 5 values from 106.31 to 150.33, 5 outside | missed (stretch, printed only) |
 | Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.24113 uA (at most 5) at fast_hot dvdd=1.08 | met |
 | Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.925362 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
 | Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.356 ns (at most 500) at slow_cold dvdd=1.32 | met |
@@ -95,14 +95,14 @@ listed in signoff/pending with its reason.
 | Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.4151 ns (at most 80) at slow_cold | met |
 | Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 1.37483 uA (at most 5) at fast_hot | met |
 | en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.319888 ns (at most 5) at fast_hot | met |
-| NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.13515 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.84703 to 1.1352 | met |
-| PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.26159 V (at most 1.32) at fast_cold stress_point=4; 16 values from 0.95458 to 1.2616 | met |
-| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33642 V (at most 1.32) at fast_cold stress_point=7; 16 values from 0.92381 to 1.3364, 8 outside | missed (out of reach, pending) |
-| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32653 V (at most 1.32) at fast_cold stress_point=6; 16 values from 0.90536 to 1.3265, 8 outside | missed (out of reach, pending) |
-| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.14767 V (at most 1.32) at fast_cold stress_point=5; 16 values from 0.44574 to 1.1477 | met |
-| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.26945 V (at most 1.32) at fast_hot stress_point=3; 16 values from 1.2031 to 1.2694 | met |
-| Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32065 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3203 to 1.3207, 16 outside | missed (out of reach, pending) |
-| Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33981 V (at most 1.32) at fast_cold stress_point=4; 16 values from 1.3257 to 1.3398, 16 outside | missed (out of reach, pending) |
+| NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.13515 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.90206 to 1.1352 | met |
+| PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.26159 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.99653 to 1.2616 | met |
+| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33642 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.96387 to 1.3364, 2 outside | missed (out of reach, pending) |
+| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32652 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3229 to 1.3265, 4 outside | missed (out of reach, pending) |
+| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.14311 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.0774 to 1.1431 | met |
+| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.26945 V (at most 1.32) at fast_hot stress_band=0; 4 values from 1.2427 to 1.2694 | met |
+| Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32065 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3203 to 1.3207, 4 outside | missed (out of reach, pending) |
+| Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33981 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3274 to 1.3398, 4 outside | missed (out of reach, pending) |
 | Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 0.7115 % (at most 2) at typ | met |
 | Replica regulator at the slow corners, avdd 1.32 V: loop phase margin, worse band (regulator_stability_slow) | at least 45 deg | 68.101 deg (at least 45) at slow_cold vdd=1.32; 2 values from 68.101 to 80.844 | met |
 

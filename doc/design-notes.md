@@ -904,6 +904,43 @@ file times, 8 runs at once), in the two CI runs is given below.
     fmax, downward (the unflattering side of a lower bound); the fmin points moved by at
     most 0.02 %. Against note 29's converged runs at fast_hot the edge errors are then
     -0.055 % and -0.012 % in the low band and -0.090 % and -0.020 % in the high band.
+- Result: the clean-clone CI of 922d776 passed (SIGNOFF OPEN, the same four stress rows
+  out of reach; core.toml PASS) but took 1972 s on 8 cores and 12,421 s of CPU, still over
+  1800 s and 10,800 s. The benches that did not change took 6-22 % more than in the CI of
+  d0ea99c (wakeup +17 %, model +20 %, pnoise +14 %, clockstop +20 %, the flow +22 %), so
+  this run met a slower machine, and the savings (stress -46 %, pushing -46 %, startup
+  -19 %) were partly eaten by it. lowband wrote 12 % fewer time points (72,600 against
+  82,900) and still took 19 % more; highband wrote 14 % fewer and took 4 % more. Why
+  lowband's time a point rose beyond the machine's share was not found.
+- Eight copies of the startup deck run at once took 70-90 s of CPU each, against 68.5 s
+  for one alone: CI's own eight runs at once cost about 20 % of its CPU, and the rest of
+  the spread between runs comes from the machine.
+- Open (G5): CI is over both budgets in this run. The savings still to take are in the
+  model bench (2,166 s of CPU over the five corners, plus 440 s for the bank fault's typ
+  copy), the band benches' fine edge windows (by their step, about a quarter of each run's
+  time points) and the wake-up benches (1,980 s); none of them was tried in this session.
+
+The wall-clock time of each bench's runs, summed over its runs (from the run folders'
+file times, 8 runs at once; for the model bench the CPU that it prints), in the CI runs
+of d0ea99c and 922d776 is given below.
+
+| Bench       | Runs (d0ea99c, 922d776) | d0ea99c (s) | 922d776 (s) |
+|-------------|------------------------:|------------:|------------:|
+| highband    |                    5, 5 |        2189 |        2283 |
+| model       |                    5, 5 |        1810 |        2166 |
+| wakeup      |                    7, 7 |        1345 |        1568 |
+| lowband     |                    5, 5 |        1302 |        1548 |
+| startup     |                  13, 13 |        1345 |        1083 |
+| stress      |                   16, 4 |        1444 |         785 |
+| pushing     |                    5, 5 |        1137 |         610 |
+| bandtoggle  |                    1, 1 |         446 |         477 |
+| wakeup_high |                    1, 1 |         388 |         412 |
+| pnoise      |                    5, 5 |         343 |         390 |
+| clockstop   |                    1, 1 |         217 |         260 |
+| flow        |                    1, 1 |         178 |         217 |
+| pdown       |                    3, 3 |         119 |         143 |
+| seqtest     |                    1, 1 |         108 |         122 |
+| loopgain    |                    5, 5 |          15 |          18 |
 
 ## 32. Pushing read a drift after each supply step, and its knee at typ (G7)
 
