@@ -40,12 +40,14 @@ Rcen cen_s core_en 100
 * mid-run (setting one let the high band's swing collapse and regrow, note 15).
 * The first point runs 150 ns from its operating point, because sa and the varactor gates
 * drift for about 100 ns after start-up (sa's peak falls 30 mV from 30 to 230 ns at
-* fast_cold); each later point holds thold. stress_post.py reads the last 30 ns of each
+* fast_cold). A later point holds th_code after the bank step and th_tune after a tune
+* step, which settles slower: at 60 ns the varactors still moved 12.5 mV between the
+* window's halves at slow_cold (make crossings). stress_post.py reads the last 30 ns of each
 * point and fails where a group moves more than 10 mV between the window's halves.
 * Step cap 8 ps in the low band and 5 ps in the high band. Against 4 ps the high band's
 * points read within 0.42 mV of it at fast_cold and fast_hot, at 16-19 % less CPU.
-.param tfirst=150n thold=60n
-.csparam tfirst={tfirst} thold={thold}
+.param tfirst=150n th_code=60n th_tune=100n
+.csparam tfirst={tfirst} th_code={th_code} th_tune={th_tune}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,12 +63,16 @@ foreach c 7 7 0 0
   let code = $c
   let bit = floor(code/4)*dv
   let tstart = tend
-  let tend = tfirst + k*thold
   if k eq 0
+    let tend = tfirst
     set pwl_tune = ( 0 $&tune )
     set pwl_bit = ( 0 $&bit )
   end
   if k gt 0
+    let tend = tstart + th_code
+    if tune ne tune_before
+      let tend = tstart + th_tune
+    end
     let tstep = tstart + tedge
     set pwl_tune = ( $pwl_tune $&tstart $&tune_before $&tstep $&tune )
     set pwl_bit = ( $pwl_bit $&tstart $&bit_before $&tstep $&bit )

@@ -8,8 +8,8 @@ that `signoff sim` printed, against the specification's limits.
 
 ## 1. Runs
 
-The file was written by `make crossings` (tools/crossings.py, at most 3 runs at once) at commit
-ae12ef8. This copy was rewritten from those runs' outputs by `tools/crossings.py --report`. Each run was:
+The file was written by `make crossings` (tools/crossings.py, at most 8 runs at once) at commit
+4ab8305. Each run was:
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/BENCH-CORNER
 
@@ -27,68 +27,170 @@ The crossings are listed in the table below.
 
 The rows missed and the runs that failed are listed below.
 
-- highband at ff_wcs_cold: the run failed (highband ff_wcs_cold: the post of bench highband exited with 1: highband: 1 of 16 points not settled: their frequency or swing still moves between the last two 10 ns windows by more than 0.05 % or 1.0 %: point8_code2_tune02 (f +0.0536 %, swing +0.025 %); see build/crossings/highband-ff_wcs_cold/spec/highband/ff_wcs_cold/post.log).
+- stress at ff_wcs_cold: L2 switch: largest voltage across two terminals, 1.3364 V against at most 1.32.
+- stress at ff_wcs_cold: Bank switches: largest voltage across two terminals, 1.326 V against at most 1.32.
+- stress at ff_wcs_cold: Bias cell: largest voltage across two terminals, 1.3206 V against at most 1.32.
+- stress at ff_wcs_cold: Core receivers and drivers: largest voltage across two terminals, 1.3404 V against at most 1.32.
+- stress at ff_wcs_hot: L2 switch: largest voltage across two terminals, 1.3298 V against at most 1.32.
+- stress at ff_wcs_hot: Bank switches: largest voltage across two terminals, 1.325 V against at most 1.32.
+- stress at ff_wcs_hot: Bias cell: largest voltage across two terminals, 1.3205 V against at most 1.32.
+- stress at ff_wcs_hot: Core receivers and drivers: largest voltage across two terminals, 1.3335 V against at most 1.32.
+- stress at slow_cold: the run failed (stress slow_cold stress_band=1: the post of bench stress exited with 1: cuprix.measure.MeasureError: stress: varactor moves 12.5 mV between the window's halves (not settled); see build/crossings/stress-slow_cold/spec/stress/slow_cold_stress_band_1/post.log).
+
+At the 1.08 V crossings the regulator's loop is open, as at the slow corners, where the
+locked row regulator_stability is not held: its pass device is a switch there. The
+loopgain bench says so and gives no figure; each such run is listed below, and the
+loopgain section shows its operating point and the same crossing's loop at avdd 1.32 V.
+
+- loopgain at slow_cold (avdd 1.08 V): loopgain slow_cold: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -41.84 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -34.42 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-slow_cold/spec/loopgain/slow_cold/post.log
+- loopgain at ss_bcs_hot (avdd 1.08 V): loopgain ss_bcs_hot: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -39.86 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -32.03 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-ss_bcs_hot/spec/loopgain/ss_bcs_hot/post.log
+
+Each band edge's margin against its limit, at least 1 % at a crossing, is given in the table below.
+
+| Bench | Crossing | Row | Figure | Margin |
+|---|---|---|---|---|
+| lowband | slow_cold | Low band reaches down to 2.11 GHz | 1.9068 GHz | +9.63 % |
+| lowband | slow_cold | Low band reaches up to 2.4835 GHz | 2.5872 GHz | +4.18 % |
+| lowband | fast_hot_low | Low band reaches down to 2.11 GHz | 1.9956 GHz | +5.42 % |
+| lowband | fast_hot_low | Low band reaches up to 2.4835 GHz | 2.5831 GHz | +4.01 % |
+| lowband | ff_wcs_cold | Low band reaches down to 2.11 GHz | 1.9098 GHz | +9.49 % |
+| lowband | ff_wcs_cold | Low band reaches up to 2.4835 GHz | 2.6071 GHz | +4.98 % |
+| lowband | ss_bcs_hot | Low band reaches down to 2.11 GHz | 2.0157 GHz | +4.47 % |
+| lowband | ss_bcs_hot | Low band reaches up to 2.4835 GHz | 2.6136 GHz | +5.24 % |
+| lowband | ff_wcs_hot | Low band reaches down to 2.11 GHz | 1.9145 GHz | +9.27 % |
+| lowband | ff_wcs_hot | Low band reaches up to 2.4835 GHz | 2.6022 GHz | +4.78 % |
+| highband | slow_cold | High band reaches down to 5.15 GHz | 4.319 GHz | +16.14 % |
+| highband | slow_cold | High band reaches up to 5.825 GHz | 6.2348 GHz | +7.04 % |
+| highband | fast_hot_low | High band reaches down to 5.15 GHz | 4.5934 GHz | +10.81 % |
+| highband | fast_hot_low | High band reaches up to 5.825 GHz | 6.2314 GHz | +6.98 % |
+| highband | ff_wcs_cold | High band reaches down to 5.15 GHz | 4.3025 GHz | +16.46 % |
+| highband | ff_wcs_cold | High band reaches up to 5.825 GHz | 6.0888 GHz | +4.53 % |
+| highband | ss_bcs_hot | High band reaches down to 5.15 GHz | 4.6204 GHz | +10.28 % |
+| highband | ss_bcs_hot | High band reaches up to 5.825 GHz | 6.3336 GHz | +8.73 % |
+| highband | ff_wcs_hot | High band reaches down to 5.15 GHz | 4.3136 GHz | +16.24 % |
+| highband | ff_wcs_hot | High band reaches up to 5.825 GHz | 6.0847 GHz | +4.46 % |
 
 ## 3. lowband
 
 The table below gives the lowband bench's rows at each crossing it was run at.
 
-| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot |
-|---|---|---|---|---|---|
-| Low band reaches down to 2.11 GHz | at most 2.11 | 1.9869 GHz (met) | 2.0665 GHz (met) | 1.9369 GHz (met) | 2.0926 GHz (met) |
-| Low band reaches up to 2.4835 GHz | at least 2.4835 | 2.5866 GHz (met) | 2.5902 GHz (met) | 2.504 GHz (met) | 2.6196 GHz (met) |
-| Low band: adjacent code ranges overlap | at least 0 | 52.076 MHz (met) | 56.663 MHz (met) | 38.157 MHz (met) | 60.316 MHz (met) |
-| Tank swing over the low band, edges included, V peak differential | at least 0.4 | 1.0714 V (met) | 1.0984 V (met) | 1.402 V (met) | 1.0485 V (met) |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included | at least 0.3 | 0.87214 V (met) | 0.81668 V (met) | 1.1202 V (met) | 0.76583 V (met) |
+| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| Low band reaches down to 2.11 GHz | at most 2.11 | 1.9068 GHz (met) | 1.9956 GHz (met) | 1.9098 GHz (met) | 2.0157 GHz (met) | 1.9145 GHz (met) |
+| Low band reaches up to 2.4835 GHz | at least 2.4835 | 2.5872 GHz (met) | 2.5831 GHz (met) | 2.6071 GHz (met) | 2.6136 GHz (met) | 2.6022 GHz (met) |
+| Low band: adjacent code ranges overlap | at least 0 | 34.976 MHz (met) | 42.254 MHz (met) | 46.102 MHz (met) | 44.438 MHz (met) | 36.879 MHz (met) |
+| Tank swing over the low band, edges included, V peak differential | at least 0.4 | 1.0681 V (met) | 1.0296 V (met) | 0.86671 V (met) | 1.0388 V (met) | 0.81284 V (met) |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included | at least 0.3 | 0.83503 V (met) | 0.77409 V (met) | 0.99435 V (met) | 0.74358 V (met) | 0.87521 V (met) |
 
-Run time (s, wall clock): slow_cold 323, fast_hot_low 325, ff_wcs_cold 363, ss_bcs_hot 292.
+Run time (s, wall clock): slow_cold 270, fast_hot_low 324, ff_wcs_cold 289, ss_bcs_hot 288, ff_wcs_hot 285.
 
 ## 4. highband
 
 The table below gives the highband bench's rows at each crossing it was run at.
 
-| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot |
-|---|---|---|---|---|---|
-| High band reaches down to 5.15 GHz | at most 5.15 | 4.53 GHz (met) | 4.786 GHz (met) | not measured | 4.8248 GHz (met) |
-| High band reaches up to 5.825 GHz | at least 5.825 | 6.2426 GHz (met) | 6.2651 GHz (met) | not measured | 6.3536 GHz (met) |
-| High band: adjacent code ranges overlap | at least 0 | 158.27 MHz (met) | 166.39 MHz (met) | not measured | 183.97 MHz (met) |
-| Tank swing over the high band, edges included, V peak differential | at least 0.4 | 0.82081 V (met) | 0.91512 V (met) | not measured | 0.75685 V (met) |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included | at least 0.3 | 0.61523 V (met) | 0.64117 V (met) | not measured | 0.48754 V (met) |
-| Power from the supply pins in the high band | at most 15 | 4.065 mW (met) | 4.5776 mW (met) | not measured | 3.7757 mW (met) |
+| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| High band reaches down to 5.15 GHz | at most 5.15 | 4.319 GHz (met) | 4.5934 GHz (met) | 4.3025 GHz (met) | 4.6204 GHz (met) | 4.3136 GHz (met) |
+| High band reaches up to 5.825 GHz | at least 5.825 | 6.2348 GHz (met) | 6.2314 GHz (met) | 6.0888 GHz (met) | 6.3336 GHz (met) | 6.0847 GHz (met) |
+| High band: adjacent code ranges overlap | at least 0 | 107.34 MHz (met) | 123.54 MHz (met) | 107.99 MHz (met) | 136.02 MHz (met) | 90.127 MHz (met) |
+| Tank swing over the high band, edges included, V peak differential | at least 0.4 | 0.67967 V (met) | 0.82413 V (met) | 0.90115 V (met) | 0.61939 V (met) | 0.79513 V (met) |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included | at least 0.3 | 0.53855 V (met) | 0.59829 V (met) | 0.82603 V (met) | 0.40624 V (met) | 0.66996 V (met) |
+| Power from the supply pins in the high band | at most 15 | 4.0342 mW (met) | 4.4947 mW (met) | 6.2441 mW (met) | 3.7566 mW (met) | 5.8766 mW (met) |
 
-Failed runs: ff_wcs_cold: highband ff_wcs_cold: the post of bench highband exited with 1: highband: 1 of 16 points not settled: their frequency or swing still moves between the last two 10 ns windows by more than 0.05 % or 1.0 %: point8_code2_tune02 (f +0.0536 %, swing +0.025 %); see build/crossings/highband-ff_wcs_cold/spec/highband/ff_wcs_cold/post.log.
-
-Run time (s, wall clock): slow_cold 741, fast_hot_low 766, ff_wcs_cold 808, ss_bcs_hot 740.
+Run time (s, wall clock): slow_cold 483, fast_hot_low 507, ff_wcs_cold 517, ss_bcs_hot 561, ff_wcs_hot 527.
 
 ## 5. startup
 
 The table below gives the startup bench's rows at each crossing it was run at.
 
-| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot |
-|---|---|---|---|---|---|
-| Start-up from rest at the least loop gain | at least 0.4 | 0.82136 V (met) | 0.91533 V (met) | 1.2943 V (met) | 0.75742 V (met) |
+| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| Start-up from rest at the least loop gain | at least 0.4 | 0.6438 V (met) | 0.81929 V (met) | 0.89097 V (met) | 0.61238 V (met) | 0.78375 V (met) |
 
-Run time (s, wall clock): slow_cold 151, fast_hot_low 172, ff_wcs_cold 228, ss_bcs_hot 166.
+Run time (s, wall clock): slow_cold 68, fast_hot_low 81, ff_wcs_cold 109, ss_bcs_hot 96, ff_wcs_hot 109.
 
-## 6. pdown
+## 6. stress
+
+The table below gives the stress bench's rows at each crossing it was run at.
+
+| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| NMOS pair: largest voltage across two terminals | at most 1.32 | not measured | 1.0585 V (met) | 1.1372 V (met) | 1.0762 V (met) | 1.1051 V (met) |
+| PMOS pair: largest voltage across two terminals | at most 1.32 | not measured | 1.1318 V (met) | 1.2689 V (met) | 1.2108 V (met) | 1.1564 V (met) |
+| L2 switch: largest voltage across two terminals | at most 1.32 | not measured | 1.096 V (met) | 1.3364 V (**missed**) | 1.1021 V (met) | 1.3298 V (**missed**) |
+| Bank switches: largest voltage across two terminals | at most 1.32 | not measured | 1.0885 V (met) | 1.326 V (**missed**) | 1.0884 V (met) | 1.325 V (**missed**) |
+| Varactors: largest voltage across two terminals | at most 1.32 | not measured | 1.1833 V (met) | 1.1551 V (met) | 1.1959 V (met) | 1.1471 V (met) |
+| Buffer: largest voltage across two terminals | at most 1.32 | not measured | 1.0491 V (met) | 1.2585 V (met) | 1.1527 V (met) | 1.2605 V (met) |
+| Bias cell: largest voltage across two terminals | at most 1.32 | not measured | 1.0813 V (met) | 1.3206 V (**missed**) | 1.0819 V (met) | 1.3205 V (**missed**) |
+| Core receivers and drivers: largest voltage across two terminals | at most 1.32 | not measured | 1.096 V (met) | 1.3404 V (**missed**) | 1.1021 V (met) | 1.3335 V (**missed**) |
+
+Failed runs: slow_cold: stress slow_cold stress_band=1: the post of bench stress exited with 1: cuprix.measure.MeasureError: stress: varactor moves 12.5 mV between the window's halves (not settled); see build/crossings/stress-slow_cold/spec/stress/slow_cold_stress_band_1/post.log.
+
+Run time (s, wall clock): slow_cold 451, fast_hot_low 447, ff_wcs_cold 413, ss_bcs_hot 408, ff_wcs_hot 445.
+
+## 7. loopgain
+
+The table below gives the loopgain bench's rows at each crossing it was run at.
+
+| Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot | slow_cold_vdd_1.32 | fast_hot_low_vdd_1.32 | ss_bcs_hot_vdd_1.32 |
+|---|---|---|---|---|---|---|---|---|---|
+| Replica regulator: loop phase margin, worse band | at least 45 | not measured | 101.66 deg (met) | 59.738 deg (met) | not measured | 67.255 deg (met) | 68.101 deg (met) | 66.883 deg (met) | 79.77 deg (met) |
+| Replica regulator at the slow corners, avdd 1.32 V: loop phase margin, worse band | at least 45 | 68.101 deg (met) | 66.883 deg (met) | 59.738 deg (met) | 79.77 deg (met) | 67.255 deg (met) | 68.101 deg (met) | 66.883 deg (met) | 79.77 deg (met) |
+
+Failed runs: slow_cold: loopgain slow_cold: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -41.84 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -34.42 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-slow_cold/spec/loopgain/slow_cold/post.log; ss_bcs_hot: loopgain ss_bcs_hot: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -39.86 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -32.03 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-ss_bcs_hot/spec/loopgain/ss_bcs_hot/post.log.
+
+Run time (s, wall clock): slow_cold 10, fast_hot_low 11, ff_wcs_cold 9, ss_bcs_hot 11, ff_wcs_hot 10, slow_cold_vdd_1.32 10, fast_hot_low_vdd_1.32 12, ss_bcs_hot_vdd_1.32 10.
+
+The regulator's operating point and loop in each of its runs are given below (V).
+
+| Run | Band | avdd | hg | xb | fb | vref | Phase margin |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0 | 1.08 | 0.0756 | 1.0719 | 0.6675 | 0.7129 | loopgain band 0: -41.84 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open) |
+| slow_cold | 1 | 1.08 | 0.0594 | 1.0540 | 0.6563 | 0.7129 | loopgain band 1: -34.42 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open) |
+| slow_cold_vdd_1.32 | 0 | 1.32 | 0.7428 | 1.2007 | 0.7465 | 0.7341 | 68.10 deg |
+| slow_cold_vdd_1.32 | 1 | 1.32 | 0.6624 | 1.1985 | 0.7451 | 0.7341 | 78.14 deg |
+| fast_hot_low | 0 | 1.08 | 0.6650 | 1.0530 | 0.6565 | 0.6394 | 101.66 deg |
+| fast_hot_low | 1 | 1.08 | 0.4771 | 1.0433 | 0.6505 | 0.6394 | 121.92 deg |
+| fast_hot_low_vdd_1.32 | 0 | 1.32 | 0.9997 | 1.0981 | 0.6838 | 0.6590 | 66.88 deg |
+| fast_hot_low_vdd_1.32 | 1 | 1.32 | 0.9057 | 1.0923 | 0.6802 | 0.6590 | 69.65 deg |
+| ff_wcs_cold | 0 | 1.32 | 0.8890 | 1.0782 | 0.6702 | 0.6526 | 59.74 deg |
+| ff_wcs_cold | 1 | 1.32 | 0.8162 | 1.0756 | 0.6686 | 0.6526 | 62.10 deg |
+| ff_wcs_cold_vdd_1.32 | 0 | 1.32 | 0.8890 | 1.0782 | 0.6702 | 0.6526 | 59.74 deg |
+| ff_wcs_cold_vdd_1.32 | 1 | 1.32 | 0.8162 | 1.0756 | 0.6686 | 0.6526 | 62.10 deg |
+| ss_bcs_hot | 0 | 1.08 | 0.1360 | 1.0701 | 0.6678 | 0.7230 | loopgain band 0: -39.86 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open) |
+| ss_bcs_hot | 1 | 1.08 | 0.1145 | 1.0495 | 0.6549 | 0.7230 | loopgain band 1: -32.03 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open) |
+| ss_bcs_hot_vdd_1.32 | 0 | 1.32 | 0.8336 | 1.2281 | 0.7649 | 0.7483 | 79.77 deg |
+| ss_bcs_hot_vdd_1.32 | 1 | 1.32 | 0.7173 | 1.2238 | 0.7622 | 0.7483 | 87.41 deg |
+| ff_wcs_hot | 0 | 1.32 | 1.0011 | 1.0991 | 0.6839 | 0.6590 | 67.26 deg |
+| ff_wcs_hot | 1 | 1.32 | 0.9063 | 1.0932 | 0.6802 | 0.6590 | 69.81 deg |
+| ff_wcs_hot_vdd_1.32 | 0 | 1.32 | 1.0011 | 1.0991 | 0.6839 | 0.6590 | 67.26 deg |
+| ff_wcs_hot_vdd_1.32 | 1 | 1.32 | 0.9063 | 1.0932 | 0.6802 | 0.6590 | 69.81 deg |
+| slow_cold_vdd_1.32 | 0 | 1.32 | 0.7428 | 1.2007 | 0.7465 | 0.7341 | 68.10 deg |
+| slow_cold_vdd_1.32 | 1 | 1.32 | 0.6624 | 1.1985 | 0.7451 | 0.7341 | 78.14 deg |
+| fast_hot_low_vdd_1.32 | 0 | 1.32 | 0.9997 | 1.0981 | 0.6838 | 0.6590 | 66.88 deg |
+| fast_hot_low_vdd_1.32 | 1 | 1.32 | 0.9057 | 1.0923 | 0.6802 | 0.6590 | 69.65 deg |
+| ss_bcs_hot_vdd_1.32 | 0 | 1.32 | 0.8336 | 1.2281 | 0.7649 | 0.7483 | 79.77 deg |
+| ss_bcs_hot_vdd_1.32 | 1 | 1.32 | 0.7173 | 1.2238 | 0.7622 | 0.7483 | 87.41 deg |
+
+## 8. pdown
 
 The table below gives the pdown bench's rows at each crossing it was run at.
 
 | Row | Limit | fast_hot_low | ff_wcs_hot |
 |---|---|---|---|
-| Power-down current from the analog supply | at most 5 | 0.67998 uA (met) | 0.85892 uA (met) |
-| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V | at most 5 | 0.67998 uA (met) | 1.0013 uA (met) |
-| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V | at most 5 | 0.67875 uA (met) | 0.67852 uA (met) |
+| Power-down current from the analog supply | at most 5 | 0.92653 uA (met) | 1.1041 uA (met) |
+| Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V | at most 5 | 0.92653 uA (met) | 1.241 uA (met) |
+| Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V | at most 5 | 0.92536 uA (met) | 0.92513 uA (met) |
 
-Run time (s, wall clock): fast_hot_low 225, ff_wcs_hot 241.
+Run time (s, wall clock): fast_hot_low 155, ff_wcs_hot 169.
 
-## 7. clockstop
+## 9. clockstop
 
 The table below gives the clockstop bench's rows at each crossing it was run at.
 
 | Row | Limit | ff_wcs_hot |
 |---|---|---|
-| Current from avdd after en falls with the clock stopped | at most 5 | 0.84557 uA (met) |
-| en falling to ready falling, clock stopped | at most 5 | 0.31598 ns (met) |
+| Current from avdd after en falls with the clock stopped | at most 5 | 1.3862 uA (met) |
+| en falling to ready falling, clock stopped | at most 5 | 0.31989 ns (met) |
 
-Run time (s, wall clock): ff_wcs_hot 968.
+Run time (s, wall clock): ff_wcs_hot 255.

@@ -881,7 +881,11 @@ file times, 8 runs at once), in the two CI runs is given below.
   - stress: one run a band (stress_band 0 or 1) walks that band's four extremes, 150 ns
     from the operating point and 60 ns each after, and reads the last 30 ns of each;
     the drift check (10 mV between the window's halves) holds every point. Four runs
-    took 907 s of CPU against 1444 s for the sixteen. Every row's figure is the same to
+    took 907 s of CPU against 1444 s for the sixteen (785 s in the CI of 922d776). At the
+    slow_cold crossing the varactors still moved 12.5 mV 60 ns after the high band's
+    second tune step, so a tune step now holds 100 ns (390 ns a run in place of 330 ns);
+    there the largest drift is then 9.5 mV (core_logic), and at fast_cold every figure
+    stayed within 1.8 mV. Every row's figure is the same to
     0.1 mV, except varactor (1.1431 V against 1.1477 V at fast_cold; its limit is
     1.32 V) and the low band's l2_switch (+9.9 mV, below its high-band figure).
   - startup: the swing is read 150-200 ns after the release in a 215 ns run, in place of
