@@ -290,11 +290,16 @@ yet.
      - The crossings predated the regulator and vlo, and the low band did not settle at
        ff_wcs_cold.
      - medium
-     - `make crossings` now runs lowband, highband, startup, stress and loopgain at every
-       crossing of benches/crossings.toml and lists each band edge's margin. It has not
-       yet been run on the final circuit, so doc/crossings.md is still that of ae12ef8.
-     - Open. Until then the loopgain and stress runs of design note 27 at ff_wcs_cold,
-       ff_wcs_hot, ss_bcs_hot and slow_cold stand in.
+     - `make crossings` runs lowband, highband, startup, stress and loopgain at every
+       crossing of benches/crossings.toml and lists each band edge's margin; at the 1.08 V
+       crossings loopgain also runs with avdd at 1.32 V. Its run at 6a53d14 found the
+       stress bench unsettled at slow_cold after a tune step, which now holds 100 ns
+       (design note 31).
+     - doc/crossings.md of 6a53d14: every band edge keeps at least 4.0 % (lowband fmax at
+       fast_hot_low), the regulator closes at every crossing at 1.32 V (least margin
+       59.7 deg, ff_wcs_cold) and at fast_hot_low, and is open at slow_cold and ss_bcs_hot at
+       1.08 V; the stress rows missed there are the four out of reach, at the 1.32 V
+       crossings. The crossing rows are gone from signoff/pending.
    * - G4
      - The high band's wake-up was read on no transistors.
      - low

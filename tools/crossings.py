@@ -173,10 +173,10 @@ def write(results, commit, dirty, jobs):
     else:
         text += ["No row was missed, every band edge kept its margin and every run completed."]
     if open_loops:
-        text += ["", "At the 1.08 V crossings the regulator's loop is open, as at the slow corners, where the",
-                 "locked row regulator_stability is not held: its pass device is a switch there. The",
-                 "loopgain bench says so and gives no figure; each such run is listed below, and the",
-                 "loopgain section shows its operating point and the same crossing's loop at avdd 1.32 V.", ""]
+        text += ["", "At the 1.08 V crossings below, the regulator's loop is open, as at the slow corners, where",
+                 "the locked row regulator_stability is not held: its pass device is a switch there. The",
+                 "loopgain bench says so and gives no figure. The loopgain section shows each such run's",
+                 "operating point and the same crossing's loop at avdd 1.32 V.", ""]
         text += open_loops
     text += ["", "Each band edge's margin against its limit, at least "
              f"{EDGE_MARGIN_PCT:g} % at a crossing, is given in the table below.", "",

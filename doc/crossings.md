@@ -9,7 +9,7 @@ that `signoff sim` printed, against the specification's limits.
 ## 1. Runs
 
 The file was written by `make crossings` (tools/crossings.py, at most 8 runs at once) at commit
-4ab8305. Each run was:
+6a53d14. This copy was rewritten from those runs' outputs by `tools/crossings.py --report`. Each run was:
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/BENCH-CORNER
 
@@ -32,15 +32,14 @@ The rows missed and the runs that failed are listed below.
 - stress at ff_wcs_cold: Bias cell: largest voltage across two terminals, 1.3206 V against at most 1.32.
 - stress at ff_wcs_cold: Core receivers and drivers: largest voltage across two terminals, 1.3404 V against at most 1.32.
 - stress at ff_wcs_hot: L2 switch: largest voltage across two terminals, 1.3298 V against at most 1.32.
-- stress at ff_wcs_hot: Bank switches: largest voltage across two terminals, 1.325 V against at most 1.32.
+- stress at ff_wcs_hot: Bank switches: largest voltage across two terminals, 1.3249 V against at most 1.32.
 - stress at ff_wcs_hot: Bias cell: largest voltage across two terminals, 1.3205 V against at most 1.32.
 - stress at ff_wcs_hot: Core receivers and drivers: largest voltage across two terminals, 1.3335 V against at most 1.32.
-- stress at slow_cold: the run failed (stress slow_cold stress_band=1: the post of bench stress exited with 1: cuprix.measure.MeasureError: stress: varactor moves 12.5 mV between the window's halves (not settled); see build/crossings/stress-slow_cold/spec/stress/slow_cold_stress_band_1/post.log).
 
-At the 1.08 V crossings the regulator's loop is open, as at the slow corners, where the
-locked row regulator_stability is not held: its pass device is a switch there. The
-loopgain bench says so and gives no figure; each such run is listed below, and the
-loopgain section shows its operating point and the same crossing's loop at avdd 1.32 V.
+At the 1.08 V crossings below, the regulator's loop is open, as at the slow corners, where
+the locked row regulator_stability is not held: its pass device is a switch there. The
+loopgain bench says so and gives no figure. The loopgain section shows each such run's
+operating point and the same crossing's loop at avdd 1.32 V.
 
 - loopgain at slow_cold (avdd 1.08 V): loopgain slow_cold: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -41.84 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -34.42 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-slow_cold/spec/loopgain/slow_cold/post.log
 - loopgain at ss_bcs_hot (avdd 1.08 V): loopgain ss_bcs_hot: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -39.86 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -32.03 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-ss_bcs_hot/spec/loopgain/ss_bcs_hot/post.log
@@ -82,7 +81,7 @@ The table below gives the lowband bench's rows at each crossing it was run at.
 | Tank swing over the low band, edges included, V peak differential | at least 0.4 | 1.0681 V (met) | 1.0296 V (met) | 0.86671 V (met) | 1.0388 V (met) | 0.81284 V (met) |
 | Buffer output on 60 fF per side over the low band, 2.11 GHz included | at least 0.3 | 0.83503 V (met) | 0.77409 V (met) | 0.99435 V (met) | 0.74358 V (met) | 0.87521 V (met) |
 
-Run time (s, wall clock): slow_cold 270, fast_hot_low 324, ff_wcs_cold 289, ss_bcs_hot 288, ff_wcs_hot 285.
+Run time (s, wall clock): slow_cold 337, fast_hot_low 281, ff_wcs_cold 349, ss_bcs_hot 304, ff_wcs_hot 311.
 
 ## 4. highband
 
@@ -97,7 +96,7 @@ The table below gives the highband bench's rows at each crossing it was run at.
 | Buffer output on 60 fF per side over the high band, 5.825 GHz included | at least 0.3 | 0.53855 V (met) | 0.59829 V (met) | 0.82603 V (met) | 0.40624 V (met) | 0.66996 V (met) |
 | Power from the supply pins in the high band | at most 15 | 4.0342 mW (met) | 4.4947 mW (met) | 6.2441 mW (met) | 3.7566 mW (met) | 5.8766 mW (met) |
 
-Run time (s, wall clock): slow_cold 483, fast_hot_low 507, ff_wcs_cold 517, ss_bcs_hot 561, ff_wcs_hot 527.
+Run time (s, wall clock): slow_cold 505, fast_hot_low 475, ff_wcs_cold 473, ss_bcs_hot 512, ff_wcs_hot 424.
 
 ## 5. startup
 
@@ -107,7 +106,7 @@ The table below gives the startup bench's rows at each crossing it was run at.
 |---|---|---|---|---|---|---|
 | Start-up from rest at the least loop gain | at least 0.4 | 0.6438 V (met) | 0.81929 V (met) | 0.89097 V (met) | 0.61238 V (met) | 0.78375 V (met) |
 
-Run time (s, wall clock): slow_cold 68, fast_hot_low 81, ff_wcs_cold 109, ss_bcs_hot 96, ff_wcs_hot 109.
+Run time (s, wall clock): slow_cold 67, fast_hot_low 87, ff_wcs_cold 106, ss_bcs_hot 76, ff_wcs_hot 87.
 
 ## 6. stress
 
@@ -115,18 +114,16 @@ The table below gives the stress bench's rows at each crossing it was run at.
 
 | Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| NMOS pair: largest voltage across two terminals | at most 1.32 | not measured | 1.0585 V (met) | 1.1372 V (met) | 1.0762 V (met) | 1.1051 V (met) |
-| PMOS pair: largest voltage across two terminals | at most 1.32 | not measured | 1.1318 V (met) | 1.2689 V (met) | 1.2108 V (met) | 1.1564 V (met) |
-| L2 switch: largest voltage across two terminals | at most 1.32 | not measured | 1.096 V (met) | 1.3364 V (**missed**) | 1.1021 V (met) | 1.3298 V (**missed**) |
-| Bank switches: largest voltage across two terminals | at most 1.32 | not measured | 1.0885 V (met) | 1.326 V (**missed**) | 1.0884 V (met) | 1.325 V (**missed**) |
-| Varactors: largest voltage across two terminals | at most 1.32 | not measured | 1.1833 V (met) | 1.1551 V (met) | 1.1959 V (met) | 1.1471 V (met) |
-| Buffer: largest voltage across two terminals | at most 1.32 | not measured | 1.0491 V (met) | 1.2585 V (met) | 1.1527 V (met) | 1.2605 V (met) |
-| Bias cell: largest voltage across two terminals | at most 1.32 | not measured | 1.0813 V (met) | 1.3206 V (**missed**) | 1.0819 V (met) | 1.3205 V (**missed**) |
-| Core receivers and drivers: largest voltage across two terminals | at most 1.32 | not measured | 1.096 V (met) | 1.3404 V (**missed**) | 1.1021 V (met) | 1.3335 V (**missed**) |
+| NMOS pair: largest voltage across two terminals | at most 1.32 | 1.1037 V (met) | 1.0585 V (met) | 1.1372 V (met) | 1.0762 V (met) | 1.1051 V (met) |
+| PMOS pair: largest voltage across two terminals | at most 1.32 | 1.2993 V (met) | 1.1318 V (met) | 1.2689 V (met) | 1.2108 V (met) | 1.1564 V (met) |
+| L2 switch: largest voltage across two terminals | at most 1.32 | 1.1098 V (met) | 1.096 V (met) | 1.3364 V (**missed**) | 1.1019 V (met) | 1.3298 V (**missed**) |
+| Bank switches: largest voltage across two terminals | at most 1.32 | 1.0903 V (met) | 1.0884 V (met) | 1.326 V (**missed**) | 1.0884 V (met) | 1.3249 V (**missed**) |
+| Varactors: largest voltage across two terminals | at most 1.32 | 1.2019 V (met) | 1.1859 V (met) | 1.1593 V (met) | 1.1983 V (met) | 1.152 V (met) |
+| Buffer: largest voltage across two terminals | at most 1.32 | 1.2252 V (met) | 1.0491 V (met) | 1.2585 V (met) | 1.1527 V (met) | 1.2604 V (met) |
+| Bias cell: largest voltage across two terminals | at most 1.32 | 1.0824 V (met) | 1.0813 V (met) | 1.3206 V (**missed**) | 1.0819 V (met) | 1.3205 V (**missed**) |
+| Core receivers and drivers: largest voltage across two terminals | at most 1.32 | 1.1098 V (met) | 1.096 V (met) | 1.3404 V (**missed**) | 1.1019 V (met) | 1.3335 V (**missed**) |
 
-Failed runs: slow_cold: stress slow_cold stress_band=1: the post of bench stress exited with 1: cuprix.measure.MeasureError: stress: varactor moves 12.5 mV between the window's halves (not settled); see build/crossings/stress-slow_cold/spec/stress/slow_cold_stress_band_1/post.log.
-
-Run time (s, wall clock): slow_cold 451, fast_hot_low 447, ff_wcs_cold 413, ss_bcs_hot 408, ff_wcs_hot 445.
+Run time (s, wall clock): slow_cold 494, fast_hot_low 477, ff_wcs_cold 486, ss_bcs_hot 492, ff_wcs_hot 468.
 
 ## 7. loopgain
 
@@ -139,7 +136,7 @@ The table below gives the loopgain bench's rows at each crossing it was run at.
 
 Failed runs: slow_cold: loopgain slow_cold: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -41.84 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -34.42 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-slow_cold/spec/loopgain/slow_cold/post.log; ss_bcs_hot: loopgain ss_bcs_hot: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -39.86 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -32.03 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-ss_bcs_hot/spec/loopgain/ss_bcs_hot/post.log.
 
-Run time (s, wall clock): slow_cold 10, fast_hot_low 11, ff_wcs_cold 9, ss_bcs_hot 11, ff_wcs_hot 10, slow_cold_vdd_1.32 10, fast_hot_low_vdd_1.32 12, ss_bcs_hot_vdd_1.32 10.
+Run time (s, wall clock): slow_cold 10, fast_hot_low 10, ff_wcs_cold 12, ss_bcs_hot 9, ff_wcs_hot 11, slow_cold_vdd_1.32 8, fast_hot_low_vdd_1.32 7, ss_bcs_hot_vdd_1.32 6.
 
 The regulator's operating point and loop in each of its runs are given below (V).
 
@@ -182,7 +179,7 @@ The table below gives the pdown bench's rows at each crossing it was run at.
 | Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V | at most 5 | 0.92653 uA (met) | 1.241 uA (met) |
 | Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V | at most 5 | 0.92536 uA (met) | 0.92513 uA (met) |
 
-Run time (s, wall clock): fast_hot_low 155, ff_wcs_hot 169.
+Run time (s, wall clock): fast_hot_low 128, ff_wcs_hot 144.
 
 ## 9. clockstop
 
@@ -193,4 +190,4 @@ The table below gives the clockstop bench's rows at each crossing it was run at.
 | Current from avdd after en falls with the clock stopped | at most 5 | 1.3862 uA (met) |
 | en falling to ready falling, clock stopped | at most 5 | 0.31989 ns (met) |
 
-Run time (s, wall clock): ff_wcs_hot 255.
+Run time (s, wall clock): ff_wcs_hot 219.

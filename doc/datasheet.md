@@ -289,11 +289,9 @@ The core's layout is shown below (doc/core_layout.png, `make plots`).
 Every open item of signoff/pending is listed below with its reason, and each open sign-off
 row with its worst figure in this run.
 
-| Item                             | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                       | This run                           |
-| -------------------------------- | ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- | ---------------------------------- |
-| `cuprix:spec:stress_l2_switch`   | out of reach after the recorded attempts (out_of_reach in cuprix.toml, design note 22): the on switch's gate sits at avdd, the rating, and its own capacitance couples the tank's ripple into it; 1.3361 V at fast_cold, 1.3292 V at fast_hot (design note 27)                                                                                                                                                                                                               | 1.336 V at fast_cold stress_band=1 |
-| `cuprix:spec:stress_bank_switch` | out of reach after the recorded attempts (design note 22): an on bank switch's gate at avdd rides over it on the same coupling; 1.3271 V at fast_cold, 1.3258 V at fast_hot (design note 27)                                                                                                                                                                                                                                                                                 | 1.327 V at fast_cold stress_band=1 |
-| `cuprix:spec:stress_bias`        | out of reach after the recorded attempts (design note 21): each driver widened moved the excess to the next rail-held node on the tail's ripple; 1.3207 V (ton 0.7 mV over avdd) at fast_cold, 1.3205 V at fast_hot                                                                                                                                                                                                                                                          | 1.321 V at fast_cold stress_band=1 |
-| `cuprix:spec:stress_core_logic`  | out of reach after the recorded attempts (design note 22): the gate lines that the drivers hold at a rail pick up the switches' ripple; 1.3393 V at fast_cold (an off bank gate under vss), 1.3327 V at fast_hot (design note 27)                                                                                                                                                                                                                                            | 1.340 V at fast_cold stress_band=1 |
-| `crossing_lowband_margin`        | at the crossings the low band keeps 0.83 % at its bottom (2.0926 GHz, ss with bcs passives, 1.08 V, 105 C) and 0.82 % at its top (2.504 GHz, ff with wcs passives, 1.32 V, -40 C), short of the 1 % aimed at; both limits are met. L2 sets only their balance, and the range itself is what the pad removal and the narrower switch gave (design note 15); doc/crossings.md; these runs predate the replica regulator and vlo (design notes 21 and 22) and were not repeated |                                    |
-| `crossing_highband_settle`       | at ff with wcs passives, 1.32 V, -40 C one high-band point (code 2, tune 0.2 V, after bit 2 turns off) still moved 0.054 % in frequency between its last two windows against 0.05 %, so that run gave no figures; the five corners' runs settle (doc/crossings.md); these runs predate the replica regulator and vlo (design notes 21 and 22) and were not repeated                                                                                                          |                                    |
+| Item                             | Reason                                                                                                                                                                                                                                                                        | This run                           |
+| -------------------------------- | ----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- | ---------------------------------- |
+| `cuprix:spec:stress_l2_switch`   | out of reach after the recorded attempts (out_of_reach in cuprix.toml, design note 22): the on switch's gate sits at avdd, the rating, and its own capacitance couples the tank's ripple into it; 1.3364 V at fast_cold, 1.3297 V at fast_hot (CI of 922d776; design note 27) | 1.336 V at fast_cold stress_band=1 |
+| `cuprix:spec:stress_bank_switch` | out of reach after the recorded attempts (design note 22): an on bank switch's gate at avdd rides over it on the same coupling; 1.3265 V at fast_cold, 1.3253 V at fast_hot (CI of 922d776; design note 27)                                                                   | 1.327 V at fast_cold stress_band=1 |
+| `cuprix:spec:stress_bias`        | out of reach after the recorded attempts (design note 21): each driver widened moved the excess to the next rail-held node on the tail's ripple; 1.3207 V (ton 0.7 mV over avdd) at fast_cold, 1.3205 V at fast_hot (CI of 922d776)                                           | 1.321 V at fast_cold stress_band=1 |
+| `cuprix:spec:stress_core_logic`  | out of reach after the recorded attempts (design note 22): the gate lines that the drivers hold at a rail pick up the switches' ripple; 1.3398 V at fast_cold (an off bank gate under vss), 1.3331 V at fast_hot (CI of 922d776; design note 27)                              | 1.340 V at fast_cold stress_band=1 |
