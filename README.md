@@ -140,9 +140,11 @@ the coils.
 ![Core layout](doc/core_layout.png)
 
 The corner crossings (slow and cold; fast and hot at 1.08 V; ff transistors with wcs
-passives at 1.32 V and -40 C; ss with bcs passives at 1.08 V and 105 C) are run outside CI
-by `make crossings`; doc/crossings.md holds their figures. Those runs predate the diode
-reference of the regulator and the 8.0 um bank units, and have not been repeated since.
+passives at 1.32 V, at -40 C and at 105 C; ss with bcs passives at 1.08 V and 105 C) are
+run outside CI by `make crossings`; doc/crossings.md holds their figures, from commit
+6a53d14. There every band edge keeps at least 4.0 % of margin, the regulator closes its
+loop wherever avdd is 1.32 V, and the stress rows missed are the four that are out of
+reach, at the 1.32 V crossings.
 
 ## Ports
 
