@@ -313,8 +313,9 @@ yet.
        start-up read within 200 ns, pushing by levels from their own operating points, and
        the band benches' points in an order with two tune steps (design note 31).
      - .ci/run's printed CPU time and the tables in design notes 30 and 31. Open: the CI of
-       922d776 took 1972 s and 12,421 s of CPU, over the budget, on a run where the
-       unchanged benches took 6-22 % more than before.
+       922d776 took 1972 s and 12,421 s of CPU and that of 6a53d14 2199 s and 14,651 s,
+       over the budget, on runs where the unchanged benches took 6-22 % and then about
+       20 % more again than before.
    * - G6
      - The coils' noise held its last value once trrandom's breakpoint chain died.
      - medium

@@ -40,7 +40,7 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-922d776 (`bash .ci/run`, 1972 s on 8 cores, 12,421 s of CPU, over the budget: design note 31), written by tools/results_table.py from its report. Every
+6a53d14 (`bash .ci/run`, 2199 s on 8 cores, 14,651 s of CPU, over the budget: design note 31), written by tools/results_table.py from its report. Every
 transistor bench simulates the extracted core (Magic's capacitance extraction of
 layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
 bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
@@ -97,10 +97,10 @@ listed in signoff/pending with its reason.
 | en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.319888 ns (at most 5) at fast_hot | met |
 | NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.13515 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.90206 to 1.1352 | met |
 | PMOS pair: largest voltage across two terminals (stress_pair_p) | at most 1.32 V | 1.26159 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.99653 to 1.2616 | met |
-| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33642 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.96387 to 1.3364, 2 outside | missed (out of reach, pending) |
-| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32652 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3229 to 1.3265, 4 outside | missed (out of reach, pending) |
-| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.14311 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.0774 to 1.1431 | met |
-| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.26945 V (at most 1.32) at fast_hot stress_band=0; 4 values from 1.2427 to 1.2694 | met |
+| L2 switch: largest voltage across two terminals (stress_l2_switch) | at most 1.32 V | 1.33644 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.96814 to 1.3364, 2 outside | missed (out of reach, pending) |
+| Bank switches: largest voltage across two terminals (stress_bank_switch) | at most 1.32 V | 1.32651 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3229 to 1.3265, 4 outside | missed (out of reach, pending) |
+| Varactors: largest voltage across two terminals (stress_varactor) | at most 1.32 V | 1.14489 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.0791 to 1.1449 | met |
+| Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.26944 V (at most 1.32) at fast_hot stress_band=0; 4 values from 1.2427 to 1.2694 | met |
 | Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32065 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3203 to 1.3207, 4 outside | missed (out of reach, pending) |
 | Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33981 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3274 to 1.3398, 4 outside | missed (out of reach, pending) |
 | Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 0.7115 % (at most 2) at typ | met |

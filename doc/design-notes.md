@@ -916,6 +916,11 @@ file times, 8 runs at once), in the two CI runs is given below.
   -19 %) were partly eaten by it. lowband wrote 12 % fewer time points (72,600 against
   82,900) and still took 19 % more; highband wrote 14 % fewer and took 4 % more. Why
   lowband's time a point rose beyond the machine's share was not found.
+- The clean-clone CI of 6a53d14 (stress tune steps at 100 ns, the final decks) passed the
+  same way but took 2199 s and 14,651 s of CPU. Its first minutes overlapped the end of
+  `make crossings`, and every bench took more than in the CI of 922d776, the unchanged
+  ones too (model 2,697 s against 2,166 s, pnoise 499 s against 390 s, startup 1,531 s
+  against 1,083 s for the same deck), so the machine's speed moved again by about 20 %.
 - Eight copies of the startup deck run at once took 70-90 s of CPU each, against 68.5 s
   for one alone: CI's own eight runs at once cost about 20 % of its CPU, and the rest of
   the spread between runs comes from the machine.
