@@ -17,6 +17,7 @@ Cuprix pushing: frequency against avdd at the low band's 2.4 GHz point
 * and not the pushing. Each level holds thold, and pushing_post.py fails a level whose
 * frequency still moves over its last two 10 ns windows.
 .param vlocal_c={vdd > 1.26 ? vdd - 0.06 : (vdd < 1.14 ? vdd + 0.06 : vdd - 0.03)}
+* vlocal_d is 0 outside typ: the control loop below skips a level of 0 V.
 .param vlocal_d={vdd > 1.26 || vdd < 1.14 ? 0 : vdd + 0.03}
 .param thold=120n
 .csparam vlocal_c={vlocal_c} vlocal_d={vlocal_d} thold={thold}
@@ -34,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=13
 
-* Trapezoidal integration at reltol 1e-3 with a 12 ps cap, as the low band's other benches.
+* Trapezoidal integration at reltol 1e-3 with a 12 ps cap.
 option reltol=1e-3 method=trap
 let k = 0
 foreach level 1.08 1.32 $&vlocal_c $&vlocal_d
