@@ -24,7 +24,10 @@ XRDYLOAD rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+* Trapezoidal integration at reltol 1e-3 with a 12 ps cap, 18 points a period at the high
+* band's 4.4 GHz. Against an 8 ps cap at slow_cold drop_ns read 53.422 ns against 53.415,
+* amp_err_pct 0.305 against 0.333 and freq_err_pct 0.0284 against 0.0118 (design note 33).
 option reltol=1e-3 method=trap
-tran 8p 800n 0 8p
+tran 12p 800n 0 12p
 wrdata bandtoggle.txt v(xdut.xana.tp) v(xdut.xana.tn) v(outp) v(outn) v(band) v(ready) v(xdut.xana.xcore.sa)
 .endc

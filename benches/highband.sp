@@ -18,28 +18,28 @@ Rcen cen_s core_en 100
 + v(xdut.la) v(xdut.xcore.sa) v(xdut.xcore.sb)
 
 * Point times and step
+* The first point runs 150 ns: at slow_hot, the slowest start, its swing moved 0.12 % and
+* its frequency 0.002 % between the last two windows (design note 33).
 * Each later point holds 40 ns after a step of bank bit 0 or 1, 60 ns after a tune step
 * and 120 ns after bit 2's, whose point (code 0 at 1.0 V, the band's weakest) regrew its
 * swing 1.8 % between the last two windows 60 ns after it at slow_hot (see the order below).
 * step_cap and tran_reltol are raised only for the converged reference run.
-.param tfirst=200n th_code=40n th_tune=60n th_bit2=120n step_cap=10p tran_reltol=1e-3
+.param tfirst=150n th_code=40n th_tune=60n th_bit2=120n step_cap=10p tran_reltol=1e-3
 .csparam tfirst={tfirst} th_code={th_code} th_tune={th_tune} th_bit2={th_bit2} step_cap={step_cap} tran_reltol={tran_reltol}
 
-* Step control at the band's edges
+* Step control at the band's bottom
 * ngspice keeps one step cap for a whole run. This isolated 70 GHz source on a capacitor
 * (a period longer than the 10 ps cap, so no step can skip a cycle) holds the step near
-* 2 ps over the last 25 ns of the two points that set fmin (point 8, code 0 at 1.0 V) and
-* fmax (point 2, code 7 at 0.2 V), where trap's phase error at the cap would read the tank
-* about 0.5 % low. It makes no breakpoints and shares no net with the macro.
-* Against the same deck held at each point at 1 ps and reltol 1e-5 (tools/converged.py,
-* fast_hot) the two points read 0.020 % and 0.060 % low.
+* 2 ps over the last 21 ns of the point that sets fmin (point 8, code 0 at 1.0 V), where
+* trap's phase error at the cap would read the tank about 0.5 % low, the side that flatters
+* an upper bound. It makes no breakpoints and shares no net with the macro. fmax (point 2,
+* code 7 at 0.2 V) is read at the cap, about 0.5 % low, the side that does not flatter a
+* lower bound (design note 33).
 * The window edges are whole params because numparam misreads a sum inside a B-line brace.
-.param fine_span=25n
-* Point 2 ends at tfirst + 2 th_code, point 8 at tfirst + 6 th_code + th_tune + th_bit2.
-.param fine_a0={tfirst + 2*th_code - fine_span} fine_a1={tfirst + 2*th_code + 1n}
+.param fine_span=21n
+* Point 8 ends at tfirst + 6 th_code + th_tune + th_bit2.
 .param fine_b0={tfirst + 6*th_code + th_tune + th_bit2 - fine_span} fine_b1={tfirst + 6*th_code + th_tune + th_bit2 + 1n}
-Bfine fine 0 V = sin(4.398230e11*time) * 0.5 * (tanh((time - {fine_a0})/0.2n) - tanh((time - {fine_a1})/0.2n)
-+ + tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
+Bfine fine 0 V = sin(4.398230e11*time) * 0.5 * (tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
 Cfine fine 0 1p
 
 * one blocking-capacitor unit, for the corner's MIM value

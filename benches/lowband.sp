@@ -25,21 +25,19 @@ Rcen cen_s core_en 100
 .param tfirst=300n th_code=40n th_tune=60n th_bit2=60n step_cap=16p tran_reltol=1e-3
 .csparam tfirst={tfirst} th_code={th_code} th_tune={th_tune} th_bit2={th_bit2} step_cap={step_cap} tran_reltol={tran_reltol}
 
-* Step control at the band's edges
+* Step control at the band's bottom
 * ngspice keeps one step cap for a whole run. This isolated 40 GHz source on a capacitor
 * (a period longer than the 16 ps cap, so no step can skip a cycle) holds the step near
-* 3 ps over the last 25 ns of the two points that set fmin (point 8, code 0 at 1.0 V)
-* and fmax (point 2, code 7 at 0.2 V), where trap's phase error at the cap would read the
-* tank about 0.2 % low. It makes no breakpoints and shares no net with the macro.
-* Against the same deck held at each point at 1 ps and reltol 1e-5 (tools/converged.py,
-* fast_hot) the two points read 0.010 % and 0.038 % low.
+* 3 ps over the last 21 ns of the point that sets fmin (point 8, code 0 at 1.0 V), where
+* trap's phase error at the cap would read the tank about 0.2 % low, the side that flatters
+* an upper bound. It makes no breakpoints and shares no net with the macro. fmax (point 2,
+* code 7 at 0.2 V) is read at the cap, about 0.2 % low, the side that does not flatter a
+* lower bound (design note 33).
 * The window edges are whole params because numparam misreads a sum inside a B-line brace.
-.param fine_span=25n
-* Point 2 ends at tfirst + 2 th_code, point 8 at tfirst + 6 th_code + th_tune + th_bit2.
-.param fine_a0={tfirst + 2*th_code - fine_span} fine_a1={tfirst + 2*th_code + 1n}
+.param fine_span=21n
+* Point 8 ends at tfirst + 6 th_code + th_tune + th_bit2.
 .param fine_b0={tfirst + 6*th_code + th_tune + th_bit2 - fine_span} fine_b1={tfirst + 6*th_code + th_tune + th_bit2 + 1n}
-Bfine fine 0 V = sin(2.513274e11*time) * 0.5 * (tanh((time - {fine_a0})/0.2n) - tanh((time - {fine_a1})/0.2n)
-+ + tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
+Bfine fine 0 V = sin(2.513274e11*time) * 0.5 * (tanh((time - {fine_b0})/0.2n) - tanh((time - {fine_b1})/0.2n))
 Cfine fine 0 1p
 .control
 set wr_singlescale

@@ -28,8 +28,11 @@ set numdgt=13
 
 * swing and frequency of the running oscillator
 save v(xdut.tp) v(xdut.tn)
-option reltol=1e-3
-tran 8p 150n 0 8p
+* Trapezoidal integration with a 12 ps cap, read over 100-120 ns. At typ it gave -116.51
+* dBc/Hz against -116.50 from gear with an 8 ps cap over 130-150 ns; in the same trap run the
+* swing moved 0.02 % and the frequency 0.009 % from 100-120 ns to 130-150 ns (design note 33).
+option reltol=1e-3 method=trap
+tran 12p 120n 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 wrdata pnoise_tran.txt tank
 option reltol=1e-4

@@ -10,7 +10,7 @@ from post_common import measure, run
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
-T0, T1 = 130e-9, 150e-9
+T0, T1 = 100e-9, 120e-9          # s, the transient's last 20 ns
 
 
 def resonance(freq, zmag, zphase):

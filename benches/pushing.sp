@@ -15,11 +15,12 @@ Cuprix pushing: frequency against avdd at the low band's 2.4 GHz point
 * stood 0.06 % above that level's own run and fell (design note 32). From the operating
 * point it moved 0.015 % from 100 to 250 ns (typ, 1.08 V), so a step would read the drift
 * and not the pushing. Each level holds thold, and pushing_post.py fails a level whose
-* frequency still moves over its last two 10 ns windows.
+* frequency still moves over its last two 10 ns windows. At 90 ns against 120 ns the slope
+* read 134.0 against 135.3 MHz/V at typ (design note 33), a stretch row missed either way.
 .param vlocal_c={vdd > 1.26 ? vdd - 0.06 : (vdd < 1.14 ? vdd + 0.06 : vdd - 0.03)}
 * vlocal_d is 0 outside typ: the control loop below skips a level of 0 V.
 .param vlocal_d={vdd > 1.26 || vdd < 1.14 ? 0 : vdd + 0.03}
-.param thold=120n
+.param thold=90n
 .csparam vlocal_c={vlocal_c} vlocal_d={vlocal_d} thold={thold}
 Vpush avdd_push 0 1.08
 Xdut avdd_push 0 iref vtune band code2 code1 code0 bias_en core_en outp outn cuprix_analog

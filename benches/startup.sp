@@ -1,4 +1,4 @@
-Cuprix startup: the core released from rest at the least loop gain, 215 ns
+Cuprix startup: the core released from rest at the least loop gain, 315 ns
 * ----------------------------------------------------------------------------
 * startup.sp: start-up from rest at the least loop gain
 * ----------------------------------------------------------------------------
@@ -19,10 +19,12 @@ Rcen cen_s core_en 100
 .control
 set wr_singlescale
 set wr_vecnames
-* Trapezoidal integration at reltol 1e-3 with an 8 ps cap: gear damps the tank, and at
-* slow_hot it read the swing 0.4 % lower than trap with 5 ps (0.70043 against 0.70333 V);
-* 8 ps reads within 0.3 % of 6 ps there (0.62578 against 0.62379 V) at 30 % less CPU.
+* Trapezoidal integration at reltol 1e-3 with a 16 ps cap: gear damps the tank, and at
+* slow_hot it read the swing 0.4 % lower than trap with 5 ps (0.70043 against 0.70333 V).
+* Against an 8 ps cap the swing 250-300 ns after the release reads 0.10 % lower at typ
+* (0.93830 against 0.93923 V) and 0.02 % lower at slow_hot (0.53459 against 0.53470 V),
+* at 26 % fewer Newton iterations (design note 33).
 option reltol=1e-3 method=trap
-tran 8p 215n 0 8p
+tran 16p 315n 0 16p
 wrdata startup.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(core_en)
 .endc

@@ -50,6 +50,16 @@ def test_reversed_finger_areas_go_to_their_nodes(merged):
     assert p["ps"] == pytest.approx(1.2e-6 + 1.8e-6 + 1.2e-6)
 
 
+def test_dummy_dropped_and_a_shorted_channel_kept():
+    lines = ["X0 vss vss vss vss sg13_lv_nmos w=1e-06 l=0.13u",
+             "X1 itail itail itail itail sg13_lv_pmos w=2e-06 l=0.13u",
+             "X2 a a a vss sg13_lv_nmos w=1e-06 l=0.13u",
+             "C0 a vss 1f"]
+    out = mf.merge(lines)
+    assert sorted(devices(out)) == ["X2"]
+    assert "C0 a vss 1f" in out
+
+
 def test_other_drain_or_length_stays_apart(merged):
     dev = devices(merged)
     assert dev["X3"][1]["ng"] == 1 and dev["X3"][0][0] == "tn"

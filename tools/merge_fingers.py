@@ -36,9 +36,12 @@ def params(text):
 # times the schematic's. Fingers in parallel (same model, length, gate and bulk, and the same
 # pair of channel nodes in either order) are joined into one device with the summed width,
 # ng set to their count, and the summed junction areas and perimeters on the right nodes.
+# A device whose four terminals are one net (a layout dummy) is dropped: no voltage lies
+# across any of its junctions or its channel, so it carries no current and no charge, and
+# each PSP instance costs the same time a step whatever it does.
 # Every other line, the wiring capacitors included, is kept as it is.
 def merge(lines):
-    """The netlist's lines with parallel MOS fingers joined; the first finger's place is kept."""
+    """The netlist's lines with parallel MOS fingers joined and dummies dropped; the first finger's place is kept."""
     groups, order, out = {}, [], []
     for line in lines:
         if line.startswith("+"):
@@ -48,6 +51,8 @@ def merge(lines):
             out.append(line)
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
+        if drain == gate == source == bulk:
+            continue
         p = params(rest)
         for key in ("w", "l"):
             if key not in p:
@@ -92,7 +97,8 @@ def main(src, dst):
         f.write("\n".join(merged) + "\n")
     before = sum(1 for line in lines if MOS.match(line))
     after = sum(1 for line in merged if MOS.match(line))
-    print(f"merge_fingers: {before} MOS fingers into {after} devices")
+    dummies = sum(1 for line in lines if (m := MOS.match(line)) and len(set(m.groups()[1:5])) == 1)
+    print(f"merge_fingers: {before} MOS fingers into {after} devices, {dummies} dummy fingers dropped")
 
 
 if __name__ == "__main__":

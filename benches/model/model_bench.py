@@ -33,10 +33,17 @@ RUNS = [[(3, 1.0), (0, 1.0)], [(4, 1.0), (4, 0.2)], [(7, 1.0), (7, 0.2), (3, 0.2
 REFERENCE_RUN = len(RUNS) - 1
 FIRST = 30e-9           # s, from the biased operating point: start-up on the coils' noise
 HOLD = 30e-9            # s, each further point
-WINDOW = 10e-9          # s, frequency over the last window of each point
+WINDOW = 5e-9           # s, frequency over the last window of each point
 EDGE = 100e-12
 COLLAPSE = 12e-9        # s, after core_en falls at the end of the low band's run
-STEP = {"low": "8p", "high": "4p"}
+# Trapezoidal integration with the band benches' step caps, which read the tank 0.2 % (low)
+# and 0.5 % (high) slow. Over each point's window an isolated sine on a capacitor, a period
+# longer than the cap, holds the step near 3 ps (40 GHz) or 2 ps (70 GHz), as in the band
+# benches. At typ gear with 8 ps and 4 ps caps had read the transistors 0.20 % and 0.43 % low
+# against trap with 3 ps and 1.5 ps (design note 33).
+STEP = {"low": "16p", "high": "10p"}
+FINE_HZ = {"low": 40e9, "high": 70e9}
+FINE_LEAD = 1e-9        # s, the fine step starts this long before a window
 TAIL_ROUTE = 0.3        # ohm, XRWTAIL: the tail current is read from its drop, as band_post.py does
 
 # ---- Block runs ----
@@ -154,6 +161,15 @@ def pwl_steps(rows, values):
 
 # ---- Transistors: the band benches' circuit at the compared points ----
 
+def fine_windows(rows):
+    """PWL text of the fine-step envelope: 1 over each point's window and FINE_LEAD before it."""
+    text = "0 0"
+    for _, _, _, end in rows:
+        start = end - WINDOW - FINE_LEAD
+        text += f" {start - EDGE:.6e} 0 {start:.6e} 1 {end:.6e} 1 {end + EDGE:.6e} 0"
+    return text
+
+
 def tx_deck(band, header, netlist, dvdd):
     """One ngspice run a band: each transient starts from its own operating point."""
     last = schedule(REFERENCE_RUN)[-1][3]
@@ -171,19 +187,25 @@ def tx_deck(band, header, netlist, dvdd):
              "* core_en falls as the reference transient ends, for the collapse",
              f"Vcen cen_s 0 {core_en}",
              "Rcen cen_s core_en 100",
+             "* The fine-step source: it shares no net with the macro and makes no breakpoint",
+             "* but its envelope's corners",
+             "Vfwin fwin 0 PWL(0 0 1n 0)",
+             f"Bfine fine 0 V = sin({2 * math.pi * FINE_HZ[band]:.6e}*time) * 0.5 * v(fwin)",
+             "Cfine fine 0 1p",
              f".save {nodes}",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
              "set numdgt=13",
-             "* reltol 1e-3, as in the band benches",
-             "option reltol=1e-3"]
+             "* reltol 1e-3 and trapezoidal integration, as in the band benches",
+             "option reltol=1e-3 method=trap"]
     for run in range(len(RUNS)):
         rows = schedule(run)
         codes = [code for code, *_ in rows]
         tunes = [tune for _, tune, *_ in rows]
         stop = rows[-1][3] + (COLLAPSE if run == REFERENCE_RUN and band == "low" else 0)
         lines.append(f"alter @vtune[pwl] = [ {pwl_steps(rows, tunes)} ]")
+        lines.append(f"alter @vfwin[pwl] = [ {fine_windows(rows)} ]")
         for bit, name in zip((2, 1, 0), ("vcode2", "vcode1", "vcode0")):
             lines.append(f"alter @{name}[pwl] = [ {pwl_steps(rows, [((c >> bit) & 1) * dvdd for c in codes])} ]")
         lines += [f"tran {STEP[band]} {stop:.6e} 0 {STEP[band]}",

@@ -983,3 +983,63 @@ of d0ea99c and 922d776 is given below.
   The knee sits at the typical supply; the stretch row is not met in either region, and
   moving the knee out of the range (a header that is a current source at 1.08 V) is left
   to a later revision.
+
+## 33. CI's CPU (G5): the specification's start-up window, and each bench's step
+
+- Seen: the CI of 6a53d14 took 14,651 s of CPU. The start-up bench read its swing
+  150-200 ns after the release (note 31), while the locked row defines it over 250-300 ns,
+  so the bench printed another figure under the row's name. The model bench's transistor
+  runs (gear with 8 ps and 4 ps caps) read the tank 0.3-0.7 % slow: at typ, against the
+  same runs at trap with 3 ps and 1.5 ps caps, code 0 at 0.2 V read 2.0470 GHz against
+  2.0539 GHz and 4.6761 GHz against 4.6965 GHz, and code 7 at 0.2 V in the high band
+  6.1743 GHz against 6.2174 GHz. The model reads low as well, so model_agreement was
+  flattered: 0.71 % against 1.03 % at typ.
+- Measured before each change: ngspice's time a Newton iteration is the same in every
+  bench here (about 1.7 ms with eight runs at once, 85 % of it in loading the devices),
+  so a bench's CPU follows its Newton iterations. Device bypass (option bypass=1) gave
+  the same iterations and time. The machine's speed varies: one startup run alone took
+  19.9, 22.9, 29.6 and 19.9 s of CPU in turn, and 31-37 s each with eight at once.
+- Changes, each measured at one corner against the deck it replaces:
+  - startup: the swing is read over 250-300 ns after the release, as the lock defines it,
+    in a 315 ns run at a 16 ps cap (trap). At typ it took 66,753 Newton iterations against
+    76,945 for the 215 ns run at 8 ps; against 8 ps over the same window the swing reads
+    0.10 % lower at typ (0.93830 against 0.93923 V) and 0.02 % lower at slow_hot (0.53459
+    against 0.53470 V).
+  - model: the transistor runs are trapezoidal at the band benches' caps (16 ps, 10 ps),
+    with a fine step over each point's window (an isolated 40 GHz or 70 GHz sine on a
+    capacitor, enveloped by a PWL source), and the window is 5 ns. At typ every compared
+    frequency then reads within 0.02 % of the 3 ps and 1.5 ps runs (4.6959 against 4.6965
+    GHz, 2.0537 against 2.0539 GHz), and freq_err_pct is 1.008 % against 0.71 % before.
+    This is an accuracy fix at about the same cost: the high band's run took 184,031
+    iterations against 186,889, the low band's 105,625 against 95,816.
+  - highband: the first point runs 150 ns in place of 200 ns; at slow_hot its swing
+    moved 0.12 % and its frequency 0.002 % between its last two windows (fast_hot: 0.007 %
+    and 0.0005 %).
+  - lowband and highband: only the point that sets fmin keeps its fine window, now 21 ns
+    (the two 10 ns windows and 1 ns before them). fmax is read at the step cap, low, the
+    side that does not flatter a lower bound: at slow_hot 2.5663 GHz against 2.5775 GHz
+    with the window (-0.43 %) and 6.1421 GHz against 6.2043 GHz (-1.00 %). fmin, overlap,
+    swing, buffer and power read the same to four digits (slow_hot: 1.90905 GHz, 4.31765
+    GHz). G2's rule, refine where the bench flatters, is kept: fmin's window stays.
+  - pnoise: trapezoidal at a 12 ps cap, read over 100-120 ns of a 120 ns run, in place of
+    gear at 8 ps over 130-150 ns: -116.51 against -116.50 dBc/Hz at typ.
+  - pushing: 90 ns a level in place of 120 ns; every level passes the post's settling
+    check at typ, slow_cold and fast_hot, and the slope reads 134.0 against 135.3 MHz/V
+    at typ (149.2 against 150.3 MHz/V at fast_hot in the CI of 6a53d14).
+  - wakeup_high and bandtoggle: a 12 ps cap in place of 8 ps (18 points a period at
+    4.4 GHz); at slow_cold ready_ns, drop_ns and the errors at ready moved by at most
+    0.04 points of a percent (wakeup_high 293.41 ns, 5.796 % and 0.038 %; bandtoggle
+    53.42 ns, 0.305 % and 0.028 %).
+  - tools/merge_fingers.py drops a device whose four terminals are one net (two dummies in
+    the core, 8 fingers): it carries no current and no charge, and every PSP instance
+    costs the same a step.
+- Tried and not taken:
+  - every bit-0 or bit-1 step held 30 ns in place of 40 ns (both band benches at the five
+    corners): lowband at typ then left point 2 (code 7 at 0.2 V) unsettled, its swing
+    moving 1.06 % between the last two windows.
+  - the high band's bit-2 step moved to the 0.2 V half (the order 4 5 7 6 at 1.0 V first)
+    with a 60 ns hold: at slow_hot code 0 at 0.2 V still regrew its swing 1.34 %.
+  - wakeup at a 20 ps cap: 10.5 % fewer iterations, but vbuf_v 0.14 % higher (0.90898
+    against 0.90775 V at typ), the side that flatters a lower bound.
+  - the stress bench's step caps were left: its peaks are read from the
+    samples, and a coarser step would read them low, the side that flatters an upper bound.
