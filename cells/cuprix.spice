@@ -13,10 +13,10 @@ Xbuf avdd vss tp tn vbn outp outn buffer
 * The series inductor array: tp - L1 - ta - L2 - ct - L2 - tb - L1 - tn, and the feeds
 * from the taps ta, tb to the L2 switch's blocking capacitors at la, lb. Each coil reads
 * its own noise samples.
-XL1P tp ta vss coil_l1 noise_file="$ROOT/cells/coil_noise/l1p.txt"
-XL2P ta ct vss coil_l2 noise_file="$ROOT/cells/coil_noise/l2p.txt"
-XL2N ct tb vss coil_l2 noise_file="$ROOT/cells/coil_noise/l2n.txt"
-XL1N tb tn vss coil_l1 noise_file="$ROOT/cells/coil_noise/l1n.txt"
+XL1P tp ta vss coil_l1 side=0
+XL2P ta ct vss coil_l2 side=0
+XL2N ct tb vss coil_l2 side=1
+XL1N tb tn vss coil_l1 side=1
 XFA ta la vss coil_feed
 XFB tb lb vss coil_feed
 * Wire loads are the kit's cparasitic and Rparasitic, so they follow the corner. They are

@@ -173,12 +173,23 @@ def test_reader_refuses_broken_files(tmp_path):
 
 
 def test_every_coil_of_the_top_level_reads_its_own_file():
-    text = (ROOT / "cells" / "cuprix.spice").read_text()
-    files = re.findall(r"(?im)^X\S+\s+\S+\s+\S+\s+\S+\s+coil_l[12]\s+noise_file=\"\$ROOT/(\S+)\"", text)
-    coils = re.findall(r"(?im)^X\S+(?:\s+\S+){3}\s+coil_l[12]\b", text)
-    assert len(files) == len(coils) == 4
-    assert len(set(files)) == 4
-    assert all((ROOT / name).is_file() for name in files)
+    # Each coil kind holds one source a file, its path quoted in a .model line (the one
+    # place where ngspice keeps a string's case), and side picks the source that carries
+    # current. The four coils of the top level must pick four different files.
+    coils = (ROOT / "cells" / "coil.spice").read_text()
+    files = {}
+    for kind in ("coil_l1", "coil_l2"):
+        body = re.search(rf"(?ms)^\.subckt {kind} .*?^\.ends", coils)[0]
+        found = dict(re.findall(r'(?m)^\.model coil_noise_([pn]) filesource\(file="\$ROOT/(\S+)"', body))
+        assert sorted(found) == ["n", "p"], kind
+        assert "{(1 - side)*sigma}" in body and "{side*sigma}" in body, kind
+        files[kind, 0], files[kind, 1] = found["p"], found["n"]
+    top = (ROOT / "cells" / "cuprix.spice").read_text()
+    used = re.findall(r"(?im)^X\S+(?:\s+\S+){3}\s+(coil_l[12])\s+side=([01])\s*$", top)
+    assert len(used) == len(re.findall(r"(?im)^X\S+(?:\s+\S+){3}\s+coil_l[12]\b", top)) == 4
+    picked = [files[kind, int(side)] for kind, side in used]
+    assert len(set(picked)) == 4
+    assert all((ROOT / name).is_file() for name in picked)
 
 
 # ---- The source as ngspice runs it ----
@@ -195,7 +206,7 @@ def run_coil_deck(tmp_path, stop, params=""):
              *([f".param {params}"] if params else []),
              "X1 a 0 0 coil_l1",
              "Vs1 a 0 0",
-             f'X2 b 0 0 coil_l2 noise_file="{coil_noise.path("l2n")}"',
+             "X2 b 0 0 coil_l2 side=1",
              "Vs2 b 0 0",
              ".save i(vs1) i(vs2)",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",

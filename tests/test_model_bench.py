@@ -231,7 +231,7 @@ def test_split_top_puts_a_meter_between_coils_and_core():
     text = model_bench.split_top(CASES / "model_top.spice")
     lines = text.split("\n")
     assert lines[0].split()[-2:] == ["tp", "tn"]
-    assert f'XL1P tp ta vss coil_l1 noise_file="{model_bench.ROOT}/cells/coil_noise/l1p.txt"' in lines
+    assert "XL1P tp ta vss coil_l1 side=0" in lines
     assert "Xbuf avdd vss tp_c tn_c vbn outp outn buffer" in lines
     assert "Vamla la la_c 0" in lines
 

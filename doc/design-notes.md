@@ -1043,3 +1043,19 @@ of d0ea99c and 922d776 is given below.
     against 0.90775 V at typ), the side that flatters a lower bound.
   - the stress bench's step caps were left: its peaks are read from the
     samples, and a coarser step would read them low, the side that flatters an upper bound.
+
+## 34. The coils' noise files were not found under a path with capitals
+
+- Seen: .ci/run in a clone at /tmp/ci.6M1D failed three tests of tests/test_coil_noise.py:
+  ngspice reported "cannot open file /tmp/ci.6m1d/cells/coil_noise/l2n.txt". Every coil
+  instance of cells/cuprix.spice named its file by an instance parameter
+  (noise_file="$ROOT/..."), and ngspice lowercases the strings on instance lines, on
+  .param lines and in a .subckt line's defaults (each was tried in a short deck under
+  /tmp/CaseTest). A clone under any path with a capital would have lost its coils' noise
+  in every bench.
+- Cause: only a quoted string in a .model line keeps its case.
+- Fix: each coil kind in cells/coil.spice holds two filesources, one a file, with the
+  path quoted in its .model line, and the instance parameter side (0 for the tp half,
+  1 for the tn half) scales the one that carries current; the other's scale is 0. The
+  tests and the start-up bench at typ pass in a copy under /tmp/CaseTest/Repo, where
+  startup read swing_v 0.9383 V, the same figure as under /work.
