@@ -280,12 +280,13 @@ yet.
      - The low band sat too high and its bottom was read 0.18 % low: 0.28 % of margin at
        fast_hot and about none at ss_bcs_hot.
      - high
-     - The band benches hold a 2-3 ps step over the edge points' last 25 ns, and the bank's
+     - The band benches hold a 2-3 ps step over the fmin point's last 21 ns (fmax is read
+       at the step cap, low, the side that does not flatter it: note 33), and the bank's
        unit went from 7.3 to 8.0 um, which widens the low band's ratio from 1.234 to 1.276
-       (design note 29).
-     - Rows lowband_fmin and lowband_fmax (4.2 % and 3.8 % of margin in CI), and
-       tools/converged.py at fast_hot, whose edge errors of -0.010 % to -0.060 % are in
-       design note 29.
+       (design note 29). The model bench's transistors are read at a fine step too (note 33).
+     - Rows lowband_fmin and lowband_fmax (4.2 % and 3.3 % of margin in the CI of 1e2249b),
+       and tools/converged.py at fast_hot, whose edge errors of -0.010 % to -0.060 % are in
+       design note 29; fmax's error at the cap, -0.43 % and -1.00 % at slow_hot, in note 33.
    * - G3
      - The crossings predated the regulator and vlo, and the low band did not settle at
        ff_wcs_cold.
@@ -310,12 +311,16 @@ yet.
      - medium
      - pdown at trap, the stress bench's high band at 5 ps, the band benches at 16 and
        10 ps with fine edge windows (design notes 26 and 29); then one stress run a band,
-       start-up read within 200 ns, pushing by levels from their own operating points, and
-       the band benches' points in an order with two tune steps (design note 31).
-     - .ci/run's printed CPU time and the tables in design notes 30 and 31. Open: the CI of
-       922d776 took 1972 s and 12,421 s of CPU and that of 6a53d14 2199 s and 14,651 s,
-       over the budget, on runs where the unchanged benches took 6-22 % and then about
-       20 % more again than before.
+       pushing by levels from their own operating points, and the band benches' points in
+       an order with two tune steps (design note 31); then start-up read over the lock's
+       250-300 ns at a 16 ps cap, fmin's fine window alone, the high band's first point at
+       150 ns, pnoise, pushing, wakeup_high and bandtoggle at cheaper steps, the layout's
+       dummies dropped, and the model bench's transistors read at a known step (note 33).
+     - .ci/run's printed CPU time and the tables in design notes 30, 31 and 33. Open: the
+       CI of 922d776 took 1972 s and 12,421 s of CPU, that of 6a53d14 2199 s and 14,651 s,
+       and that of 1e2249b 2322 s and 14,935 s, over the budget; the unchanged benches
+       took 4-36 % more in each run than in the one before, and about a third less work
+       is needed (note 33).
    * - G6
      - The coils' noise held its last value once trrandom's breakpoint chain died.
      - medium

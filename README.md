@@ -40,9 +40,11 @@ ready ◄│ d_cosim)│────────►│ NMOS ->  │────�
 ## Results
 
 The table below is the `signoff run signoff/cuprix.toml` of CI on a clean clone of commit
-6a53d14 (`bash .ci/run`, 2199 s on 8 cores, 14,651 s of CPU, over the budget: design note 31), written by tools/results_table.py from its report. Every
+1e2249b (`bash .ci/run` in /tmp/CI_Run.2243, 2322 s on 8 cores, 14,935 s of CPU, over the
+30-minute and 3-hour budget: design note 33), written by tools/results_table.py from its report. Every
 transistor bench simulates the extracted core (Magic's capacitance extraction of
-layout/core.tcl, with the MOS fingers joined by tools/merge_fingers.py) with the schematic
+layout/core.tcl, with the MOS fingers joined and its two all-shorted dummies dropped by
+tools/merge_fingers.py) with the schematic
 bias cell and buffer, estimated wire loads outside the core, and the lumped coil models;
 the sequencer runs as its RTL. signoff's own table calls these runs "schematic", because
 the bias cell and the buffer are. model_agreement compares the Verilog-A model with those
@@ -57,42 +59,42 @@ listed in signoff/pending with its reason.
 |---|---|---|---|
 | Whole circuit at typical: buffer output after wake-up, V peak differential (main_typ) | at least 0.3 V | 0.907752 V (at least 0.3) at typ | met |
 | Whole circuit: buffer output after wake-up, V peak differential (main) | at least 0.3 V | 0.794446 V (at least 0.3) at slow_hot; 5 values from 0.79445 to 0.95354 | met |
-| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.02145 GHz (at most 2.11) at fast_hot; 5 values from 1.9068 to 2.0215 | met |
-| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.5775 GHz (at least 2.4835) at slow_hot; 5 values from 2.5775 to 2.6442 | met |
-| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 27.8888 MHz (at least 0) at slow_hot; 5 values from 27.889 to 61.683 | met |
+| Low band reaches down to 2.11 GHz (lowband_fmin) | at most 2.11 GHz | 2.02146 GHz (at most 2.11) at fast_hot; 5 values from 1.9068 to 2.0215 | met |
+| Low band reaches up to 2.4835 GHz (lowband_fmax) | at least 2.4835 GHz | 2.5663 GHz (at least 2.4835) at slow_hot; 5 values from 2.5663 to 2.6307 | met |
+| Low band: adjacent code ranges overlap (lowband_overlap) | at least 0 MHz | 27.8825 MHz (at least 0) at slow_hot; 5 values from 27.883 to 61.675 | met |
 | High band reaches down to 5.15 GHz (highband_fmin) | at most 5.15 GHz | 4.60622 GHz (at most 5.15) at fast_hot; 5 values from 4.3177 to 4.6062 | met |
-| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.20428 GHz (at least 5.825) at slow_hot; 5 values from 6.2043 to 6.2348 | met |
-| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 96.5006 MHz (at least 0) at slow_hot; 5 values from 96.501 to 145.34 | met |
-| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.83127 V (at least 0.4) at fast_hot; 5 values from 0.83127 to 1.0681 | met |
-| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.535056 V (at least 0.4) at slow_hot; 5 values from 0.53506 to 0.94534 | met |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.774106 V (at least 0.3) at slow_hot; 5 values from 0.77411 to 0.94996 | met |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.366786 V (at least 0.3) at slow_hot; 5 values from 0.36679 to 0.87519 | met |
-| Power from the supply pins in the high band (power) | at most 15 mW | 5.32037 mW (at most 15) at typ | met |
+| High band reaches up to 5.825 GHz (highband_fmax) | at least 5.825 GHz | 6.14212 GHz (at least 5.825) at slow_hot; 5 values from 6.1421 to 6.1741 | met |
+| High band: adjacent code ranges overlap (highband_overlap) | at least 0 MHz | 96.5107 MHz (at least 0) at slow_hot; 5 values from 96.511 to 145.35 | met |
+| Tank swing over the low band, edges included, V peak differential (swing_lowband) | at least 0.4 V | 0.83126 V (at least 0.4) at fast_hot; 5 values from 0.83126 to 1.0681 | met |
+| Tank swing over the high band, edges included, V peak differential (swing_highband) | at least 0.4 V | 0.535107 V (at least 0.4) at slow_hot; 5 values from 0.53511 to 0.94533 | met |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included (buffer_lowband) | at least 0.3 V | 0.777864 V (at least 0.3) at slow_hot; 5 values from 0.77786 to 0.94997 | met |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included (buffer_highband) | at least 0.3 V | 0.366803 V (at least 0.3) at slow_hot; 5 values from 0.3668 to 0.87514 | met |
+| Power from the supply pins in the high band (power) | at most 15 mW | 5.32029 mW (at most 15) at typ | met |
 | Ready after enable (wake_ready) | at most 500 ns | 418.412 ns (at most 500) at slow_cold; 5 values from 418.33 to 418.41 | met |
-| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0597797 % (at most 10) at fast_cold; 5 values from 0.020166 to 0.05978 | met |
+| Amplitude at ready against its settled mean (wake_amplitude) | at most 10 % | 0.0597797 % (at most 10) at fast_cold; 5 values from 0.020164 to 0.05978 | met |
 | Frequency at ready against its settled mean (wake_frequency) | at most 0.5 % | 0.0533924 % (at most 0.5) at slow_hot; 5 values from 0.0023579 to 0.053392 | met |
 | Power-down current from the analog supply (powerdown) | at most 5 uA | 1.10434 uA (at most 5) at fast_hot | met |
-| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.4782 V (at least 0.4) at slow_hot; 5 values from 0.4782 to 0.94264 | met |
-| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.891213 V (at least 0.4) at typ sample 2; 8 values from 0.89121 to 0.95638 | met |
+| Start-up from rest at the least loop gain (startup) | at least 0.4 V | 0.53459 V (at least 0.4) at slow_hot; 5 values from 0.53459 to 0.94411 | met |
+| Start-up from rest at the least loop gain, 8 mismatch samples (startup_mismatch) | at least 0.4 V | 0.8983 V (at least 0.4) at typ sample 2; 8 values from 0.8983 to 0.96451 | met |
 | Replica regulator: loop phase margin, worse band (regulator_stability) | at least 45 deg | 60.366 deg (at least 45) at fast_cold; 3 values from 60.366 to 85.494 | met |
-| Model frequency against the transistors (model_agreement) | at most 2 % | 0.8666 % (at most 2) at slow_hot; 5 values from 0.4406 to 0.8666 | met |
+| Model frequency against the transistors (model_agreement) | at most 2 % | 1.274 % (at most 2) at slow_hot; 5 values from 1.008 to 1.274 | met |
 | Sequencer self-checking bench: failures (logic_bench) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer outputs unknown after reset (logic_reset) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer routed: DRC and antenna violations (flow_violations) | at most 0 | 0 (at most 0) at typ | met |
 | Sequencer worst setup and hold slack, slow corner, 5 % derate (flow_slack_slow) | at least 0 ns | 0.284 ns (at least 0) at typ | met |
 | Sequencer worst setup and hold slack, fast corner, 5 % derate (flow_slack_fast) | at least 0 ns | 0.12 ns (at least 0) at typ | met |
-| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -114.27 dBc/Hz (at most -110) at fast_hot; 5 values from -117.94 to -114.27 | met (stretch) |
-| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 150.333 MHz/V (at most 50) at fast_hot; 5 values from 106.31 to 150.33, 5 outside | missed (stretch, printed only) |
+| Phase noise estimate (from .noise and tank Q) at 1 MHz offset from 2.4 GHz (phase_noise) | at most -110 dBc/Hz | -114.29 dBc/Hz (at most -110) at fast_hot; 5 values from -117.94 to -114.29 | met (stretch) |
+| Supply pushing, magnitude (pushing) | at most 50 MHz/V | 149.206 MHz/V (at most 50) at fast_hot; 5 values from 105.03 to 149.21, 5 outside | missed (stretch, printed only) |
 | Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V (powerdown_split_low_dvdd) | at most 5 uA | 1.24113 uA (at most 5) at fast_hot dvdd=1.08 | met |
 | Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V (powerdown_split_high_dvdd) | at most 5 uA | 0.925362 uA (at most 5) at fast_hot dvdd=1.32 vdd=1.08 | met |
 | Ready after enable, avdd 1.08 V with dvdd 1.32 V (wake_ready_split) | at most 500 ns | 418.356 ns (at most 500) at slow_cold dvdd=1.32 | met |
 | Whole circuit, avdd 1.32 V with dvdd 1.08 V: buffer output after wake-up (main_split) | at least 0.3 V | 0.812554 V (at least 0.3) at fast_hot dvdd=1.08 | met |
-| Ready after enable, high band (wake_high_ready) | at most 500 ns | 293.408 ns (at most 500) at slow_cold | met |
-| Amplitude at ready against its settled mean, high band (wake_high_amplitude) | at most 10 % | 5.75499 % (at most 10) at slow_cold | met |
-| Frequency at ready against its settled mean, high band (wake_high_frequency) | at most 0.5 % | 0.0306681 % (at most 0.5) at slow_cold | met |
-| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.333235 % (at most 10) at slow_cold | met |
-| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.0117767 % (at most 0.5) at slow_cold | met |
-| Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.4151 ns (at most 80) at slow_cold | met |
+| Ready after enable, high band (wake_high_ready) | at most 500 ns | 293.414 ns (at most 500) at slow_cold | met |
+| Amplitude at ready against its settled mean, high band (wake_high_amplitude) | at most 10 % | 5.79627 % (at most 10) at slow_cold | met |
+| Frequency at ready against its settled mean, high band (wake_high_frequency) | at most 0.5 % | 0.0378381 % (at most 0.5) at slow_cold | met |
+| Amplitude at ready after a band change, against its settled mean (bandtoggle_amplitude) | at most 10 % | 0.305009 % (at most 10) at slow_cold | met |
+| Frequency at ready after a band change, against its settled mean (bandtoggle_frequency) | at most 0.5 % | 0.0284011 % (at most 0.5) at slow_cold | met |
+| Band pin change to ready falling (bandtoggle_drop) | at most 80 ns | 53.4216 ns (at most 80) at slow_cold | met |
 | Current from avdd after en falls with the clock stopped (clockstop_powerdown) | at most 5 uA | 1.37483 uA (at most 5) at fast_hot | met |
 | en falling to ready falling, clock stopped (clockstop_ready) | at most 5 ns | 0.319888 ns (at most 5) at fast_hot | met |
 | NMOS pair: largest voltage across two terminals (stress_pair_n) | at most 1.32 V | 1.13515 V (at most 1.32) at fast_cold stress_band=1; 4 values from 0.90206 to 1.1352 | met |
@@ -103,12 +105,12 @@ listed in signoff/pending with its reason.
 | Buffer: largest voltage across two terminals (stress_buffer) | at most 1.32 V | 1.26944 V (at most 1.32) at fast_hot stress_band=0; 4 values from 1.2427 to 1.2694 | met |
 | Bias cell: largest voltage across two terminals (stress_bias) | at most 1.32 V | 1.32065 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3203 to 1.3207, 4 outside | missed (out of reach, pending) |
 | Core receivers and drivers: largest voltage across two terminals (stress_core_logic) | at most 1.32 V | 1.33981 V (at most 1.32) at fast_cold stress_band=1; 4 values from 1.3274 to 1.3398, 4 outside | missed (out of reach, pending) |
-| Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 0.7115 % (at most 2) at typ | met |
+| Model frequency against the transistors at typical (model_agreement_typ) | at most 2 % | 1.008 % (at most 2) at typ | met |
 | Replica regulator at the slow corners, avdd 1.32 V: loop phase margin, worse band (regulator_stability_slow) | at least 45 deg | 68.101 deg (at least 45) at slow_cold vdd=1.32; 2 values from 68.101 to 80.844 | met |
 
 The same run printed for review: at typical the low band's tail current, the header's
 drop and the stack's headroom (wakeup), and the L2 switch's on-resistance from its voltage
-and its blocking capacitor's current (highband, 3.65 ohm at typical). The phase-noise
+and its blocking capacitor's current (highband, 3.71 ohm at typical). The phase-noise
 figure is an estimate from .noise at the operating point and the tank's Q (about 7.5 with
 the core off), not a periodic noise analysis. Supply pushing, a stretch row that gates
 nothing, misses 50 MHz/V at every corner across 1.08-1.32 V, because the regulator is

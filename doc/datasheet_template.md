@@ -85,7 +85,15 @@ The characteristics at the five corners are given in the table below. Frequencie
 measured over every code at tune 0.2 V and 1.0 V. Swings and buffer outputs are peak
 differential, the buffer being loaded with 60 fF per side. Ready and its errors are taken
 in the low band's code 0 at tune 0.6 V, the errors against the means over 600 to 700 ns.
-The power-down current excludes the reference current.
+The power-down current excludes the reference current. The start-up swing is averaged over
+250 to 300 ns after the core's release, from rest, in the high band's code 0 at tune 1.0 V.
+
+Each frequency carries the benches' numerical error, on a known side. The lowest
+frequency of each band is read at a fine step, within 0.02 % of a converged run (design
+note 29). The highest is read at the benches' step caps (16 ps in the low band, 10 ps in
+the high band), which put it about 0.5 % and 1.0-1.5 % below the converged figure,
+the side that does not flatter the row (design note 33). The model's agreement is
+against transistor runs that read within 0.02 % of runs at a 3 ps and 1.5 ps step.
 
 {{electrical}}
 

@@ -1041,8 +1041,54 @@ of d0ea99c and 922d776 is given below.
     with a 60 ns hold: at slow_hot code 0 at 0.2 V still regrew its swing 1.34 %.
   - wakeup at a 20 ps cap: 10.5 % fewer iterations, but vbuf_v 0.14 % higher (0.90898
     against 0.90775 V at typ), the side that flatters a lower bound.
+  - the band benches at reltol 2e-3: 12.7 % fewer iterations (lowband at slow_hot,
+    201,923 against 231,393), but the fine window's steps grew with the tolerance and fmin
+    read 0.28 % lower in the low band (1.9036 against 1.9090 GHz) and 0.58 % in the high
+    band (4.2924 against 4.3177 GHz), the side that flatters an upper bound.
+  - the high band at a 12 ps cap: at slow_hot fmin read 4.2810 against 4.3177 GHz, the
+    fine window no longer holding the step.
   - the stress bench's step caps were left: its peaks are read from the
     samples, and a coarser step would read them low, the side that flatters an upper bound.
+- Result: the clean-clone CI of 1e2249b (in /tmp/CI_Run.2243, a path with capitals, note
+  34) passed as before, SIGNOFF OPEN with 44 of 48 items (the four stress rows out of
+  reach), core.toml PASS and the three faults caught, but took 2322 s on 8 cores and
+  14,935 s of CPU, over 1800 s and 10,800 s. The decks that did not change took 4-36 %
+  more than in the CI of 6a53d14 (wakeup +22 %, clockstop +17 %, pdown +15 %, stress
+  +4 %, the flow +36 % against 922d776), so this run met a machine about a fifth slower
+  again. Weighed by those benches, the changes cut the work by about 15 %; on the machine's
+  seconds they show as 2 %. model_agreement now reads 1.274 % at slow_hot (1.008 % at
+  typ) against transistors at a known step, where the gear runs had read 0.87 %.
+- Open (G5): at this machine's speed the budget needs about a third less work than this
+  run's. Nothing left in the benches' steps and holds gives that without reading a row
+  on its flattering side or leaving a point unsettled (the attempts above). What remains
+  is the circuit's cost a step: 105 PSP and 23 r3_cmc instances, 58 of the PSP in the bias
+  cell, most of them enables, power-down switches and the regulator, which every step of
+  every bench evaluates; and the model bench's transistor runs, which repeat band-bench
+  points that signoff gives one bench no way to share with another.
+
+Each bench's time in the CI of 6a53d14 (note 31's method, from the summed run times) and
+in that of 1e2249b (`python3 tools/cpu_table.py build/signoff/cuprix`, the same method;
+the model bench's own printed CPU) is given below. The planted faults' runs took 448 s
+(bank units, the model bench at typ), 45 s (divider, pdown) and 89 s (band ready,
+seqtest) in the CI of 1e2249b, and core.toml's core_bank 91 s.
+
+| Bench       | Runs | 6a53d14 (s) | 1e2249b (s) | What changed                                        |
+|-------------|-----:|------------:|------------:|-----------------------------------------------------|
+| model       |    5 |        2697 |        2805 | transistor runs at trap with fine windows            |
+| highband    |    5 |        2876 |        2781 | first point 150 ns; fmin's fine window alone         |
+| wakeup      |    7 |        1678 |        2048 | none                                                 |
+| lowband     |    5 |        1683 |        1833 | fmin's fine window alone                             |
+| startup     |   13 |        1531 |        1493 | 250-300 ns window in 315 ns at 16 ps                 |
+| stress      |    4 |        1058 |        1097 | none                                                 |
+| pushing     |    5 |         759 |         654 | 90 ns a level                                        |
+| bandtoggle  |    1 |         457 |         368 | 12 ps cap                                            |
+| wakeup_high |    1 |         414 |         323 | 12 ps cap                                            |
+| pnoise      |    5 |         499 |         321 | trap at 12 ps, 120 ns                                |
+| flow        |    1 |           - |         295 | none                                                 |
+| clockstop   |    1 |         225 |         263 | none                                                 |
+| pdown       |    3 |         158 |         181 | none                                                 |
+| seqtest     |    1 |           - |         124 | none                                                 |
+| loopgain    |    5 |          18 |          21 | none                                                 |
 
 ## 34. The coils' noise files were not found under a path with capitals
 
