@@ -296,8 +296,9 @@ yet.
        crossings loopgain also runs with avdd at 1.32 V. Its run at 6a53d14 found the
        stress bench unsettled at slow_cold after a tune step, which now holds 100 ns
        (design note 31).
-     - doc/crossings.md of 6a53d14: every band edge keeps at least 4.0 % (lowband fmax at
-       fast_hot_low), the regulator closes at every crossing at 1.32 V (least margin
+     - doc/crossings.md of 1e2249b's decks (rerun after note 33's changes): every band
+       edge keeps at least 3.4 % (highband fmax at ff_wcs_hot, read at the step cap), the
+       regulator closes at every crossing at 1.32 V (least margin
        59.7 deg, ff_wcs_cold) and at fast_hot_low, and is open at slow_cold and ss_bcs_hot at
        1.08 V; the stress rows missed there are the four out of reach, at the 1.32 V
        crossings. The crossing rows are gone from signoff/pending.

@@ -143,8 +143,9 @@ the coils.
 
 The corner crossings (slow and cold; fast and hot at 1.08 V; ff transistors with wcs
 passives at 1.32 V, at -40 C and at 105 C; ss with bcs passives at 1.08 V and 105 C) are
-run outside CI by `make crossings`; doc/crossings.md holds their figures, from commit
-6a53d14. There every band edge keeps at least 4.0 % of margin, the regulator closes its
+run outside CI by `make crossings`; doc/crossings.md holds their figures, from the decks and
+circuit of commit 1e2249b. There every band edge keeps at least 3.4 % of margin (the high
+band's top at ff_wcs_hot, read at the bench's step cap, design note 33), the regulator closes its
 loop wherever avdd is 1.32 V, and the stress rows missed are the four that are out of
 reach, at the 1.32 V crossings.
 

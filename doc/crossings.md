@@ -9,7 +9,7 @@ that `signoff sim` printed, against the specification's limits.
 ## 1. Runs
 
 The file was written by `make crossings` (tools/crossings.py, at most 8 runs at once) at commit
-6a53d14. This copy was rewritten from those runs' outputs by `tools/crossings.py --report`. Each run was:
+1e2249b with uncommitted changes. Each run was:
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/BENCH-CORNER
 
@@ -49,25 +49,25 @@ Each band edge's margin against its limit, at least 1 % at a crossing, is given 
 | Bench | Crossing | Row | Figure | Margin |
 |---|---|---|---|---|
 | lowband | slow_cold | Low band reaches down to 2.11 GHz | 1.9068 GHz | +9.63 % |
-| lowband | slow_cold | Low band reaches up to 2.4835 GHz | 2.5872 GHz | +4.18 % |
+| lowband | slow_cold | Low band reaches up to 2.4835 GHz | 2.5764 GHz | +3.74 % |
 | lowband | fast_hot_low | Low band reaches down to 2.11 GHz | 1.9956 GHz | +5.42 % |
-| lowband | fast_hot_low | Low band reaches up to 2.4835 GHz | 2.5831 GHz | +4.01 % |
+| lowband | fast_hot_low | Low band reaches up to 2.4835 GHz | 2.5728 GHz | +3.60 % |
 | lowband | ff_wcs_cold | Low band reaches down to 2.11 GHz | 1.9098 GHz | +9.49 % |
-| lowband | ff_wcs_cold | Low band reaches up to 2.4835 GHz | 2.6071 GHz | +4.98 % |
+| lowband | ff_wcs_cold | Low band reaches up to 2.4835 GHz | 2.5942 GHz | +4.46 % |
 | lowband | ss_bcs_hot | Low band reaches down to 2.11 GHz | 2.0157 GHz | +4.47 % |
-| lowband | ss_bcs_hot | Low band reaches up to 2.4835 GHz | 2.6136 GHz | +5.24 % |
+| lowband | ss_bcs_hot | Low band reaches up to 2.4835 GHz | 2.6019 GHz | +4.77 % |
 | lowband | ff_wcs_hot | Low band reaches down to 2.11 GHz | 1.9145 GHz | +9.27 % |
-| lowband | ff_wcs_hot | Low band reaches up to 2.4835 GHz | 2.6022 GHz | +4.78 % |
+| lowband | ff_wcs_hot | Low band reaches up to 2.4835 GHz | 2.5895 GHz | +4.27 % |
 | highband | slow_cold | High band reaches down to 5.15 GHz | 4.319 GHz | +16.14 % |
-| highband | slow_cold | High band reaches up to 5.825 GHz | 6.2348 GHz | +7.04 % |
+| highband | slow_cold | High band reaches up to 5.825 GHz | 6.1741 GHz | +5.99 % |
 | highband | fast_hot_low | High band reaches down to 5.15 GHz | 4.5934 GHz | +10.81 % |
-| highband | fast_hot_low | High band reaches up to 5.825 GHz | 6.2314 GHz | +6.98 % |
+| highband | fast_hot_low | High band reaches up to 5.825 GHz | 6.1616 GHz | +5.78 % |
 | highband | ff_wcs_cold | High band reaches down to 5.15 GHz | 4.3025 GHz | +16.46 % |
-| highband | ff_wcs_cold | High band reaches up to 5.825 GHz | 6.0888 GHz | +4.53 % |
-| highband | ss_bcs_hot | High band reaches down to 5.15 GHz | 4.6204 GHz | +10.28 % |
-| highband | ss_bcs_hot | High band reaches up to 5.825 GHz | 6.3336 GHz | +8.73 % |
+| highband | ff_wcs_cold | High band reaches up to 5.825 GHz | 6.026 GHz | +3.45 % |
+| highband | ss_bcs_hot | High band reaches down to 5.15 GHz | 4.6198 GHz | +10.30 % |
+| highband | ss_bcs_hot | High band reaches up to 5.825 GHz | 6.271 GHz | +7.66 % |
 | highband | ff_wcs_hot | High band reaches down to 5.15 GHz | 4.3136 GHz | +16.24 % |
-| highband | ff_wcs_hot | High band reaches up to 5.825 GHz | 6.0847 GHz | +4.46 % |
+| highband | ff_wcs_hot | High band reaches up to 5.825 GHz | 6.0209 GHz | +3.36 % |
 
 ## 3. lowband
 
@@ -76,12 +76,12 @@ The table below gives the lowband bench's rows at each crossing it was run at.
 | Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
 |---|---|---|---|---|---|---|
 | Low band reaches down to 2.11 GHz | at most 2.11 | 1.9068 GHz (met) | 1.9956 GHz (met) | 1.9098 GHz (met) | 2.0157 GHz (met) | 1.9145 GHz (met) |
-| Low band reaches up to 2.4835 GHz | at least 2.4835 | 2.5872 GHz (met) | 2.5831 GHz (met) | 2.6071 GHz (met) | 2.6136 GHz (met) | 2.6022 GHz (met) |
-| Low band: adjacent code ranges overlap | at least 0 | 34.976 MHz (met) | 42.254 MHz (met) | 46.102 MHz (met) | 44.438 MHz (met) | 36.879 MHz (met) |
-| Tank swing over the low band, edges included, V peak differential | at least 0.4 | 1.0681 V (met) | 1.0296 V (met) | 0.86671 V (met) | 1.0388 V (met) | 0.81284 V (met) |
-| Buffer output on 60 fF per side over the low band, 2.11 GHz included | at least 0.3 | 0.83503 V (met) | 0.77409 V (met) | 0.99435 V (met) | 0.74358 V (met) | 0.87521 V (met) |
+| Low band reaches up to 2.4835 GHz | at least 2.4835 | 2.5764 GHz (met) | 2.5728 GHz (met) | 2.5942 GHz (met) | 2.6019 GHz (met) | 2.5895 GHz (met) |
+| Low band: adjacent code ranges overlap | at least 0 | 34.979 MHz (met) | 42.252 MHz (met) | 46.113 MHz (met) | 44.445 MHz (met) | 36.887 MHz (met) |
+| Tank swing over the low band, edges included, V peak differential | at least 0.4 | 1.0681 V (met) | 1.0296 V (met) | 0.86676 V (met) | 1.0388 V (met) | 0.81285 V (met) |
+| Buffer output on 60 fF per side over the low band, 2.11 GHz included | at least 0.3 | 0.83808 V (met) | 0.77744 V (met) | 0.99874 V (met) | 0.74713 V (met) | 0.8752 V (met) |
 
-Run time (s, wall clock): slow_cold 337, fast_hot_low 281, ff_wcs_cold 349, ss_bcs_hot 304, ff_wcs_hot 311.
+Run time (s, wall clock): slow_cold 384, fast_hot_low 351, ff_wcs_cold 410, ss_bcs_hot 350, ff_wcs_hot 377.
 
 ## 4. highband
 
@@ -89,14 +89,14 @@ The table below gives the highband bench's rows at each crossing it was run at.
 
 | Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| High band reaches down to 5.15 GHz | at most 5.15 | 4.319 GHz (met) | 4.5934 GHz (met) | 4.3025 GHz (met) | 4.6204 GHz (met) | 4.3136 GHz (met) |
-| High band reaches up to 5.825 GHz | at least 5.825 | 6.2348 GHz (met) | 6.2314 GHz (met) | 6.0888 GHz (met) | 6.3336 GHz (met) | 6.0847 GHz (met) |
-| High band: adjacent code ranges overlap | at least 0 | 107.34 MHz (met) | 123.54 MHz (met) | 107.99 MHz (met) | 136.02 MHz (met) | 90.127 MHz (met) |
-| Tank swing over the high band, edges included, V peak differential | at least 0.4 | 0.67967 V (met) | 0.82413 V (met) | 0.90115 V (met) | 0.61939 V (met) | 0.79513 V (met) |
-| Buffer output on 60 fF per side over the high band, 5.825 GHz included | at least 0.3 | 0.53855 V (met) | 0.59829 V (met) | 0.82603 V (met) | 0.40624 V (met) | 0.66996 V (met) |
-| Power from the supply pins in the high band | at most 15 | 4.0342 mW (met) | 4.4947 mW (met) | 6.2441 mW (met) | 3.7566 mW (met) | 5.8766 mW (met) |
+| High band reaches down to 5.15 GHz | at most 5.15 | 4.319 GHz (met) | 4.5934 GHz (met) | 4.3025 GHz (met) | 4.6198 GHz (met) | 4.3136 GHz (met) |
+| High band reaches up to 5.825 GHz | at least 5.825 | 6.1741 GHz (met) | 6.1616 GHz (met) | 6.026 GHz (met) | 6.271 GHz (met) | 6.0209 GHz (met) |
+| High band: adjacent code ranges overlap | at least 0 | 107.33 MHz (met) | 123.55 MHz (met) | 107.98 MHz (met) | 136.03 MHz (met) | 90.128 MHz (met) |
+| Tank swing over the high band, edges included, V peak differential | at least 0.4 | 0.6797 V (met) | 0.82414 V (met) | 0.90114 V (met) | 0.61936 V (met) | 0.79514 V (met) |
+| Buffer output on 60 fF per side over the high band, 5.825 GHz included | at least 0.3 | 0.53857 V (met) | 0.59829 V (met) | 0.82949 V (met) | 0.40622 V (met) | 0.66994 V (met) |
+| Power from the supply pins in the high band | at most 15 | 4.0333 mW (met) | 4.4947 mW (met) | 6.2426 mW (met) | 3.757 mW (met) | 5.8735 mW (met) |
 
-Run time (s, wall clock): slow_cold 505, fast_hot_low 475, ff_wcs_cold 473, ss_bcs_hot 512, ff_wcs_hot 424.
+Run time (s, wall clock): slow_cold 572, fast_hot_low 565, ff_wcs_cold 534, ss_bcs_hot 529, ff_wcs_hot 528.
 
 ## 5. startup
 
@@ -104,9 +104,9 @@ The table below gives the startup bench's rows at each crossing it was run at.
 
 | Row | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ss_bcs_hot | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| Start-up from rest at the least loop gain | at least 0.4 | 0.6438 V (met) | 0.81929 V (met) | 0.89097 V (met) | 0.61238 V (met) | 0.78375 V (met) |
+| Start-up from rest at the least loop gain | at least 0.4 | 0.67931 V (met) | 0.82347 V (met) | 0.89908 V (met) | 0.62006 V (met) | 0.79314 V (met) |
 
-Run time (s, wall clock): slow_cold 67, fast_hot_low 87, ff_wcs_cold 106, ss_bcs_hot 76, ff_wcs_hot 87.
+Run time (s, wall clock): slow_cold 92, fast_hot_low 99, ff_wcs_cold 111, ss_bcs_hot 78, ff_wcs_hot 102.
 
 ## 6. stress
 
@@ -123,7 +123,7 @@ The table below gives the stress bench's rows at each crossing it was run at.
 | Bias cell: largest voltage across two terminals | at most 1.32 | 1.0824 V (met) | 1.0813 V (met) | 1.3206 V (**missed**) | 1.0819 V (met) | 1.3205 V (**missed**) |
 | Core receivers and drivers: largest voltage across two terminals | at most 1.32 | 1.1098 V (met) | 1.096 V (met) | 1.3404 V (**missed**) | 1.1019 V (met) | 1.3335 V (**missed**) |
 
-Run time (s, wall clock): slow_cold 494, fast_hot_low 477, ff_wcs_cold 486, ss_bcs_hot 492, ff_wcs_hot 468.
+Run time (s, wall clock): slow_cold 631, fast_hot_low 642, ff_wcs_cold 624, ss_bcs_hot 597, ff_wcs_hot 590.
 
 ## 7. loopgain
 
@@ -136,7 +136,7 @@ The table below gives the loopgain bench's rows at each crossing it was run at.
 
 Failed runs: slow_cold: loopgain slow_cold: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -41.84 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -34.42 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-slow_cold/spec/loopgain/slow_cold/post.log; ss_bcs_hot: loopgain ss_bcs_hot: the post of bench loopgain exited with 1: loopgain: no phase margin, loopgain band 0: -39.86 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); loopgain band 1: -32.03 dB at 1 Hz, so the loop gain never reaches 0 dB (the loop is open); see build/crossings/loopgain-ss_bcs_hot/spec/loopgain/ss_bcs_hot/post.log.
 
-Run time (s, wall clock): slow_cold 10, fast_hot_low 10, ff_wcs_cold 12, ss_bcs_hot 9, ff_wcs_hot 11, slow_cold_vdd_1.32 8, fast_hot_low_vdd_1.32 7, ss_bcs_hot_vdd_1.32 6.
+Run time (s, wall clock): slow_cold 13, fast_hot_low 13, ff_wcs_cold 15, ss_bcs_hot 12, ff_wcs_hot 14, slow_cold_vdd_1.32 9, fast_hot_low_vdd_1.32 6, ss_bcs_hot_vdd_1.32 8.
 
 The regulator's operating point and loop in each of its runs are given below (V).
 
@@ -179,7 +179,7 @@ The table below gives the pdown bench's rows at each crossing it was run at.
 | Power-down current from avdd, avdd 1.32 V with dvdd 1.08 V | at most 5 | 0.92653 uA (met) | 1.241 uA (met) |
 | Power-down current from avdd, avdd 1.08 V with dvdd 1.32 V | at most 5 | 0.92536 uA (met) | 0.92513 uA (met) |
 
-Run time (s, wall clock): fast_hot_low 128, ff_wcs_hot 144.
+Run time (s, wall clock): fast_hot_low 205, ff_wcs_hot 198.
 
 ## 9. clockstop
 
@@ -190,4 +190,4 @@ The table below gives the clockstop bench's rows at each crossing it was run at.
 | Current from avdd after en falls with the clock stopped | at most 5 | 1.3862 uA (met) |
 | en falling to ready falling, clock stopped | at most 5 | 0.31989 ns (met) |
 
-Run time (s, wall clock): ff_wcs_hot 219.
+Run time (s, wall clock): ff_wcs_hot 293.

@@ -1064,7 +1064,8 @@ of d0ea99c and 922d776 is given below.
   is the circuit's cost a step: 105 PSP and 23 r3_cmc instances, 58 of the PSP in the bias
   cell, most of them enables, power-down switches and the regulator, which every step of
   every bench evaluates; and the model bench's transistor runs, which repeat band-bench
-  points that signoff gives one bench no way to share with another.
+  points that signoff gives one bench no way to share with another. Not tried: the model
+  bench's fine windows at 2.5 ns in place of 5 ns (about a tenth of its runs' steps).
 
 Each bench's time in the CI of 6a53d14 (note 31's method, from the summed run times) and
 in that of 1e2249b (`python3 tools/cpu_table.py build/signoff/cuprix`, the same method;
