@@ -29,10 +29,10 @@ Rcen cen_s core_en 100
 * ngspice keeps one step cap for a whole run. This isolated 40 GHz source on a capacitor
 * (a period longer than the 16 ps cap, so no step can skip a cycle) holds the step near
 * 3 ps over the last 21 ns of the point that sets fmin (point 8, code 0 at 1.0 V), where
-* trap's phase error at the cap would read the tank about 0.2 % low, the side that flatters
+* trap's phase error at the cap would read the tank about 0.5 % low, the side that flatters
 * an upper bound. It makes no breakpoints and shares no net with the macro. fmax (point 2,
-* code 7 at 0.2 V) is read at the cap, about 0.2 % low, the side that does not flatter a
-* lower bound (design note 33).
+* code 7 at 0.2 V) is read at the cap, about 0.5 % low, the side that does not flatter a
+* lower bound (all five corners: design note 33).
 * The window edges are whole params because numparam misreads a sum inside a B-line brace.
 .param fine_span=21n
 * Point 8 ends at tfirst + 6 th_code + th_tune + th_bit2.

@@ -106,7 +106,7 @@ The power-down current excludes the reference current. The start-up swing is ave
 Each frequency carries the benches' numerical error, on a known side. The lowest
 frequency of each band is read at a fine step, within 0.02 % of a converged run (design
 note 29). The highest is read at the benches' step caps (16 ps in the low band, 10 ps in
-the high band), which put it about 0.5 % and 1.0-1.5 % below the converged figure,
+the high band), which put it about 0.5 % and 1.1 % below the converged figure,
 the side that does not flatter the row (design note 33). The model's agreement is
 against transistor runs that read within 0.02 % of runs at a 3 ps and 1.5 ps step.
 

@@ -1020,7 +1020,9 @@ of d0ea99c and 922d776 is given below.
     side that does not flatter a lower bound: at slow_hot 2.5663 GHz against 2.5775 GHz
     with the window (-0.43 %) and 6.1421 GHz against 6.2043 GHz (-1.00 %). fmin, overlap,
     swing, buffer and power read the same to four digits (slow_hot: 1.90905 GHz, 4.31765
-    GHz). G2's rule, refine where the bench flatters, is kept: fmin's window stays.
+    GHz). G2's rule, refine where the bench flatters, is kept: fmin's window stays. In the
+    CI of 1e2249b against that of 6a53d14, fmax read 0.39-0.50 % lower in the low band and
+    0.98-1.12 % lower in the high band at the five corners, and fmin the same to 0.001 GHz.
   - pnoise: trapezoidal at a 12 ps cap, read over 100-120 ns of a 120 ns run, in place of
     gear at 8 ps over 130-150 ns: -116.51 against -116.50 dBc/Hz at typ.
   - pushing: 90 ns a level in place of 120 ns; every level passes the post's settling
