@@ -36,10 +36,10 @@ HOLD = 30e-9            # s, each further point
 WINDOW = 5e-9           # s, frequency over the last window of each point
 EDGE = 100e-12
 COLLAPSE = 12e-9        # s, after core_en falls at the end of the low band's run
-# Trapezoidal integration with the band benches' step caps, which read the tank 0.2 % (low)
-# and 0.5 % (high) slow. Over each point's window an isolated sine on a capacitor, a period
+# Trapezoidal integration with the band benches' step caps, which read the tank 0.5 % (low)
+# and 1.1 % (high) slow. Over each point's window an isolated sine on a capacitor, a period
 # longer than the cap, holds the step near 3 ps (40 GHz) or 2 ps (70 GHz), as in the band
-# benches. At typ gear with 8 ps and 4 ps caps had read the transistors 0.20 % and 0.43 % low
+# benches. At typ gear with 8 ps and 4 ps caps had read the transistors 0.3 % and 0.4-0.7 % low
 # against trap with 3 ps and 1.5 ps (design note 33).
 STEP = {"low": "16p", "high": "10p"}
 FINE_HZ = {"low": 40e9, "high": 70e9}
