@@ -319,7 +319,8 @@ yet.
        dummies dropped, and the model bench's transistors read at a known step (note 33).
      - .ci/run's printed CPU time and the tables in design notes 30, 31 and 33. Open: the
        CI of 922d776 took 1972 s and 12,421 s of CPU, that of 6a53d14 2199 s and 14,651 s,
-       and that of 1e2249b 2322 s and 14,935 s, over the budget; the unchanged benches
+       that of 1e2249b 2322 s and 14,935 s and that of aa52b36 2127 s and 14,122 s, over
+       the budget; the unchanged benches
        took 4-36 % more in each run than in the one before, and about a third less work
        is needed (note 33).
    * - G6

@@ -1059,7 +1059,10 @@ of d0ea99c and 922d776 is given below.
   +4 %, the flow +36 % against 922d776), so this run met a machine about a fifth slower
   again. Weighed by those benches, the changes cut the work by about 15 %; on the machine's
   seconds they show as 2 %. model_agreement now reads 1.274 % at slow_hot (1.008 % at
-  typ) against transistors at a known step, where the gear runs had read 0.87 %.
+  typ) against transistors at a known step, where the gear runs had read 0.87 %. The
+  clean-clone CI of aa52b36 (documents, crossings and model/cuprix_typ.params changed
+  since) passed the same way in 2127 s and 14,122 s of CPU: the same decks took 5 % less
+  on the same machine an hour later.
 - Open (G5): at this machine's speed the budget needs about a third less work than this
   run's. Nothing left in the benches' steps and holds gives that without reading a row
   on its flattering side or leaving a point unsettled (the attempts above). What remains
