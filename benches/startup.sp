@@ -23,7 +23,8 @@ set wr_vecnames
 * slow_hot it read the swing 0.4 % lower than trap with 5 ps (0.70043 against 0.70333 V).
 * Against an 8 ps cap the swing 250-300 ns after the release reads 0.10 % lower at typ
 * (0.93830 against 0.93923 V) and 0.02 % lower at slow_hot (0.53459 against 0.53470 V),
-* at 26 % fewer Newton iterations (design note 33).
+* in a run of 66,753 Newton iterations at typ against 76,945 for the 215 ns run at 8 ps that
+* read 150-200 ns (design note 33).
 option reltol=1e-3 method=trap
 tran 16p 315n 0 16p
 wrdata startup.txt v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(core_en)
