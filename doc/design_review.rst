@@ -347,3 +347,9 @@ yet.
        divider is 0.62 (design note 27).
      - loopgain's operating points at every corner and crossing at 1.32 V (hg 0.66-1.00 V);
        the stress rows, and the stress bench at the crossings in doc/crossings.md.
+   * - Issue 21
+     - The datasheet did not say that its band edges assume joined MOS fingers (ng); on a
+       per-finger netlist both bands' highest frequencies can fall short.
+     - low
+     - Section 4 now says so; tools/datasheet.py writes it.
+     - doc/datasheet.md section 4.

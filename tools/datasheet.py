@@ -688,7 +688,12 @@ def build(args):
         "commit": args.commit,
         "verdict": run.report["verdict"],
         "report": str(args.report_label),
-        "extraction": prose("The run's inputs include the extracted core netlist (build/extracted/core_merged.spice)."
+        "extraction": prose("The run's inputs include the extracted core netlist (build/extracted/core_merged.spice). "
+                            "Its MOS fingers are joined into multi-finger devices (ng), which these figures assume. "
+                            "A netlist of the same layout with one device per finger carries more gate fringe "
+                            "capacitance in the PDK's models. On such a netlist the low band's highest frequency "
+                            "falls short of 2.4835 GHz at typ and at the slow corners, and the high band's falls "
+                            "short of 5.825 GHz with ff transistors and wcs passives."
                        if run.extracted else
                        "The run's inputs do not include the extracted core, so its transistor figures are of the schematic."),
         "conditions": conditions_table(run),

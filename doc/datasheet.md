@@ -90,6 +90,11 @@ the PDK's slow passives (wcs) and fast corners its fast ones (bcs).
 Every figure in this section comes from the CI sign-off run of commit 1e2249b
 (build/signoff/cuprix, verdict OPEN).
 The run's inputs include the extracted core netlist (build/extracted/core_merged.spice).
+Its MOS fingers are joined into multi-finger devices (ng), which these figures assume. A
+netlist of the same layout with one device per finger carries more gate fringe capacitance
+in the PDK's models. On such a netlist the low band's highest frequency falls short of
+2.4835 GHz at typ and at the slow corners, and the high band's falls short of 5.825 GHz
+with ff transistors and wcs passives.
 "Extracted core" marks a figure of a transistor testbench that simulates the drawn core's
 extraction with the schematic bias cell and buffer, estimated wire loads and the lumped
 coil models. "Model" marks a figure of the Verilog-A model. Each cell gives the worst
