@@ -1,14 +1,14 @@
 Cuprix design review
 ====================
 
-The table below lists every finding of the three design reviews of Cuprix, with the fix
-made for it or the reason there is none, and the test or run that shows the fix. R1-R13
-come from the review of the frequency plan, cases 1-4 from the second review, F1-F9
-from the review of the first cut and G1-G8 from the review of the drawn core, the model
-and the flow. Figures come from ngspice runs of the schematic or of
-the extracted core, as each row says. A row of signoff/cuprix.toml is judged at the five
-corners unless a corner is named, and signoff/pending lists what is not built or not met
-yet.
+The table below lists every finding of the three design reviews of Cuprix and one finding
+on its datasheet, with the fix made for it or the reason there is none, and the test or
+run that shows the fix. R1-R13 come from the review of the frequency plan, cases 1-4 from
+the second review, F1-F9 from the review of the first cut, G1-G8 from the review of the
+drawn core, the model and the flow, and D1 from the datasheet's statement of the
+extraction. Figures come from ngspice runs of the schematic or of the extracted core, as
+each row says. A row of signoff/cuprix.toml is judged at the five corners unless a corner
+is named, and signoff/pending lists what is not built or not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +347,9 @@ yet.
        divider is 0.62 (design note 27).
      - loopgain's operating points at every corner and crossing at 1.32 V (hg 0.66-1.00 V);
        the stress rows, and the stress bench at the crossings in doc/crossings.md.
-   * - Issue 21
+   * - D1
      - The datasheet did not say that its band edges assume joined MOS fingers (ng); on a
        per-finger netlist both bands' highest frequencies can fall short.
      - low
-     - Section 4 now says so; tools/datasheet.py writes it.
+     - Section 4 states it; tools/datasheet.py writes it.
      - doc/datasheet.md section 4.
